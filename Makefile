@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CONFIG := signoff/violet_chop.toml
+LEAVES := bias input_stage second_stage feedback_divider level_shifter swing_driver
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+BENCHES := closed_loop offset noise loop_gain bias_startup lockup
+CORES ?= $(shell nproc)
+
+.PHONY: netlist rtl typ corners mc test
+
+# NETLISTS
+netlist: $(NETLISTS) rtl
+
+rtl: build/rtl/chop_sequencer.vvp
+
+# xschem exits 1 with no netlist where HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/netlist $<
+	@test -s $@
+
+build/rtl/chop_sequencer.vvp: rtl/chop_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# RUNS
+# The whole amplifier at typical, both ranges
+typ: netlist
+	signoff sim $(CONFIG) closed_loop --corner tt --out build/typ
+
+# Every bench at every corner, without mismatch
+corners: netlist
+	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(CORES) --out build/corners
+
+# The fixed-seed mismatch run of the offset and ripple rows
+mc: netlist
+	signoff sim $(CONFIG) offset --corner tt -j $(CORES) --out build/mc
+
+# The project's own tests, then the whole sign-off
+test: netlist
+	python3 -m unittest discover -s tests
+	signoff run $(CONFIG) -j $(CORES)

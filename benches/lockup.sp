@@ -1,0 +1,31 @@
+violet-chop lock-up: recovery from both outputs at vdda, gain 64, held in phase A
+.include ../spice/violet_chop.spice
+.include fixture.inc
+
+* Both outputs start at vdda with the first-stage outputs low, as when the
+* supplies ramp ahead of the first stage. The fb pair is then off, and only the
+* common-mode loop can pull the outputs back.
+.csparam tstop = 160u
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vsig sig 0 2m
+xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 fixture range_bit = 1
+.ic v(outp) = {vdd} v(outn) = {vdd} v(xamp.xdut.xamplifier.o1) = 0 v(xamp.xdut.xamplifier.o2) = 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let final = v(outp) - v(outn)
+let final_cm = (v(outp) + v(outn)) / 2
+tran 100n $&tstop
+let out = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2
+wrdata lockup.txt out cm
+let final = op1.final
+let final_cm = op1.final_cm
+print final final_cm > settings.txt
+.endc
+.end

@@ -1,0 +1,46 @@
+violet-chop offset: residual input offset and chop ripple at gain 64, inputs balanced
+.include ../spice/violet_chop.spice
+.include sequencer_drive.inc
+.include fixture.inc
+.option klu
+
+* TIMING
+* From the operating point in phase A, chopping starts at the reset release.
+* The first two periods settle, the last two are averaged.
+.param tclk = {1 / 1.2288e6}
+.param tedge = {tclk / 4}
+.param tchop = {32 * tclk}
+.param trelease = {tedge + 2.5 * tclk}
+.param tend = {tedge + 4 * tclk + 4 * tchop}
+.csparam tchop = {tchop}
+.csparam tend = {tend}
+.csparam tstop = {tend + 1u}
+
+* WINDOW EDGES
+vtick tick 0 pulse(0 1 {tedge} 1n 1n {2 * tclk} {4 * tclk})
+rtick tick 0 1k
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
+vsig sig 0 0
+
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
++ chop_a chop_b steer_a steer_b dump phase_buffers
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = 1
+.nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 100n $&tstop
+let out = v(outp) - v(outn)
+wrdata offset.txt out
+let end_time = tend
+let period = tchop
+print end_time period > settings.txt
+.endc
+.end

@@ -1,0 +1,30 @@
+Design notes
+============
+
+Each failure we met while building the first cut, with its cause and the fix.
+
+Netlisting
+----------
+
+- xschem returned 10 on the input and second stages while writing a netlist. Our symbols gave their supply pins the direction ``io``, which xschem does not know. They are ``inout`` now, and the Makefile fails on any non-zero exit.
+- The leaf netlists had their ``.subckt`` and ``.ends`` lines commented out, so the SPICE levels above could not include them. ``xschem/xschemrc`` sets ``top_is_subckt``.
+
+Simulation
+----------
+
+- The whole-circuit operating point failed through gmin and source stepping. The unselected branches of the trim trees leave nodes between two off switches with nothing but leakage to set them. ``rshunt=1e12`` fixes it; a teraohm to ground costs the first-stage outputs less than 2 pA.
+- With two amplifiers in one deck the operating point failed again. ``itl1=1000 itl6=1000 gminfactor=3`` converges at every corner.
+- A second transient after ``reset`` saw no events from the sequencer, and a second d_cosim instance in one run refused to start: Icarus can't restart its simulation. closed_loop therefore runs its three amplifiers side by side under one sequencer.
+- The analog clock's edges made four times the timepoints of the phase edges, because each edge is a breakpoint and only one edge in eight changes a phase. The clock reaching the sequencer model is now digital (d_osc); the phases still reach the amplifier through kit buffers with real edges. The level shifters lost their second output inverters (14 to 10 devices). The gain-64 run took 12 min of CPU at first, the three-amplifier deck now takes about 12 min.
+- ngspice's ``meas`` windows end on the next timepoint, up to 100 ns late, and ``$&`` prints six digits, so a run stopped 0.3 ns short of its last window. The figures now come from Python over tables that ngspice writes, with interpolated window edges, and each run stops 1 us after its last window.
+- In ngspice's control language ``>`` in a ``let`` is an output redirect. The decks use ``gt`` and ``lt``.
+- The bias start-up bench took its final current from an operating point at time zero of the supply ramp, where the supply is 0 V, and got -1.76 mA. The supply source now has a DC value for the operating point.
+
+Circuit
+-------
+
+- Noise at slow_hot was 29.6 nV/rtHz against 30. At 38.4 kHz, flicker of the 4 um sinks and the 60 um2 pair units was about as large as their thermal noise. The sinks went to L = 8 um and the pair units to 200/0.6 um; now 24.2 nV/rtHz.
+- After that change the CMFB tail was in triode at slow_hot (41 mV of headroom): the degenerated sense devices needed 0.85 V of Vgs. Sense devices in weak inversion (100/0.5 um) leave the tail 0.5 V.
+- Top sources of 80/8 um for less noise dropped the common-mode margin from 74 to 59 deg at slow_hot, through the pole at their gate. They are back at 40/4 um; their noise is chopped and small.
+- At fast_hot the p-steering devices had 33 mV above Vdsat: the second stage's low Vsg put the first-stage outputs within 0.25 V of the top-source drains. The output devices are half as wide, and the p-steering devices twice as wide.
+- At slow_cold the fixed cascodes had 100 mV above Vdsat. The steering gate level von_n is 0.1 V higher (MN5 0.45 um wide).

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who saw only the requirements and the plan, and a second review of the plan added three cases. Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists and is part of ``signoff run``; "later" means it waits for a part listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The steering devices' own Vgs mismatch moves the folding node between phases, which is demodulated to 10 to 30 uV of offset.
+     - serious
+     - A fixed, always-on NMOS cascode (MCA, MCB) sits between each folding node and its steering and dump devices.
+     - Now: offset row at every corner, offset_mc over 20 samples.
+   * - 2
+     - At gain 8 with 10 pF, the fb-node pole and a weak second pole leave 47 to 54 deg of margin.
+     - serious
+     - Cc is 8 pF a side with an 8 kOhm nulling resistor, the string is 128 kOhm and the gain-8 tap sees about 32 kOhm. The margin is 69 to 75 deg at the five corners.
+     - Now: phase_margin row at every corner. Later: the crossing of slow MOS, 85 C and bcs passives (make crossings).
+   * - 3
+     - The gain is the divider ratio times the tail-current ratio, and small tails spread it past the trim reach; the gain sum was 0.345%.
+     - serious
+     - Each tail is four 250 um2 units (1000 um2) in one mirror with the bias unit, and each main divider section is a 276 um2 unit. Open-loop gain is 113 to 117 dB at 10 Hz and 128 dB at 0.01 Hz (tt).
+     - Now: gain_error rows and the project row open_loop_gain at every corner. Later: make mc-trim.
+   * - 4
+     - The fb chopper loads each tap like 1/(4 f C), which raises the gain at gain 8 by about 0.25% per pF.
+     - serious
+     - Kept in the gain budget. At code 16 the closed-loop gain is within 0.01% of nominal in both ranges at tt, so code 16 needs no shift yet.
+     - Now: gain_error_g8 at every corner. Later: the trim run prints the error at code 16.
+   * - 5
+     - With small sinks and no flicker term, noise at slow_hot reaches 28 to 31 nV/rtHz.
+     - serious
+     - Sinks are four 25/8 um units (800 um2) a side, each pair device is two 200/0.6 um units. The first cut with 4 um sinks and 120/0.5 um pair units gave 29.6 nV/rtHz at slow_hot, now 24.2.
+     - Now: noise row at every corner.
+   * - 6
+     - Sink Vdsat grows 1.6 times to slow_hot, and the sinks reach triode where the held-code rows are judged.
+     - serious
+     - Wide-swing replica bias tracks Vdsat (folding node 0.39 to 0.56 V over the corners), and the second stage has PMOS inputs.
+     - Now: the project row headroom (at least 100 mV) at every corner.
+   * - 7
+     - Every phase changes on both clock edges, and the kit has rising-edge flip-flops only.
+     - minor
+     - Each output is the AND of one flip-flop on clk and one on the inverted clock, which never change on the same edge, and reset gives phase A.
+     - Later: the sequencer bench, its reset test and the flow.
+   * - 8
+     - One long whole-circuit transient per corner costs about 300 core-minutes.
+     - minor
+     - closed_loop runs three amplifiers side by side under one sequencer (gain 64, gain 8, start-up), the clock stays digital, and the level shifters have single output inverters. Per-bench CPU times are in the README.
+     - Now: the CI wall time in the README.
+   * - 9
+     - Sink mismatch gives 2 to 3 mV of first-stage offset and 0.3 to 1 Vpp of chop ripple.
+     - minor
+     - No ripple-reduction loop in this design. The ripple stretch row is printed.
+     - Now: the ripple stretch row over the mismatch run.
+   * - 10
+     - Both outputs at vdda turn the fb pair off, and a CMFB that can only double the top-source current holds that state.
+     - serious
+     - The CMFB pair is unbalanced 1:3, so at balance the sense side carries a quarter of the tail, and with both outputs at vdda it carries all of it. Each top source then reaches 40 uA against the 25 uA needed.
+     - Now: the project row lockup_recovery, a transient that starts with both outputs at vdda, at every corner (10 to 20 us).
+   * - 11
+     - First-stage offset lowers the fb pair's gm as x squared in both phases, and its drift with temperature moves a trimmed gain by more than 0.3%.
+     - minor
+     - None needed. Held-phase DC gain of ten mismatch samples at tt, slow_cold and slow_hot moves by at most 0.026% from tt with the code held. The first-stage offset is at most 1.9 mV, below the 2 to 3 mV sigma assumed, because the sinks are 800 um2.
+     - Later: make mc-trim on the chopped transient.
+   * - 12
+     - The start-up run is too short to supply its own final value, and an output stuck at a wrong level counts as settled.
+     - serious
+     - closed_loop judges the start-up amplifier against the settled output of the gain-64 amplifier that started from its operating point, with the same 2 mV, at the same corner.
+     - Now: startup row at every corner, and the measurement tests (a stuck output never settles).
