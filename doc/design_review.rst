@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
    * - 3
      - The gain is the divider ratio times the tail-current ratio, and small tails spread it past the trim reach; the gain sum was 0.345%.
      - serious
-     - Each tail is four 250 um2 units (1000 um2) in one mirror with the bias unit, and each main divider section is a 276 um2 unit. Open-loop gain is 113 to 117 dB at 10 Hz and 128 dB at 0.01 Hz (tt).
+     - Each tail is four 250 um2 units (1000 um2) in one mirror with the bias unit, and each main divider section is a 276 um2 unit. Open-loop gain at 0.01 Hz is 122 to 129 dB over the five corners.
      - Now: gain_error rows and the project row open_loop_gain at every corner. Later: make mc-trim.
    * - 4
      - The fb chopper loads each tap like 1/(4 f C), which raises the gain at gain 8 by about 0.25% per pF.

@@ -206,3 +206,39 @@ C {sg13g2_pr/cap_cmim.sym} 2080 660 0 0 {name=CFP model=cap_cmim w=58u l=58u m=1
 C {lab_pin.sym} 2080 630 0 1 {name=l123 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2080 690 0 1 {name=l124 sig_type=std_logic lab=voff_p}
 T {5 pF, swing-driver rail} 2190 640 0 0 0.2 0.2 {}
+T {WIRE LOADS} 2560 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 1 {name=l125 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2600 30 0 1 {name=l126 sig_type=std_logic lab=vssa}
+T {estimated wire loads} 2710 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 110 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2600 80 0 1 {name=l127 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 2600 140 0 1 {name=l128 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 220 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 190 0 1 {name=l129 sig_type=std_logic lab=su}
+C {lab_pin.sym} 2600 250 0 1 {name=l130 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 330 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 300 0 1 {name=l131 sig_type=std_logic lab=f3}
+C {lab_pin.sym} 2600 360 0 1 {name=l132 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 440 0 0 {name=CW5 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2600 410 0 1 {name=l133 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2600 470 0 1 {name=l134 sig_type=std_logic lab=vssa}
+T {routed to every block} 2710 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 550 0 0 {name=CW6 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2600 520 0 1 {name=l135 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2600 580 0 1 {name=l136 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 660 0 0 {name=CW7 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2600 630 0 1 {name=l137 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2600 690 0 1 {name=l138 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 770 0 0 {name=CW8 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2600 740 0 1 {name=l139 sig_type=std_logic lab=von_n}
+C {lab_pin.sym} 2600 800 0 1 {name=l140 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 880 0 0 {name=CW9 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2600 850 0 1 {name=l141 sig_type=std_logic lab=voff_n}
+C {lab_pin.sym} 2600 910 0 1 {name=l142 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 990 0 0 {name=CW10 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2600 960 0 1 {name=l143 sig_type=std_logic lab=von_p}
+C {lab_pin.sym} 2600 1020 0 1 {name=l144 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2600 1100 0 0 {name=CW11 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2600 1070 0 1 {name=l145 sig_type=std_logic lab=voff_p}
+C {lab_pin.sym} 2600 1130 0 1 {name=l146 sig_type=std_logic lab=vssa}

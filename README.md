@@ -1,0 +1,117 @@
+# violet-chop
+
+violet-chop is a chopper-stabilized instrumentation amplifier for resistive bridges, such as the strain or pressure bridge of a wearable sensor patch, on IHP SG13G2. The bridge is excited from the analog supply, so it delivers a few millivolts at half-supply common mode behind about 2 kOhm. The amplifier has gains of 64 and 8, a 5-bit production trim in each range, and a residual input offset of at most 20 uV untrimmed. The analog part uses sg13_hv MOS, rppd resistors and MIM capacitors on a 3.0 to 3.6 V supply. The chop sequencer is SystemVerilog for sg13g2_stdcell on 1.2 V. The IP works from -20 to 85 C.
+
+It is a differential-difference design. The bridge drives one PMOS pair and the feedback divider a second pair, and both sum into one folded cascode, so the bridge resistance carries no signal current and stays out of the gain. Both pairs' inputs are chopped by transmission gates. The output chopper is current steering inside the folded cascode, after Thomsen et al., "A DC Measurement IC with 130nVpp Noise in 10Hz", ISSCC 2000, Figure 20.1.3. Each folding node feeds a fixed cascode and then a steering device to each output and a dump device to the supply. The dump devices take the current while the input switches change state. The chop rate is 38.4 kHz from a 1.2288 MHz clock.
+
+```
+ inp, inn --> input chopper --> bridge pair --+
+                                              +--> folding sinks --> fixed cascodes --> n steering, dump --+
+ fbp, fbn --> fb chopper -----> fb pair ------+                                                            |
+                                                                                                       o1, o2 --> second stage --> outp, outn
+                          top sources --> p steering, dump ------------------------------------------------+      (Miller)             |
+                               ^                                                                                                      |
+                               +---- CMFB <-- cm <-- feedback divider: range, trim, common-mode sense <------------------------------+
+                                                          |
+                                                          +--> fbp, fbn
+ clk --> chop_sequencer --> level shifters, swing drivers --> chopper gates, steering and dump gates
+ bias: beta multiplier, wide-swing levels, steering rails --> every block
+```
+
+## Blocks
+
+| Block | View | File |
+|---|---|---|
+| bias | xschem leaf | xschem/bias.sch |
+| input_stage | xschem leaf | xschem/input_stage.sch |
+| second_stage | xschem leaf | xschem/second_stage.sch |
+| feedback_divider | xschem leaf, written by tools/gen_feedback_divider.py | xschem/feedback_divider.sch |
+| level_shifter | xschem leaf | xschem/level_shifter.sch |
+| swing_driver | xschem leaf | xschem/swing_driver.sch |
+| switch_drivers | SPICE | spice/switch_drivers.spice |
+| chop_amplifier, violet_chop | SPICE | spice/violet_chop.spice |
+| chop_sequencer | SystemVerilog | rtl/chop_sequencer.sv |
+
+## Pins
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| vdda, vssa | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddd | supply | 1.08 to 1.32 V | logic supply, low side of the level shifters |
+| inp, inn | input | vdda/2, a few mV differential | bridge |
+| outp, outn | output | vdda/2 common mode | at least 1.0 V differential each way at 3.0 V, 10 pF each |
+| chop_a, chop_b | input | vddd | input chopper phases |
+| steer_a, steer_b | input | vddd | steering phases (n1/p1 and n2/p2) |
+| dump | input | vddd | crossover: cascode current to the supplies |
+| range | input, static | vddd | 1 selects gain 64, 0 gain 8 |
+| trim64_4 .. trim64_0, trim8_4 .. trim8_0 | input, static | vddd | gain trim of each range, about 0.05% a step, code 16 nominal, gain rises with the code |
+
+The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a and steer_a high, so the amplifier runs unchopped in phase A.
+
+## Results
+
+All figures are from the schematic, with the kit's models, estimated wire loads and both trim codes at 16. They come from `signoff sim signoff/violet_chop.toml BENCH` for each bench at each corner, the runs that `make corners`, `make mc` and `make typ` repeat, and `signoff run` in CI judges the same figures.
+
+| Corner | Process | vdda | vddd | Temperature | Passives |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 1.2 V | 27 C | typical |
+| slow_cold | ss | 3.0 V | 1.08 V | -20 C | wcs |
+| slow_hot | ss | 3.0 V | 1.08 V | 85 C | wcs |
+| fast_cold | ff | 3.6 V | 1.32 V | -20 C | bcs |
+| fast_hot | ff | 3.6 V | 1.32 V | 85 C | bcs |
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.002 | 64.006 | 64.009 | 63.994 | 63.999 | closed_loop |
+| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.004 | +0.009 | +0.014 | -0.009 | -0.002 | closed_loop |
+| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.011 | +0.014 | -0.001 | +0.004 | closed_loop |
+| Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 32.5 | 32.5 | 32.5 | 29.3 | 29.3 | closed_loop |
+| Supply current on vdda (uA) | at most 500 at tt | 217.5 | 169.8 | 219.5 | 257.0 | 286.2 | closed_loop |
+| Residual input offset, gain 64 (uV) | -20 to 20 | 2.10 | 1.46 | 1.85 | 2.02 | 2.20 | offset |
+| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.90 to 3.20 | | | | | offset |
+| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 2.2 to 218.7, 5 above | | | | | offset |
+| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 15.9 | 21.0 | noise |
+| The same with the bridge's 2 kOhm (nV/rtHz) | | 20.7 | 19.8 | 25.0 | 16.7 | 21.9 | noise |
+| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.4 | 74.6 | 74.6 | 68.9 | 69.5 | loop_gain |
+| Unity loop gain, gain 8 (kHz) | | 692 | 586 | 536 | 1026 | 829 | loop_gain |
+| Common-mode phase margin (deg) | at least 45 | 68.8 | 71.2 | 70.4 | 68.4 | 65.6 | loop_gain |
+| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.3 | 129.2 | 127.7 | 122.5 | 123.6 | loop_gain |
+| Smallest Vds - Vdsat of sources and cascodes (mV) | at least 100 (project row) | 214 | 154 | 135 | 207 | 133 | loop_gain |
+| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0 / 0 | 0.03 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | bias_startup |
+| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.4 | 20.1 | 10.3 | 12.4 | lockup |
+
+The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. The ripple stretch row is unmet: there is no ripple-reduction loop, and sink mismatch sets the first-stage offset that the chopper turns into ripple.
+
+## Set-up
+
+Two commands, from a clone:
+
+```
+make typ     # the whole amplifier at typical in both ranges (closed_loop at tt)
+make test    # the project's tests, then signoff run on signoff/violet_chop.toml
+```
+
+`make corners` runs every bench at every corner and `make mc` the fixed-seed mismatch run of the offset bench. `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer) and runs `make test`.
+
+The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Python 3 and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, with the open items listed in `signoff/pending`.
+
+## Run times
+
+CPU time of each bench at tt, on one core of this machine, and the wall time of CI on 8 cores:
+
+| Bench | What runs | CPU at tt |
+|---|---|---|
+| closed_loop | three whole amplifiers side by side for 170 us of transient | 12.7 min |
+| offset | one whole amplifier, 107 us of transient, for each of 21 runs at tt | 2.5 min a run |
+| noise | two operating points and .noise | 1.0 min |
+| loop_gain | an operating point and four AC sweeps | 1.1 min |
+| lockup | an operating point and 160 us held in phase A | 0.9 min |
+| bias_startup | the bias alone, for both ramps | 10 s |
+| CI, `bash .ci/run` | netlists, tests and `signoff run` | CI_WALL |
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with the run that covers each finding.
+- doc/design_notes.rst: each design failure met so far, with its cause and fix.
