@@ -35,13 +35,16 @@ set wr_vecnames
 op
 
 * HEADROOM
-* Vds - Vdsat of the current sources and the cascodes that conduct in phase A.
+* Vds - Vdsat of the current sources and the cascodes that conduct in phase A,
+* in the amplifier and in the bias.
 echo > headroom.txt
 foreach device xinput.xmtb1.nsg13_hv_pmos xinput.xmtb4.nsg13_hv_pmos xinput.xmtf1.nsg13_hv_pmos xinput.xmtf4.nsg13_hv_pmos
 + xinput.xmsa1.nsg13_hv_nmos xinput.xmsb1.nsg13_hv_nmos xinput.xmca.nsg13_hv_nmos xinput.xmcb.nsg13_hv_nmos
 + xinput.xmn1a.nsg13_hv_nmos xinput.xmn1b.nsg13_hv_nmos xinput.xmua.nsg13_hv_pmos xinput.xmub.nsg13_hv_pmos
 + xinput.xmp1a.nsg13_hv_pmos xinput.xmp1b.nsg13_hv_pmos xsecond.xmla1.nsg13_hv_nmos xsecond.xmlb1.nsg13_hv_nmos
-+ xsecond.xmqt.nsg13_hv_nmos
++ xsecond.xmqt.nsg13_hv_nmos xbias.xmp1.nsg13_hv_pmos xbias.xmp3.nsg13_hv_pmos xbias.xmp4.nsg13_hv_pmos
++ xbias.xmp5.nsg13_hv_pmos xbias.xmp10.nsg13_hv_pmos xbias.xmn3.nsg13_hv_nmos xbias.xmn3c.nsg13_hv_nmos
++ xbias.xmn7.nsg13_hv_nmos xbias.xmn8.nsg13_hv_nmos
   set path = "@n.xamp.$device"
   let margin = {$path}[vds] - {$path}[vdss]
   echo "$device $&margin" >> headroom.txt

@@ -28,3 +28,4 @@ Circuit
 - Top sources of 80/8 um for less noise dropped the common-mode margin from 74 to 59 deg at slow_hot, through the pole at their gate. They are back at 40/4 um; their noise is chopped and small.
 - At fast_hot the p-steering devices had 33 mV above Vdsat: the second stage's low Vsg put the first-stage outputs within 0.25 V of the top-source drains. The output devices are half as wide, and the p-steering devices twice as wide.
 - At slow_cold the fixed cascodes had 100 mV above Vdsat. The steering gate level von_n is 0.1 V higher (MN5 0.45 um wide).
+- Checking the bias block's own sources and cascodes showed the cascode of the vbn master (MN3C) 36 mV above Vdsat at fast_hot, where the sink's low Vgs leaves it little room above the replica folding node. The vcn diode is wider again (MN4 1.5 um), which lowers the folding node by about 0.1 V at hot corners and leaves at least 114 mV everywhere. loop_gain now includes the bias block's sources and cascodes in its smallest margin.

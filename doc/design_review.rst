@@ -40,7 +40,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
    * - 6
      - Sink Vdsat grows 1.6 times to slow_hot, and the sinks reach triode where the held-code rows are judged.
      - serious
-     - Wide-swing replica bias tracks Vdsat (folding node 0.39 to 0.56 V over the corners), and the second stage has PMOS inputs.
+     - Wide-swing replica bias tracks Vdsat (the replica folding node runs from 0.33 V at slow_cold to 0.45 V at fast_hot), and the second stage has PMOS inputs.
      - Now: the project row headroom (at least 100 mV) at every corner.
    * - 7
      - Every phase changes on both clock edges, and the kit has rising-edge flip-flops only.

@@ -122,7 +122,7 @@ C {lab_pin.sym} 1020 330 0 0 {name=l72 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1060 300 0 1 {name=l73 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1060 330 0 1 {name=l74 sig_type=std_logic lab=vdda}
 T {7.5 uA} 1150 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MN4 l=4u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MN4 l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 1 {name=l75 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 440 0 0 {name=l76 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1060 470 0 1 {name=l77 sig_type=std_logic lab=vssa}
