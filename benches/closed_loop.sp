@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp64 outn64 outp8 outn8 outp_up outn_up vdda64#branch
-tran 100n $&tstop
+tran 50n $&tstop
 let out64 = v(outp64) - v(outn64)
 let out8 = v(outp8) - v(outn8)
 let out_up = v(outp_up) - v(outn_up)

@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 100n $&tstop
+tran 50n $&tstop
 let out = v(outp) - v(outn)
 wrdata offset.txt out
 let end_time = tend
