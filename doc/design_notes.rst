@@ -15,7 +15,7 @@ Simulation
 - The whole-circuit operating point failed through gmin and source stepping. The unselected branches of the trim trees leave nodes between two off switches with nothing but leakage to set them. ``rshunt=1e12`` fixes it; a teraohm to ground costs the first-stage outputs less than 2 pA.
 - With two amplifiers in one deck the operating point failed again. ``itl1=1000 itl6=1000 gminfactor=3`` converges at every corner.
 - A second transient after ``reset`` saw no events from the sequencer, and a second d_cosim instance in one run refused to start: Icarus can't restart its simulation. closed_loop therefore runs its three amplifiers side by side under one sequencer.
-- The analog clock's edges made four times the timepoints of the phase edges, because each edge is a breakpoint and only one edge in eight changes a phase. The clock reaching the sequencer model is now digital (d_osc); the phases still reach the amplifier through kit buffers with real edges. The level shifters lost their second output inverters (14 to 10 devices). The gain-64 run took 12 min of CPU at first, the three-amplifier deck now takes about 12 min.
+- The analog clock's edges made four times the timepoints of the phase edges, because each edge is a breakpoint and only one edge in eight changes a phase. The clock reaching the sequencer model is now digital (d_osc); the phases still reach the amplifier through kit buffers with real edges. The level shifters lost their second output inverters (14 to 10 devices). The gain-64 run alone took 12 min of CPU at first; the three-amplifier deck now takes 11 min at tt.
 - ngspice's ``meas`` windows end on the next timepoint, up to 100 ns late, and ``$&`` prints six digits, so a run stopped 0.3 ns short of its last window. The figures now come from Python over tables that ngspice writes, with interpolated window edges, and each run stops 1 us after its last window.
 - The first CI run lost closed_loop at fast_cold: at 62.46 us a step of up to 100 ns that ended on a clock edge was rejected after the sequencer had already run to that edge, Icarus reported a time reversal, and the transient stopped on 'timestep too small' at the phase buffers. Icarus can't step back, so any rejected step across a sequencer event is a hazard. The transient decks now limit the step to 50 ns; the failing run then passed, for 3% more CPU time. Breakpoints 1 ns before every clock edge also fixed it, for 45% more.
 - In ngspice's control language ``>`` in a ``let`` is an output redirect. The decks use ``gt`` and ``lt``.

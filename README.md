@@ -50,7 +50,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-All figures are from the schematic, with the kit's models, estimated wire loads and both trim codes at 16. They come from `signoff sim signoff/violet_chop.toml BENCH` for each bench at each corner, the runs that `make corners`, `make mc` and `make typ` repeat, and `signoff run` in CI judges the same figures.
+All figures are from the schematic, with the kit's models, estimated wire loads and both trim codes at 16. They come from the CI run, `bash .ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN and wrote them to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -66,19 +66,19 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 | Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.004 | +0.009 | +0.014 | -0.009 | -0.002 | closed_loop |
 | Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.011 | +0.014 | -0.001 | +0.004 | closed_loop |
 | Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 32.5 | 32.5 | 32.5 | 29.3 | 29.3 | closed_loop |
-| Supply current on vdda (uA) | at most 500 at tt | 217.5 | 169.8 | 219.5 | 257.0 | 286.2 | closed_loop |
-| Residual input offset, gain 64 (uV) | -20 to 20 | 2.10 | 1.46 | 1.85 | 2.02 | 2.20 | offset |
-| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.90 to 3.20 | | | | | offset |
-| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 2.2 to 218.7, 5 above | | | | | offset |
+| Supply current on vdda (uA) | at most 500 at tt | 217.6 | 169.9 | 219.6 | 257.1 | 286.4 | closed_loop |
+| Residual input offset, gain 64 (uV) | -20 to 20 | 2.09 | 1.45 | 1.84 | 2.03 | 2.19 | offset |
+| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.89 to 3.16 | | | | | offset |
+| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 2.1 to 218.8, 5 above | | | | | offset |
 | Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 15.9 | 21.0 | noise |
 | The same with the bridge's 2 kOhm (nV/rtHz) | | 20.7 | 19.8 | 25.0 | 16.7 | 21.9 | noise |
-| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.4 | 74.6 | 74.6 | 68.9 | 69.5 | loop_gain |
-| Unity loop gain, gain 8 (kHz) | | 692 | 586 | 536 | 1026 | 829 | loop_gain |
-| Common-mode phase margin (deg) | at least 45 | 68.8 | 71.2 | 70.4 | 68.4 | 65.6 | loop_gain |
-| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.3 | 129.2 | 127.7 | 122.5 | 123.6 | loop_gain |
-| Smallest Vds - Vdsat of sources and cascodes (mV) | at least 100 (project row) | 214 | 154 | 135 | 207 | 133 | loop_gain |
-| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0 / 0 | 0.03 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | bias_startup |
-| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.4 | 20.1 | 10.3 | 12.4 | lockup |
+| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.4 | 74.6 | 74.6 | 69.0 | 69.5 | loop_gain |
+| Unity loop gain, gain 8 (kHz) | | 690 | 584 | 535 | 1024 | 828 | loop_gain |
+| Common-mode phase margin (deg) | at least 45 | 68.8 | 71.2 | 70.4 | 68.4 | 65.7 | loop_gain |
+| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.4 | 129.3 | 127.8 | 122.5 | 123.6 | loop_gain |
+| Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 134 | 150 | 114 | loop_gain |
+| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
+| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.4 | 19.9 | 10.3 | 12.4 | lockup |
 
 The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
 
@@ -99,17 +99,17 @@ The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_R
 
 ## Run times
 
-CPU time of each bench at tt, on one core of this machine, and the wall time of CI on 8 cores:
+CPU time of each bench at tt on one core of this machine, from `signoff sim` runs of that bench alone, and the wall time of CI:
 
 | Bench | What runs | CPU at tt |
 |---|---|---|
-| closed_loop | three whole amplifiers side by side for 170 us of transient | 12.7 min |
-| offset | one whole amplifier, 107 us of transient, for each of 21 runs at tt | 2.5 min a run |
+| closed_loop | three whole amplifiers side by side for 170 us of transient (`make typ`) | 11.0 min |
+| offset | one whole amplifier, 107 us of transient, for each of 21 runs at tt | 2.2 min a run |
 | noise | two operating points and .noise | 1.0 min |
 | loop_gain | an operating point and four AC sweeps | 1.1 min |
 | lockup | an operating point and 160 us held in phase A | 0.9 min |
 | bias_startup | the bias alone, for both ramps | 10 s |
-| CI, `bash .ci/run` | netlists, tests and `signoff run` | CI_WALL |
+| CI, `bash .ci/run` | netlists, tests and `signoff run`, wall time on 8 cores | 20 min (1203 s) |
 
 ## Documents
 
