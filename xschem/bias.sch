@@ -127,7 +127,7 @@ C {lab_pin.sym} 1060 410 0 1 {name=l75 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 440 0 0 {name=l76 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1060 470 0 1 {name=l77 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1060 440 0 1 {name=l78 sig_type=std_logic lab=vssa}
-T {high density: folding node about sink Vdsat + 0.2 V} 1150 420 0 0 0.2 0.2 {}
+T {high density: folding node 0.13 to 0.20 V above sink Vdsat (replica, five corners)} 1150 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 550 0 0 {name=MP5 l=5u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 580 0 1 {name=l79 sig_type=std_logic lab=von_n}
 C {lab_pin.sym} 1020 550 0 0 {name=l80 sig_type=std_logic lab=vbp}
