@@ -42,7 +42,7 @@ foreach device xinput.xmtb1.nsg13_hv_pmos xinput.xmtb4.nsg13_hv_pmos xinput.xmtf
 + xinput.xmsa1.nsg13_hv_nmos xinput.xmsb1.nsg13_hv_nmos xinput.xmca.nsg13_hv_nmos xinput.xmcb.nsg13_hv_nmos
 + xinput.xmn1a.nsg13_hv_nmos xinput.xmn1b.nsg13_hv_nmos xinput.xmua.nsg13_hv_pmos xinput.xmub.nsg13_hv_pmos
 + xinput.xmp1a.nsg13_hv_pmos xinput.xmp1b.nsg13_hv_pmos xsecond.xmla1.nsg13_hv_nmos xsecond.xmlb1.nsg13_hv_nmos
-+ xsecond.xmqt.nsg13_hv_nmos xbias.xmp1.nsg13_hv_pmos xbias.xmp3.nsg13_hv_pmos xbias.xmp4.nsg13_hv_pmos
++ xsecond.xmqts.nsg13_hv_nmos xsecond.xmqtr1.nsg13_hv_nmos xbias.xmp1.nsg13_hv_pmos xbias.xmp3.nsg13_hv_pmos xbias.xmp4.nsg13_hv_pmos
 + xbias.xmp5.nsg13_hv_pmos xbias.xmp10.nsg13_hv_pmos xbias.xmn3.nsg13_hv_nmos xbias.xmn3c.nsg13_hv_nmos
 + xbias.xmn7.nsg13_hv_nmos xbias.xmn8.nsg13_hv_nmos
   set path = "@n.xamp.$device"

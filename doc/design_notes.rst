@@ -30,3 +30,4 @@ Circuit
 - At fast_hot the p-steering devices had 33 mV above Vdsat: the second stage's low Vsg put the first-stage outputs within 0.25 V of the top-source drains. The output devices are half as wide, and the p-steering devices twice as wide.
 - At slow_cold the fixed cascodes had 100 mV above Vdsat. The steering gate level von_n is 0.1 V higher (MN5 0.45 um wide).
 - Checking the bias block's own sources and cascodes showed the cascode of the vbn master (MN3C) 36 mV above Vdsat at fast_hot, where the sink's low Vgs leaves it little room above the replica folding node. The vcn diode is wider again (MN4 1.5 um), which lowers the folding node by about 0.1 V at hot corners and leaves at least 114 mV everywhere. loop_gain now includes the bias block's sources and cascodes in its smallest margin.
+- At the crossing of slow MOS with bcs passives (85 C, 3.0 V) the CMFB tail had 80 mV above Vdsat. The low rppd raises the beta-multiplier current there, so both the tail's Vdsat and the sense devices' Vgs grow, and the shared tail also carried the 0.35 V drop of the degeneration resistors. The tail is now split into a sense unit and three reference units at the sinks' density, with one 187 kOhm resistor between the two source nodes. At balance no current flows in it, so the tails keep 0.48 V at that crossing. The common-mode margin and the lock-up recovery are unchanged (69.0 deg and 14.4 us at tt).

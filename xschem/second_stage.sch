@@ -96,10 +96,10 @@ C {lab_pin.sym} 1020 220 0 0 {name=l54 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1060 250 0 1 {name=l55 sig_type=std_logic lab=es}
 C {lab_pin.sym} 1060 220 0 1 {name=l56 sig_type=std_logic lab=vssa}
 T {sense side, cm from the divider block: 1 unit, 1/4 of the tail at balance; weak inversion keeps Vgs low for the tail} 1150 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 330 0 0 {name=RDS w=0.5u l=269u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 330 0 0 {name=RDG w=0.5u l=358.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 300 0 1 {name=l57 sig_type=std_logic lab=es}
-C {lab_pin.sym} 1040 360 0 1 {name=l58 sig_type=std_logic lab=ct}
-T {degeneration 140 kOhm: CM crossover below the differential one} 1150 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 360 0 1 {name=l58 sig_type=std_logic lab=er}
+T {degeneration 187 kOhm between the split tails: CM crossover below the differential one, no DC drop at balance} 1150 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MQR1 l=0.5u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 1 {name=l59 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1020 440 0 0 {name=l60 sig_type=std_logic lab=ref}
@@ -116,22 +116,34 @@ C {lab_pin.sym} 1060 630 0 1 {name=l67 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1020 660 0 0 {name=l68 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1060 690 0 1 {name=l69 sig_type=std_logic lab=er}
 C {lab_pin.sym} 1060 660 0 1 {name=l70 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/rppd.sym} 1040 770 0 0 {name=RDR w=0.5u l=89.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 740 0 1 {name=l71 sig_type=std_logic lab=er}
-C {lab_pin.sym} 1040 800 0 1 {name=l72 sig_type=std_logic lab=ct}
-T {degeneration / 3} 1150 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MQT l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 1 {name=l73 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 1020 880 0 0 {name=l74 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 910 0 1 {name=l75 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1060 880 0 1 {name=l76 sig_type=std_logic lab=vssa}
-T {tail 10 uA: all of it to the sense side lifts each top source to 40 uA} 1150 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 990 0 0 {name=MQD l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1020 0 1 {name=l77 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 1020 990 0 0 {name=l78 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 1060 960 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1060 990 0 1 {name=l80 sig_type=std_logic lab=vdda}
-T {diode, top sources mirror it 4x} 1150 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 770 0 0 {name=MQTS l=8u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 740 0 1 {name=l300 sig_type=std_logic lab=es}
+C {lab_pin.sym} 1020 770 0 0 {name=l301 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1060 800 0 1 {name=l302 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1060 770 0 1 {name=l303 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MQTR1 l=8u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 850 0 1 {name=l304 sig_type=std_logic lab=er}
+C {lab_pin.sym} 1020 880 0 0 {name=l305 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1060 910 0 1 {name=l306 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1060 880 0 1 {name=l307 sig_type=std_logic lab=vssa}
+T {sense tail, 1 unit of 2.5 uA at the sinks' density; with both outputs high the reference tail's current also flows through RDG, so each top source reaches 40 uA} 1150 750 0 0 0.2 0.2 {}
+T {reference tail, 3 units: split tails keep the degeneration drop out of the tail's headroom} 1150 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MQTR2 l=8u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 1 {name=l308 sig_type=std_logic lab=er}
+C {lab_pin.sym} 1020 1100 0 0 {name=l309 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1060 1130 0 1 {name=l310 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1060 1100 0 1 {name=l311 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1210 0 0 {name=MQTR3 l=8u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1180 0 1 {name=l312 sig_type=std_logic lab=er}
+C {lab_pin.sym} 1020 1210 0 0 {name=l313 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1060 1240 0 1 {name=l314 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1060 1210 0 1 {name=l315 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1320 0 0 {name=MQD l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1350 0 1 {name=l77 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1020 1320 0 0 {name=l78 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1060 1290 0 1 {name=l79 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1060 1320 0 1 {name=l80 sig_type=std_logic lab=vdda}
+T {diode, top sources mirror it 4x} 1150 1300 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1520 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 0 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 1 {name=l81 sig_type=std_logic lab=outp}
@@ -144,5 +156,8 @@ C {sg13g2_pr/cap_cpara.sym} 1560 220 0 0 {name=CW3 model=cparasitic C=30f spicep
 C {lab_pin.sym} 1560 190 0 1 {name=l85 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 1560 250 0 1 {name=l86 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1560 330 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 300 0 1 {name=l87 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 1560 300 0 1 {name=l87 sig_type=std_logic lab=es}
 C {lab_pin.sym} 1560 360 0 1 {name=l88 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1560 440 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1560 410 0 1 {name=l320 sig_type=std_logic lab=er}
+C {lab_pin.sym} 1560 470 0 1 {name=l321 sig_type=std_logic lab=vssa}
