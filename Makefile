@@ -4,13 +4,16 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CONFIG := signoff/violet_chop.toml
+CORE_CONFIG := signoff/violet_chop_core.toml
 LEAVES := bias input_stage second_stage feedback_divider level_shifter swing_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 BENCHES := closed_loop offset noise loop_gain bias_startup lockup
 CORES ?= $(shell nproc)
+LAYOUT := build/layout/input_stage.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl typ corners mc test
+.PHONY: netlist rtl layout picture typ corners mc core test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -27,6 +30,19 @@ build/rtl/chop_sequencer.vvp: rtl/chop_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/input_stage.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/input_stage.tcl
+	@test -s $@
+
+picture: doc/input_stage_layout.png
+
+doc/input_stage_layout.png: $(LAYOUT) tools/plot_layout.py
+	python3 tools/plot_layout.py $< $@
+
 # RUNS
 # The whole amplifier at typical, both ranges
 typ: netlist
@@ -40,7 +56,14 @@ corners: netlist
 mc: netlist
 	signoff sim $(CONFIG) offset --corner tt -j $(CORES) --out build/mc
 
+# The drawn core's own sign-off, then the offset and phase-margin rows on its
+# extraction. The rows run even after a failed sign-off, and the target then
+# fails with the sign-off's status.
+core: netlist $(LAYOUT)
+	signoff run $(CORE_CONFIG) -j $(CORES); status=$$?; \
+	signoff sim $(CONFIG) offset loop_gain --samples 0 -j $(CORES) --out build/core && exit $$status
+
 # The project's own tests, then the whole sign-off
-test: netlist
+test: netlist $(LAYOUT)
 	python3 -m unittest discover -s tests
 	signoff run $(CONFIG) -j $(CORES)

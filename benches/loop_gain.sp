@@ -28,6 +28,40 @@ xdivider bp bn fbp fbn cm rng rng_b c64_4 c64_4b c64_3 c64_3b c64_2 c64_2b c64_1
 cloadp bp 0 10p
 cloadn bn 0 10p
 
+* HEADROOM COPIES
+* The extraction renumbers the input stage's devices, so its sources and
+* cascodes are measured on copies of equal size. Unit-gain controlled sources
+* give each copy the terminal voltages of its device and load none of them.
+.subckt copy_pmos d g s b w=1u l=1u
+ed dc 0 d 0 1
+eg gc 0 g 0 1
+es sc 0 s 0 1
+eb bc 0 b 0 1
+xm dc gc sc bc sg13_hv_pmos w={w} l={l} ng=1 m=1
+.ends copy_pmos
+.subckt copy_nmos d g s b w=1u l=1u
+ed dc 0 d 0 1
+eg gc 0 g 0 1
+es sc 0 s 0 1
+eb bc 0 b 0 1
+xm dc gc sc bc sg13_hv_nmos w={w} l={l} ng=1 m=1
+.ends copy_nmos
+
+xcopy_mtb1 xamp.xinput.sb xamp.vbp vdda vdda copy_pmos w=50u l=5u
+xcopy_mtb4 xamp.xinput.sb xamp.vbp vdda vdda copy_pmos w=50u l=5u
+xcopy_mtf1 xamp.xinput.sf xamp.vbp vdda vdda copy_pmos w=50u l=5u
+xcopy_mtf4 xamp.xinput.sf xamp.vbp vdda vdda copy_pmos w=50u l=5u
+xcopy_msa1 xamp.xinput.f1 xamp.vbn 0 0 copy_nmos w=25u l=8u
+xcopy_msb1 xamp.xinput.f2 xamp.vbn 0 0 copy_nmos w=25u l=8u
+xcopy_mca xamp.xinput.c1 xamp.vcn xamp.xinput.f1 0 copy_nmos w=10u l=1u
+xcopy_mcb xamp.xinput.c2 xamp.vcn xamp.xinput.f2 0 copy_nmos w=10u l=1u
+xcopy_mn1a xamp.o1 xamp.sa_n xamp.xinput.c1 0 copy_nmos w=5u l=0.5u
+xcopy_mn1b xamp.o2 xamp.sa_n xamp.xinput.c2 0 copy_nmos w=5u l=0.5u
+xcopy_mua xamp.xinput.t1 xamp.vtop vdda vdda copy_pmos w=40u l=4u
+xcopy_mub xamp.xinput.t2 xamp.vtop vdda vdda copy_pmos w=40u l=4u
+xcopy_mp1a xamp.o1 xamp.sa_p xamp.xinput.t1 vdda copy_pmos w=20u l=0.5u
+xcopy_mp1b xamp.o2 xamp.sa_p xamp.xinput.t2 vdda copy_pmos w=20u l=0.5u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -36,16 +70,17 @@ op
 
 * HEADROOM
 * Vds - Vdsat of the current sources and the cascodes that conduct in phase A,
-* in the amplifier and in the bias.
+* in the amplifier and in the bias. The input stage's are read on their copies.
 echo > headroom.txt
-foreach device xinput.xmtb1.nsg13_hv_pmos xinput.xmtb4.nsg13_hv_pmos xinput.xmtf1.nsg13_hv_pmos xinput.xmtf4.nsg13_hv_pmos
-+ xinput.xmsa1.nsg13_hv_nmos xinput.xmsb1.nsg13_hv_nmos xinput.xmca.nsg13_hv_nmos xinput.xmcb.nsg13_hv_nmos
-+ xinput.xmn1a.nsg13_hv_nmos xinput.xmn1b.nsg13_hv_nmos xinput.xmua.nsg13_hv_pmos xinput.xmub.nsg13_hv_pmos
-+ xinput.xmp1a.nsg13_hv_pmos xinput.xmp1b.nsg13_hv_pmos xsecond.xmla1.nsg13_hv_nmos xsecond.xmlb1.nsg13_hv_nmos
-+ xsecond.xmqt.nsg13_hv_nmos xbias.xmp1.nsg13_hv_pmos xbias.xmp3.nsg13_hv_pmos xbias.xmp4.nsg13_hv_pmos
-+ xbias.xmp5.nsg13_hv_pmos xbias.xmp10.nsg13_hv_pmos xbias.xmn3.nsg13_hv_nmos xbias.xmn3c.nsg13_hv_nmos
-+ xbias.xmn7.nsg13_hv_nmos xbias.xmn8.nsg13_hv_nmos
-  set path = "@n.xamp.$device"
+foreach device xcopy_mtb1.xm.nsg13_hv_pmos xcopy_mtb4.xm.nsg13_hv_pmos xcopy_mtf1.xm.nsg13_hv_pmos
++ xcopy_mtf4.xm.nsg13_hv_pmos xcopy_msa1.xm.nsg13_hv_nmos xcopy_msb1.xm.nsg13_hv_nmos xcopy_mca.xm.nsg13_hv_nmos
++ xcopy_mcb.xm.nsg13_hv_nmos xcopy_mn1a.xm.nsg13_hv_nmos xcopy_mn1b.xm.nsg13_hv_nmos xcopy_mua.xm.nsg13_hv_pmos
++ xcopy_mub.xm.nsg13_hv_pmos xcopy_mp1a.xm.nsg13_hv_pmos xcopy_mp1b.xm.nsg13_hv_pmos
++ xamp.xsecond.xmla1.nsg13_hv_nmos xamp.xsecond.xmlb1.nsg13_hv_nmos xamp.xsecond.xmqt.nsg13_hv_nmos
++ xamp.xbias.xmp1.nsg13_hv_pmos xamp.xbias.xmp3.nsg13_hv_pmos xamp.xbias.xmp4.nsg13_hv_pmos
++ xamp.xbias.xmp5.nsg13_hv_pmos xamp.xbias.xmp10.nsg13_hv_pmos xamp.xbias.xmn3.nsg13_hv_nmos
++ xamp.xbias.xmn3c.nsg13_hv_nmos xamp.xbias.xmn7.nsg13_hv_nmos xamp.xbias.xmn8.nsg13_hv_nmos
+  set path = "@n.$device"
   let margin = {$path}[vds] - {$path}[vdss]
   echo "$device $&margin" >> headroom.txt
 end

@@ -327,47 +327,4 @@ C {lab_pin.sym} 2620 800 0 1 {name=l221 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2580 770 0 0 {name=l222 sig_type=std_logic lab=dx_p}
 C {lab_pin.sym} 2620 740 0 1 {name=l223 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 2620 770 0 1 {name=l224 sig_type=std_logic lab=vdda}
-T {WIRE LOADS} 3080 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 3120 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3120 -30 0 1 {name=l225 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3120 30 0 1 {name=l226 sig_type=std_logic lab=vssa}
-T {estimated wire loads} 3230 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3120 110 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3120 80 0 1 {name=l227 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3120 140 0 1 {name=l228 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 220 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3120 190 0 1 {name=l229 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 3120 250 0 1 {name=l230 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 330 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3120 300 0 1 {name=l231 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 3120 360 0 1 {name=l232 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 440 0 0 {name=CW5 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 3120 410 0 1 {name=l233 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 3120 470 0 1 {name=l234 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 550 0 0 {name=CW6 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 3120 520 0 1 {name=l235 sig_type=std_logic lab=sf}
-C {lab_pin.sym} 3120 580 0 1 {name=l236 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 660 0 0 {name=CW7 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 3120 630 0 1 {name=l237 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 3120 690 0 1 {name=l238 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 770 0 0 {name=CW8 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 3120 740 0 1 {name=l239 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 3120 800 0 1 {name=l240 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 880 0 0 {name=CW9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3120 850 0 1 {name=l241 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 3120 910 0 1 {name=l242 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 990 0 0 {name=CW10 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3120 960 0 1 {name=l243 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 3120 1020 0 1 {name=l244 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 1100 0 0 {name=CW11 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3120 1070 0 1 {name=l245 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 3120 1130 0 1 {name=l246 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 1210 0 0 {name=CW12 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3120 1180 0 1 {name=l247 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 3120 1240 0 1 {name=l248 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 1320 0 0 {name=CW13 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3120 1290 0 1 {name=l249 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 3120 1350 0 1 {name=l250 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3120 1430 0 0 {name=CW14 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3120 1400 0 1 {name=l251 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 3120 1460 0 1 {name=l252 sig_type=std_logic lab=vssa}
+T {Wire loads come from the extraction of the drawn layout.} 3080 -120 0 0 0.3 0.3 {}
