@@ -2,13 +2,15 @@ set out build/layout
 file mkdir $out
 drc off
 units microns
-load input_stage_placed
+cellname rename (UNNAMED) input_stage_placed
 
 # Device cells carry no labels, so that only the nets named here reach the extraction.
 set options {m 1 guard 1 doports 0}
 set track_width 0.3
 set trunk_width 0.3
 set shapes {}
+set tracks {}
+set trunks {}
 
 # GEOMETRY
 proc snap {value} {
@@ -45,22 +47,24 @@ proc via3 {x y} {
     via $x $y sg13g2::via3_draw
 }
 
-# Column pitch, half width and half height of a generated device with its guard ring
+# Generator geometry with a guard ring
 proc pitch {l} {
-    return [expr {$l + 0.38}]
+    return [expr {$l + 0.38}] ;# gate to contact centre is 0.19 um
 }
 
 proc half_width {type l nf} {
-    set well [expr {$type eq "p" ? 1.28 : 0.97}]
-    return [expr {$nf * [pitch $l] / 2.0 + $well}]
+    set edge [expr {$type eq "p" ? 1.28 : 0.97}] ;# ring, and well for p
+    return [expr {$nf * [pitch $l] / 2.0 + $edge}]
 }
 
 proc half_height {type w} {
-    set well [expr {$type eq "p" ? 1.36 : 1.05}]
-    return [expr {$w / 2.0 + $well}]
+    set edge [expr {$type eq "p" ? 1.36 : 1.05}]
+    return [expr {$w / 2.0 + $edge}]
 }
 
 # DEVICES
+# The first device of a size makes its cell with the generator; the others
+# are instances of that cell.
 proc device {name type w l nf x y cols gate body} {
     global cell_of options device_list dev
     set generator [expr {$type eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
@@ -97,7 +101,7 @@ proc finger_x {name i} {
 proc gate_y {name side} {
     global dev
     dict with dev($name) {
-        set offset [expr {$w / 2.0 + 0.22}]
+        set offset [expr {$w / 2.0 + 0.22}] ;# poly contact centre
         return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
     }
 }
@@ -105,29 +109,21 @@ proc gate_y {name side} {
 proc ring_x {name side} {
     global dev
     dict with dev($name) {
-        set offset [expr {$nf * [pitch $l] / 2.0 + 0.51}]
+        set offset [expr {$nf * [pitch $l] / 2.0 + 0.51}] ;# ring contact centre
         return [expr {$side eq "left" ? $x - $offset : $x + $offset}]
     }
 }
 
-# Devices abut left to right around xc. An item is "gap WIDTH" or
+# Devices abut left to right around xc. An item is
 # "NAME TYPE W L NF COLUMN-NETS GATE", the column nets from left to right.
 proc row {yc xc body items} {
     set total 0.0
     foreach item $items {
-        if {[lindex $item 0] eq "gap"} {
-            set total [expr {$total + [lindex $item 1]}]
-        } else {
-            lassign $item name type w l nf
-            set total [expr {$total + 2.0 * [half_width $type $l $nf]}]
-        }
+        lassign $item name type w l nf
+        set total [expr {$total + 2.0 * [half_width $type $l $nf]}]
     }
     set left [expr {$xc - $total / 2.0}]
     foreach item $items {
-        if {[lindex $item 0] eq "gap"} {
-            set left [expr {$left + [lindex $item 1]}]
-            continue
-        }
         lassign $item name type w l nf cols gate
         set half [half_width $type $l $nf]
         device $name $type $w $l $nf [expr {$left + $half}] $yc $cols $gate $body
@@ -214,6 +210,7 @@ proc jog {net name y1} {
     lappend shapes [list m3 $net [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]]
 }
 
+# Guard ring to a rail track, with the vias side by side on a Metal2 strap
 proc ring_tie {x y} {
     via1 $x [expr {$y - 0.4}]
     rect m2 [expr {$x - 0.145}] [expr {$y - 0.545}] [expr {$x + 0.145}] [expr {$y + 0.145}]
@@ -453,8 +450,6 @@ well {DF1 MFA1 MFB1 MFB2 MFA2 DF2}
 well {MPXA MP2A MP1A DU1 MUA MUB DU2 MP1B MP2B MPXB}
 
 # TRUNKS
-set tracks {}
-set trunks {}
 set left_vssa [expr {-$x_edge + 2.0}]
 set left_vdda [expr {-$x_edge + 1.0}]
 set right_vssa [expr {$x_edge - 2.0}]
@@ -467,9 +462,11 @@ foreach {net x end} [list ca -1.5 [gate_y SI1N top] cb -0.5 [gate_y SI1N bottom]
         ca_b 0.5 [gate_y SI1P top] cb_b 1.5 [gate_y SI1P bottom]] {
     trunk $net $x 0.0 $end
 }
-trunk ga -17.0 [expr {$y_chop_n - 1.8}] [gate_y MPA1 top]
+# ga and fa run on past their gate track to the length of gb and fb, so the
+# chopper outputs carry equal wire loads for equal charge injection.
+trunk ga -17.0 [expr {$y_chop_n - 1.8}] [gate_y MPB1 bottom]
 trunk gb -17.8 [expr {$y_chop_n - 3.6}] [gate_y MPB1 bottom]
-trunk fa 19.0 [expr {$y_chop_n - 1.8}] [gate_y MFA1 top]
+trunk fa 19.0 [expr {$y_chop_n - 1.8}] [gate_y MFB1 bottom]
 trunk fb 18.2 [expr {$y_chop_n - 3.6}] [gate_y MFB1 bottom]
 trunk sb -24.5 [expr {$y_tail + 16.0}] [expr {$y_pair - 23.0}]
 trunk sf 24.5 [expr {$y_tail - 4.0}] [expr {$y_pair - 23.0}]
