@@ -30,3 +30,15 @@ Circuit
 - At fast_hot the p-steering devices had 33 mV above Vdsat: the second stage's low Vsg put the first-stage outputs within 0.25 V of the top-source drains. The output devices are half as wide, and the p-steering devices twice as wide.
 - At slow_cold the fixed cascodes had 100 mV above Vdsat. The steering gate level von_n is 0.1 V higher (MN5 0.45 um wide).
 - Checking the bias block's own sources and cascodes showed the cascode of the vbn master (MN3C) 36 mV above Vdsat at fast_hot, where the sink's low Vgs leaves it little room above the replica folding node. The vcn diode is wider again (MN4 1.5 um), which lowers the folding node by about 0.1 V at hot corners and leaves at least 114 mV everywhere. loop_gain now includes the bias block's sources and cascodes in its smallest margin.
+
+Layout
+------
+
+The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device generators, each device in its own guard ring. Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. Metal3 runs across each row over the devices and Metal4 runs down the block, with a via wherever a wire crosses a terminal of its own net. The drawn core covers 22,723 um2 and its extraction holds 1.73 pF of wiring capacitance. These failures were met on the way.
+
+- ``magic::gencell`` stopped with "wrong # args" when the parameters were passed as one braced list. It takes them as separate words, so the script expands the list.
+- The kit's via procedures refused every via ("Via2 width must be at least 0.2um"). They read the box in internal units while the script works in microns. The script now switches to internal units around each call.
+- Running the kit's DRC decks on single generated devices gave M2.d on the gate contacts of the short devices. For l of 0.45 to 0.6 um the generator draws each finger's contact with a Metal2 pad of 0.07 to 0.11 um2, under the 0.144 um2 minimum. Every pad now grows away from the channel to at least 0.16 um2. The generator's option to join the gates on Metal2 would put that strip 0.105 um above the source and drain columns, under the 0.21 um Metal2 space, so the fingers are joined on Metal3 instead.
+- LVS refused the schematic at first, because its estimated wire loads (CW1 to CW14) are ideal elements. They are removed, and the extraction now carries the wiring.
+- On the extracted netlist the headroom row was voided. loop_gain read Vds and Vdsat through device paths, and the extraction renumbers the devices (X0, X1, ...). loop_gain now measures copies of the input stage's sources and cascodes whose terminals follow the real nodes through unit-gain controlled sources. On the schematic the copies give the same 153.71 mV at tt as the devices themselves.
+- The first layout loaded the chopper outputs unequally. gb and fb run on to the pairs' bottom gate track, 50 um past the top track that ga and fa end on, and carried 92.4 fF against 89.9 fF. ga and fa now run to the same length, and the four nets carry 96.6 to 97.3 fF.
