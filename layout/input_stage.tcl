@@ -357,7 +357,8 @@ row $y_chop_p $x_group vdda {
 }
 
 # TAILS
-# 50/5 units, 1000 um2 each side, in one common-centroid row (ABBA ABBA)
+# 50/5 units, 1000 um2 each side, in one common-centroid row (ABBA ABBA).
+# The dummies are whole units, tied to vdda.
 row $y_tail 0.0 vdda {
     {DT1 p 50 5 1 {vdda vdda} vdda}
     {MTB1 p 50 5 1 {sb vdda} vbp}
@@ -373,7 +374,8 @@ row $y_tail 0.0 vdda {
 
 # PAIRS
 # 200/0.6 units in 4 fingers: weak inversion at 15 uA, area against flicker.
-# Each pair has its own well, tied to its common source.
+# Each pair has its own well, tied to its common source. The dummies are one
+# finger of a unit, tied to the well.
 row $y_pair -$x_group sb {
     {DB1 p 50 0.6 1 {sb sb} sb}
     {MPA1 p 50 0.6 4 {f1 sb f1 sb f1} ga}
@@ -392,7 +394,8 @@ row $y_pair $x_group sf {
 }
 
 # FOLDING SINKS
-# 25/8 units, 40 uA a side, long L for noise; two rows, common centroid
+# 25/8 units, 40 uA a side, long L for noise; two rows, common centroid.
+# The dummies are whole units, tied to vssa.
 row $y_sink1 0.0 vssa {
     {DS1 n 25 8 1 {vssa vssa} vssa}
     {MSA1 n 25 8 1 {f1 vssa} vbn}
@@ -426,7 +429,8 @@ row $y_steer_n 0.0 vssa {
 
 # TOP SOURCES, STEERING, DUMP
 # 40/4 top sources, 10 uA with the gate from the CMFB; 20/0.5 p switches,
-# wide for a small Vdsat under the top source.
+# wide for a small Vdsat under the top source. DU1 and DU2 are whole top
+# sources, tied to vdda.
 row $y_top 0.0 vdda {
     {MPXA p 20 0.5 1 {vssa t1} dx_p}
     {MP2A p 20 0.5 1 {o2 t1} sb_p}
