@@ -34,7 +34,7 @@ Circuit
 Layout
 ------
 
-The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device generators, each device in its own guard ring. Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. Metal3 runs across each row over the devices and Metal4 runs down the block, with a via wherever a wire crosses a terminal of its own net. The drawn core covers 22,723 um2 and its extraction holds 1.73 pF of wiring capacitance. These failures were met on the way.
+The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device generators, each device in its own guard ring. Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. Metal3 runs across each row over the devices and Metal4 runs down the block, with a via wherever a wire crosses a terminal of its own net. The drawn core covers 22,723 um2 and its extraction holds 1.74 pF of wiring capacitance. These failures were met on the way.
 
 - ``magic::gencell`` stopped with "wrong # args" when the parameters were passed as one braced list. It takes them as separate words, so the script expands the list.
 - The kit's via procedures refused every via ("Via2 width must be at least 0.2um"). They read the box in internal units while the script works in microns. The script now switches to internal units around each call.
