@@ -5,6 +5,8 @@ export PDK := ihp-sg13g2
 
 CONFIG := signoff/violet_chop.toml
 CORE_CONFIG := signoff/violet_chop_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 LEAVES := bias input_stage second_stage feedback_divider level_shifter swing_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -13,7 +15,7 @@ CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc core test
+.PHONY: netlist rtl layout picture typ corners mc crossings core test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -56,6 +58,16 @@ corners: netlist
 mc: netlist
 	signoff sim $(CONFIG) offset --corner tt -j $(CORES) --out build/mc
 
+# Every bench once at each crossing beyond the five corners, recorded in
+# doc/crossings.rst. A crossing whose run fails still gets its log, and the
+# record lists what it lacks.
+crossings: netlist $(LAYOUT)
+	@mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P $$(( ($(CORES) + 1) / 2 )) -I {} sh -c \
+	  'signoff sim benches/crossings.toml $(BENCHES) --corner {} --samples 0 -j 2 --out build/crossings/{} > build/crossings/{}.log 2>&1 || true'
+	python3 tools/crossings_record.py build/crossings "make crossings" $(CROSSINGS) > build/crossings/crossings.rst
+	cp build/crossings/crossings.rst doc/crossings.rst
+
 # The drawn core's own sign-off, then the offset and phase-margin rows on its
 # extraction. The rows run even after a failed sign-off, and the target then
 # fails with the sign-off's status.
@@ -63,7 +75,8 @@ core: netlist $(LAYOUT)
 	signoff run $(CORE_CONFIG) -j $(CORES); status=$$?; \
 	signoff sim $(CONFIG) offset loop_gain --samples 0 -j $(CORES) --out build/core && exit $$status
 
-# The project's own tests, then the whole sign-off
+# The project's own tests, then the whole sign-off of every configuration.
+# Each configuration runs even after another has failed.
 test: netlist $(LAYOUT)
 	python3 -m unittest discover -s tests
-	signoff run $(CONFIG) -j $(CORES)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; exit $$status

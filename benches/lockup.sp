@@ -17,7 +17,14 @@ xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 fixture range_bit = 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* REFERENCE
+* The operating point is the reference, so it is solved to a tighter
+* tolerance than the transient: at reltol=1e-3 the differential output
+* could land 4 mV (3%) from the settled one, outside the 1% band.
+option reltol=1e-6
 op
+option reltol=1e-3
 let final = v(outp) - v(outn)
 let final_cm = (v(outp) + v(outn)) / 2
 tran 100n $&tstop

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure we met while building the first cut, with its cause and the fix.
+Each failure we met while building the amplifier, with its cause and the fix.
 
 Netlisting
 ----------
@@ -20,6 +20,9 @@ Simulation
 - The first CI run lost closed_loop at fast_cold: at 62.46 us a step of up to 100 ns that ended on a clock edge was rejected after the sequencer had already run to that edge, Icarus reported a time reversal, and the transient stopped on 'timestep too small' at the phase buffers. Icarus can't step back, so any rejected step across a sequencer event is a hazard. The transient decks now limit the step to 50 ns; the failing run then passed, for 3% more CPU time. Breakpoints 1 ns before every clock edge also fixed it, for 45% more.
 - In ngspice's control language ``>`` in a ``let`` is an output redirect. The decks use ``gt`` and ``lt``.
 - The bias start-up bench took its final current from an operating point at time zero of the supply ramp, where the supply is 0 V, and got -1.76 mA. The supply source now has a DC value for the operating point.
+- At the crossing of slow MOS at -20 C and 3.6 V the noise bench's operating point failed through gmin stepping, source stepping and the transient operating point, with every node at nan. It held two amplifiers, one with a noiseless bridge and one with the 2 kOhm. It now holds one, and the bridge resistors are made noisy with ``alter`` between the two analyses, which share one operating point.
+- With the core extracted the same failure came back at slow MOS, bcs passives and -20 C, and ``optran`` from zero failed too. The ``gminfactor=3 itl6=1000`` options of the first cut were the cause there. With ngspice's own gmin and source stepping and ``itl1=1000`` every operating point of noise, loop_gain, lockup and offset converged at the five corners and the six crossings.
+- The lock-up bench then gave 160 us at slow_cold, the whole run. Its reference is the operating point, and at reltol=1e-3 the differential output landed 4 mV (3%) from the settled 128 mV, outside the 1% band. The operating point is now solved at reltol=1e-6 and the transient at 1e-3.
 
 Circuit
 -------
