@@ -17,8 +17,9 @@ class CrossingsRecord(unittest.TestCase):
         self.assertEqual(rows["offset"][:3], ("met on the schematic", "1.5", "uV"))
         self.assertEqual(rows["headroom"][0], "missed on the schematic")
         self.assertIsNone(rows["noise"][1])
-        self.assertEqual(len(failures), 1)
+        self.assertEqual(len(failures), 2)
         self.assertTrue(failures[0].startswith("noise: ngspice"))
+        self.assertTrue(failures[1].startswith("closed_loop: ngspice: doAnalyses"))
 
     def test_table_marks_each_crossing(self):
         text = crossings_record.record(LOGS, ["ss_hot", "ff_cold"], "make crossings", "2026-01-01")

@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 JUDGED = re.compile(r"^(\S+) (\S*) ?\((.*?)\) at (\S+)")
-FIGURES = re.compile(r"^(\w+) (\S+)( ramp=\S+)?: (.*)$")
+RUN = re.compile(r"^(\w+) (\S+)( ramp=\S+)?: (.*)$")
+FIGURES = re.compile(r"^\w+=\S+(, \w+=\S+)*$")
 
 # Cases that earlier crossing runs found and that were mended before the run
 # recorded; each stays in the record with its fix.
@@ -54,8 +55,8 @@ def read_log(path, crossing):
                 raise RecordError(f"{path}: '{value}' in '{line}' is not a number") from None
             rows[name] = (status, value, unit, limit)
             continue
-        match = FIGURES.match(line)
-        if match and match.group(2) == crossing and "=" not in match.group(4).split(",")[0]:
+        match = RUN.match(line)
+        if match and match.group(2) == crossing and not FIGURES.match(match.group(4)):
             failures.append(f"{match.group(1)}{match.group(3) or ''}: {match.group(4)}")
     if not rows:
         raise RecordError(f"{path} holds no row of the specification")
@@ -111,7 +112,7 @@ def record(folder, crossings, command, day):
     if not misses and not failures:
         lines.append("Every row was measured and met at every crossing.")
     for crossing, name, (status, value, unit, rest) in misses:
-        detail = f"{value} {unit} against {rest}" if value is not None else rest
+        detail = f"{value} {unit} against {rest}" if value is not None else rest.split(":")[0]
         lines.append(f"- {name} at {crossing}, {status}: {detail}")
     for crossing, text in failures:
         lines.append(f"- run at {crossing}, {text}")
