@@ -14,9 +14,7 @@ def figures(folder):
     end, period, ramp, stride, grid = (given[name] for name in ("end_time", "period", "ramp_end", "stride", "grid"))
 
     def gain(output):
-        wave = measure.column(table, output)
-        before = measure.average(time, wave, end - 3 * period, end - 2 * period)
-        after = measure.average(time, wave, end - period, end)
+        before, after = measure.step_levels(time, measure.column(table, output), end - 2 * period, end, period)
         return after, (after - before) / BRIDGE_STEP
 
     final64, gain64 = gain("out64")

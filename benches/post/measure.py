@@ -87,6 +87,13 @@ def average(times, values, start, stop):
     return area / (stop - start)
 
 
+def step_levels(times, values, step_time, end, period):
+    """One-period averages of a step response: the one ending at step_time and the one ending at end."""
+    if not end - period >= step_time:
+        raise MeasureError(f"the last period before {end:.6g} s starts before the step at {step_time:.6g} s")
+    return average(times, values, step_time - period, step_time), average(times, values, end - period, end)
+
+
 def peak_to_peak(times, values, start, stop):
     _, v = _window(times, values, start, stop)
     return max(v) - min(v)
