@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 BENCHES := closed_loop offset noise loop_gain bias_startup lockup
 CORES ?= $(shell nproc)
 
-.PHONY: netlist rtl typ corners mc test
+.PHONY: netlist rtl typ corners mc trim mc-trim test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -39,6 +39,21 @@ corners: netlist
 # The fixed-seed mismatch run of the offset and ripple rows
 mc: netlist
 	signoff sim $(CONFIG) offset --corner tt -j $(CORES) --out build/mc
+
+# Pick both trim codes at tt and commit them to the fixture
+trim: netlist
+	signoff sim $(CONFIG) trim --corner tt --out build/trim
+	python3 tools/commit_trim_codes.py build/trim/spec/trim/tt/command.log benches/fixture.inc
+
+# Trim each mismatch sample at tt, hold its codes at every corner, record it in doc/mc_trim.rst (outside CI)
+mc-trim: netlist
+	rm -rf build/mc_trim
+	mkdir -p build/mc_trim
+	date +%s > build/mc_trim/start
+	-signoff sim benches/mc_trim.toml mc_pick --corner tt -j $(CORES) --out build/mc_trim/pick
+	-signoff sim benches/mc_trim.toml mc_hold -j $(CORES) --out build/mc_trim/hold
+	date +%s > build/mc_trim/end
+	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
 
 # The project's own tests, then the whole sign-off
 test: netlist

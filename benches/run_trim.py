@@ -1,0 +1,158 @@
+"""The trim bench: picks both trim codes of one circuit at its corner, or holds codes picked earlier."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+FAILED_RUN = ("Error", "aborted", "could not be simulated")
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as name:
+            raise measure.MeasureError(f"{name} is not set: run this through signoff") from None
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.count = 0
+
+        # $ROOT is not substituted in a command's own decks
+        drive = (ROOT / "benches" / "sequencer_drive.inc").read_text().replace("$ROOT", str(ROOT))
+        (self.folder / "sequencer_drive.inc").write_text(drive)
+        self.includes = [
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'spice' / 'violet_chop.spice'}",
+            f".include {self.folder / 'sequencer_drive.inc'}",
+            f".include {ROOT / 'benches' / 'fixture.inc'}",
+        ]
+
+    def simulate(self, name, template, parameters=()):
+        """Runs one deck from a template in its own folder and returns that folder."""
+        run = self.folder / name
+        run.mkdir(exist_ok=True)
+        title, *body = (ROOT / "benches" / template).read_text().splitlines()
+        lines = [title, *self.includes, *parameters, *body]
+        (run / "deck.sp").write_text("\n".join(lines) + "\n")
+        with open(run / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        with open(run / "ngspice.log", errors="replace") as log:
+            failed = [line.strip() for line in log if any(mark in line for mark in FAILED_RUN)]
+        if done.returncode or failed:
+            reason = failed[0] if failed else f"ngspice exited with {done.returncode}"
+            raise measure.MeasureError(f"{run / 'ngspice.log'}: {reason}")
+        return run
+
+    def held(self):
+        return trim.held_sweep(self.simulate("held", "trim_held.sp") / "held.txt")
+
+    def chopped(self, codes):
+        self.count += 1
+        parameters = [f".param trial64 = {codes['64']}", f".param trial8 = {codes['8']}"]
+        run = self.simulate(f"chopped_{self.count}_{codes['64']}_{codes['8']}", "trim_chopped.sp", parameters)
+        return trim.chopped_run(run)
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def pick(bench, nominal_run):
+    held_gains, held_levels = bench.held()
+    chopped = {}
+
+    def chop(codes):
+        gains, levels = bench.chopped(codes)
+        trim.check_same_draw(held_levels, levels, codes)
+        chopped[codes["64"], codes["8"]] = gains
+        return gains
+
+    codes, runs = trim.search(held_gains, chop, trim.held_start(held_gains))
+    final = chopped[codes["64"], codes["8"]]
+    figures = {f"code{name}": codes[name] for name in trim.NOMINAL}
+    for name, nominal in trim.NOMINAL.items():
+        figures[f"residual{name}_pct"] = trim.error_pct(final[name], nominal)
+    if nominal_run:
+        middle = {name: trim.MIDDLE for name in trim.NOMINAL}
+        if (trim.MIDDLE, trim.MIDDLE) not in chopped:
+            chop(middle)
+        for name, nominal in trim.NOMINAL.items():
+            figures[f"code16_error{name}_pct"] = trim.error_pct(chopped[trim.MIDDLE, trim.MIDDLE][name], nominal)
+    for name, nominal in trim.NOMINAL.items():
+        figures[f"held16_error{name}_pct"] = trim.error_pct(held_gains[name][trim.MIDDLE], nominal)
+    for name, nominal in trim.NOMINAL.items():
+        figures[f"step{name}_pct"] = trim.step_pct(held_gains[name], nominal)
+    figures["codes_at_end"] = sum(code in (0, trim.CODES - 1) for code in codes.values())
+    figures["chopped_runs"] = len(chopped) if nominal_run else len(runs)
+    if nominal_run:
+        committed = trim.committed_codes(ROOT / "benches" / "fixture.inc")
+        figures["codes_moved"] = sum(abs(codes[name] - committed[name]) for name in trim.NOMINAL)
+    return figures
+
+
+def hold(bench, codes_folder):
+    given = measure.settings(codes_folder / f"seed_{bench.seed}.txt")
+    codes = {}
+    for name in trim.NOMINAL:
+        code = given[f"code{name}"]
+        if code != int(code) or not 0 <= code < trim.CODES:
+            raise measure.MeasureError(f"seed {bench.seed}: code{name} = {code:g} is not a trim code")
+        codes[name] = int(code)
+    gains, _ = bench.chopped(codes)
+    figures = {f"code{name}": codes[name] for name in trim.NOMINAL}
+    for name, nominal in trim.NOMINAL.items():
+        figures[f"gain{name}_error_pct"] = trim.error_pct(gains[name], nominal)
+    return figures
+
+
+def write_figures(path, figures):
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", type=Path, help="write each sample's picks to RECORD/codes/seed_N.txt")
+    parser.add_argument("--hold", type=Path, help="run at the codes in HOLD/codes/seed_N.txt, results in HOLD/held")
+    options = parser.parse_args()
+    shared = options.record or options.hold
+    outcome = None
+    try:
+        bench = Bench()
+        if shared and not bench.seed:
+            raise measure.MeasureError("--record and --hold need a mismatch sample (SIGNOFF_SEED)")
+        if options.hold:
+            outcome = ROOT / options.hold / "held" / f"seed_{bench.seed}_{bench.corner}"
+            figures = hold(bench, ROOT / options.hold / "codes")
+        else:
+            if options.record:
+                outcome = ROOT / options.record / "codes" / f"seed_{bench.seed}"
+            figures = pick(bench, nominal_run=not options.record)
+        figures["cpu_min"] = cpu_minutes()
+    except (measure.MeasureError, OSError) as error:
+        if outcome:
+            outcome.parent.mkdir(parents=True, exist_ok=True)
+            outcome.with_suffix(".failed").write_text(f"{error}\n")
+        sys.exit(f"trim: {error}")
+    if outcome:
+        outcome.parent.mkdir(parents=True, exist_ok=True)
+        outcome.with_suffix(".failed").unlink(missing_ok=True)
+        write_figures(outcome.with_suffix(".txt"), figures)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

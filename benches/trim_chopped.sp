@@ -1,0 +1,57 @@
+violet-chop trim: chopped gain of both ranges at one pair of codes
+* The trim command puts the kit, the cells, the SPICE levels above them and
+* the codes under trial (trial64, trial8) below the title line.
+.option klu
+
+* TIMING
+* From the operating point in phase A, chopping starts at the reset release.
+* The output average settles within a quarter of a chop period, so the before
+* window starts half a period after the first full cycle. The after window
+* starts one period after the step, as in closed_loop.
+.param tclk = {1 / 1.2288e6}
+.param tedge = {tclk / 4}
+.param tchop = {32 * tclk}
+.param trelease = {tedge + 2.5 * tclk}
+.param tstep = {tedge + 4 * tclk + 1.5 * tchop}
+.param tend = {tstep + 2 * tchop}
+.csparam tchop = {tchop}
+.csparam tstep = {tstep}
+.csparam tend = {tend}
+.csparam tstop = {tend + 1u}
+
+* WINDOW EDGES
+vtick tick 0 pulse(0 1 {tedge} 1n 1n {2 * tclk} {4 * tclk})
+rtick tick 0 1k
+
+* SUPPLIES AND BRIDGE STEP
+vdda64 vdda64 0 {vdd}
+vdda8 vdda8 0 {vdd}
+vddd vddd 0 {vddd}
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
+vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
+
+* SEQUENCER AND AMPLIFIERS
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
++ chop_a chop_b steer_a steer_b dump phase_buffers
+x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump fixture range_bit = 1
++ code64 = {trial64} code8 = {trial8}
+x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump fixture range_bit = 0
++ code64 = {trial64} code8 = {trial8}
+.nodeset v(outp64) = {vdd / 2} v(outn64) = {vdd / 2} v(outp8) = {vdd / 2} v(outn8) = {vdd / 2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp64 outn64 outp8 outn8
+tran 50n $&tstop
+let out64 = v(outp64) - v(outn64)
+let out8 = v(outp8) - v(outn8)
+wrdata chopped.txt out64 out8
+let step_time = tstep
+let end_time = tend
+let period = tchop
+print step_time end_time period > settings.txt
+.endc
+.end

@@ -1,0 +1,2 @@
+* TRIM CODES
+.param trim64_code = 17
