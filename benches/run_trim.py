@@ -80,7 +80,7 @@ def pick(bench, nominal_run):
         chopped[codes["64"], codes["8"]] = gains
         return gains
 
-    codes, runs = trim.search(held_gains, chop, trim.held_start(held_gains))
+    codes, _ = trim.search(held_gains, chop, trim.held_start(held_gains))
     final = chopped[codes["64"], codes["8"]]
     figures = {f"code{name}": codes[name] for name in trim.NOMINAL}
     for name, nominal in trim.NOMINAL.items():
@@ -96,7 +96,7 @@ def pick(bench, nominal_run):
     for name, nominal in trim.NOMINAL.items():
         figures[f"step{name}_pct"] = trim.step_pct(held_gains[name], nominal)
     figures["codes_at_end"] = sum(code in (0, trim.CODES - 1) for code in codes.values())
-    figures["chopped_runs"] = len(chopped) if nominal_run else len(runs)
+    figures["chopped_runs"] = bench.count
     if nominal_run:
         committed = trim.committed_codes(ROOT / "benches" / "fixture.inc")
         figures["codes_moved"] = sum(abs(codes[name] - committed[name]) for name in trim.NOMINAL)

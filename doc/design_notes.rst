@@ -31,3 +31,13 @@ Circuit
 - At slow_cold the fixed cascodes had 100 mV above Vdsat. The steering gate level von_n is 0.1 V higher (MN5 0.45 um wide).
 - Checking the bias block's own sources and cascodes showed the cascode of the vbn master (MN3C) 36 mV above Vdsat at fast_hot, where the sink's low Vgs leaves it little room above the replica folding node. The vcn diode is wider again (MN4 1.5 um), which lowers the folding node by about 0.1 V at hot corners and leaves at least 114 mV everywhere. loop_gain now includes the bias block's sources and cascodes in its smallest margin.
 - At the crossing of slow MOS with bcs passives (85 C, 3.0 V) the CMFB tail had 80 mV above Vdsat. The low rppd raises the beta-multiplier current there, so both the tail's Vdsat and the sense devices' Vgs grow, and the shared tail also carried the 0.35 V drop of the degeneration resistors. The tail is now split into a sense unit and three reference units at the sinks' density, with one 187 kOhm resistor between the two source nodes. At balance no current flows in it, so the tails keep 0.48 V at that crossing. The common-mode margin and the lock-up recovery are unchanged (69.0 deg and 14.4 us at tt).
+
+Trim
+----
+
+- The first held-phase search set each code with ``alterparam`` and ``reset`` and solved a cold operating point per code. At tt the operating point at code 31 failed through gmin and source stepping, and under mismatch (seed 2) the cold start with the 2 mV step failed at code 16 as well. The held deck now runs one DC sweep of an index that visits every code without and then with the step, so that each point starts from its neighbour's solution. Each index step moves the code by one or flips only its top bit, and only the first point (code 16, no signal) starts cold, as the closed_loop and offset runs do. The sweep of all 64 points takes 25 s of CPU for both amplifiers.
+- A command bench's netlist holds only the cells in its ``cell`` key, so the kit's sg13g2_buf_1 of the phase buffers was missing. It is listed in the trim bench's ``cell`` key.
+- signoff reads every line of a command's output with an equals sign as a figure. The trim command sends the ngspice output to a log in each run's folder and prints only its figures.
+- Mismatch in ngspice is drawn per device in the order the devices are expanded, so a second amplifier ahead of the first, or buffers left out of one deck, would give the same seed another draw. The held and chopped decks therefore place the phase buffers, the gain-64 amplifier and the gain-8 amplifier in the same order, and every chopped run of a search checks that its amplifiers start within 10 uV of the output that the held sweep found at the same codes. With seed 2 the two agree to 1e-11 V, and another draw moves them by about a millivolt.
+- The static pins took their codes from the two global parameters only, so one deck could not hold its two amplifiers at different trial codes. The fixture now passes code64 and code8 down to the pins, with the committed codes as defaults, so the other benches are unchanged.
+- With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.

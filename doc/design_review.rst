@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - The fb chopper loads each tap like 1/(4 f C), which raises the gain at gain 8 by about 0.25% per pF.
      - serious
      - Kept in the gain budget. At code 16 the closed-loop gain is within 0.01% of nominal in both ranges at tt, so code 16 needs no shift yet.
-     - Now: gain_error_g8 at every corner. Later: the trim run prints the error at code 16.
+     - Now: gain_error_g8 at every corner, and the trim bench at tt, which prints the chopped and the held-phase error at code 16. At tt they are +0.0099% and +0.0099% at gain 8 and +0.0072% and +0.0074% at gain 64, so the chopper's load moves the gain by far less than a code step in this design.
    * - 5
      - With small sinks and no flicker term, noise at slow_hot reaches 28 to 31 nV/rtHz.
      - serious

@@ -1,6 +1,5 @@
 """Tests of the trim search and its measurements, on signals with known answers."""
 
-import math
 import os
 import sys
 import tempfile

@@ -3,7 +3,6 @@
 
 import argparse
 import datetime
-import math
 import sys
 from pathlib import Path
 

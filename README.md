@@ -80,6 +80,20 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 | Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
 | Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.4 | 19.9 | 10.3 | 12.4 | lockup |
 
+### Trim
+
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` on the schematic, not yet from a CI run.
+
+| Figure | Limit | tt | Bench |
+|---|---|---|---|
+| Codes picked, gain 64 / gain 8 | as committed (project row) | 16 / 16 | trim |
+| Residual gain error at the picked codes, gain 64 / gain 8 (%) | -0.05 to 0.05 (project rows) | +0.0072 / +0.0099 | trim |
+| Chopped gain error at code 16, gain 64 / gain 8 (%) | | +0.0072 / +0.0099 | trim |
+| Held-phase gain error at code 16, gain 64 / gain 8 (%) | | +0.0074 / +0.0099 | trim |
+| Gain change per code, mean of codes 0 to 31, gain 64 / gain 8 (%) | | 0.0500 / 0.0500 | trim |
+
+MC_TRIM_SUMMARY
+
 The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. The ripple stretch row is unmet: there is no ripple-reduction loop, and sink mismatch sets the first-stage offset that the chopper turns into ripple.
@@ -93,7 +107,7 @@ make typ     # the whole amplifier at typical in both ranges (closed_loop at tt)
 make test    # the project's tests, then signoff run on signoff/violet_chop.toml
 ```
 
-`make corners` runs every bench at every corner and `make mc` the fixed-seed mismatch run of the offset bench. `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer) and runs `make test`.
+`make corners` runs every bench at every corner and `make mc` the fixed-seed mismatch run of the offset bench. `make trim` picks both trim codes at tt and commits them to the fixture. `make mc-trim` trims each of the 20 mismatch samples at tt, holds its codes at the other corners and writes the record Trim under mismatch; it runs outside CI. `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer) and runs `make test`.
 
 The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Python 3 and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
@@ -109,9 +123,11 @@ CPU time of each bench at tt on one core of this machine, from `signoff sim` run
 | loop_gain | an operating point and four AC sweeps | 1.1 min |
 | lockup | an operating point and 160 us held in phase A | 0.9 min |
 | bias_startup | the bias alone, for both ramps | 10 s |
+| trim | a DC sweep of two amplifiers over every code (25 s), then one chopped run of two amplifiers over 94 us for each pair of codes tried (4.4 min); one pair at tt | 4.9 min |
 | CI, `bash .ci/run` | netlists, tests and `signoff run`, wall time on 8 cores | 20 min (1203 s) |
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the run that covers each finding.
 - doc/design_notes.rst: each design failure met so far, with its cause and fix.
+- doc/mc_trim.rst: the record of `make mc-trim`, written by tools/write_mc_trim_record.py.
