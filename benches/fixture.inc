@@ -17,27 +17,26 @@ rneg neg inn 1k noisy = {noisy}
 * STATIC PINS
 * Strapped to vddd or vssa, so they follow vddd when it ramps.
 .subckt static_pins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0
-+ trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 range_bit = 1 code64 = 16 code8 = 16
++ trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 range_bit = 1
 erange range vssa vddd vssa {range_bit}
-e64_4 trim64_4 vssa vddd vssa {floor(code64 / 16) - 2 * floor(code64 / 32)}
-e64_3 trim64_3 vssa vddd vssa {floor(code64 / 8) - 2 * floor(code64 / 16)}
-e64_2 trim64_2 vssa vddd vssa {floor(code64 / 4) - 2 * floor(code64 / 8)}
-e64_1 trim64_1 vssa vddd vssa {floor(code64 / 2) - 2 * floor(code64 / 4)}
-e64_0 trim64_0 vssa vddd vssa {code64 - 2 * floor(code64 / 2)}
-e8_4 trim8_4 vssa vddd vssa {floor(code8 / 16) - 2 * floor(code8 / 32)}
-e8_3 trim8_3 vssa vddd vssa {floor(code8 / 8) - 2 * floor(code8 / 16)}
-e8_2 trim8_2 vssa vddd vssa {floor(code8 / 4) - 2 * floor(code8 / 8)}
-e8_1 trim8_1 vssa vddd vssa {floor(code8 / 2) - 2 * floor(code8 / 4)}
-e8_0 trim8_0 vssa vddd vssa {code8 - 2 * floor(code8 / 2)}
+e64_4 trim64_4 vssa vddd vssa {floor(trim64_code / 16) - 2 * floor(trim64_code / 32)}
+e64_3 trim64_3 vssa vddd vssa {floor(trim64_code / 8) - 2 * floor(trim64_code / 16)}
+e64_2 trim64_2 vssa vddd vssa {floor(trim64_code / 4) - 2 * floor(trim64_code / 8)}
+e64_1 trim64_1 vssa vddd vssa {floor(trim64_code / 2) - 2 * floor(trim64_code / 4)}
+e64_0 trim64_0 vssa vddd vssa {trim64_code - 2 * floor(trim64_code / 2)}
+e8_4 trim8_4 vssa vddd vssa {floor(trim8_code / 16) - 2 * floor(trim8_code / 32)}
+e8_3 trim8_3 vssa vddd vssa {floor(trim8_code / 8) - 2 * floor(trim8_code / 16)}
+e8_2 trim8_2 vssa vddd vssa {floor(trim8_code / 4) - 2 * floor(trim8_code / 8)}
+e8_1 trim8_1 vssa vddd vssa {floor(trim8_code / 2) - 2 * floor(trim8_code / 4)}
+e8_0 trim8_0 vssa vddd vssa {trim8_code - 2 * floor(trim8_code / 2)}
 .ends static_pins
 
 * AMPLIFIER IN ITS FIXTURE
 * 10 pF on each output stands for the ADC buffer that follows.
 .subckt fixture vdda vssa vddd sig outp outn chop_a chop_b steer_a steer_b dump range_bit = 1 bridge_noise = 1
-+ code64 = {trim64_code} code8 = {trim8_code}
 xbridge vdda vssa sig inp inn bridge noisy = {bridge_noise}
 xpins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
-+ static_pins range_bit = {range_bit} code64 = {code64} code8 = {code8}
++ static_pins range_bit = {range_bit}
 xdut vdda vssa vddd inp inn outp outn chop_a chop_b steer_a steer_b dump range
 + trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 violet_chop
 cloadp outp vssa 10p

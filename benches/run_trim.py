@@ -76,7 +76,7 @@ def pick(bench, nominal_run):
 
     def chop(codes):
         gains, levels = bench.chopped(codes)
-        trim.check_same_draw(held_levels, levels, codes)
+        trim.check_same_draw(held_levels, levels, {name: trim.MIDDLE for name in trim.NOMINAL})
         chopped[codes["64"], codes["8"]] = gains
         return gains
 

@@ -19,6 +19,40 @@ violet-chop trim: chopped gain of both ranges at one pair of codes
 .csparam tend = {tend}
 .csparam tstop = {tend + 1u}
 
+* TRIAL PINS
+* The operating point is solved at code 16 in both ranges, and the pins move to
+* the trial codes 50 ns later, still in phase A. A cold operating point at
+* other codes failed under mismatch (seed 10 at codes 18 and 11), as in the held
+* sweep. Without signal the outputs hardly move when the code changes.
+.param tcode = 50n
+.subckt trial_pins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0
++ trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 range_bit = 1 code64 = 16 code8 = 16
+erange range vssa vddd vssa {range_bit}
+v64_4 trim64_4 vssa pwl(0 {vddd} {tcode} {vddd} {tcode + 10n} {vddd * (floor(code64 / 16) - 2 * floor(code64 / 32))})
+v64_3 trim64_3 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (floor(code64 / 8) - 2 * floor(code64 / 16))})
+v64_2 trim64_2 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (floor(code64 / 4) - 2 * floor(code64 / 8))})
+v64_1 trim64_1 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (floor(code64 / 2) - 2 * floor(code64 / 4))})
+v64_0 trim64_0 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (code64 - 2 * floor(code64 / 2))})
+v8_4 trim8_4 vssa pwl(0 {vddd} {tcode} {vddd} {tcode + 10n} {vddd * (floor(code8 / 16) - 2 * floor(code8 / 32))})
+v8_3 trim8_3 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (floor(code8 / 8) - 2 * floor(code8 / 16))})
+v8_2 trim8_2 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (floor(code8 / 4) - 2 * floor(code8 / 8))})
+v8_1 trim8_1 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (floor(code8 / 2) - 2 * floor(code8 / 4))})
+v8_0 trim8_0 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (code8 - 2 * floor(code8 / 2))})
+.ends trial_pins
+
+* TRIAL FIXTURE
+* The fixture with trial pins, its mismatched devices in the fixture's order.
+.subckt trial_fixture vdda vssa vddd sig outp outn chop_a chop_b steer_a steer_b dump range_bit = 1
++ code64 = 16 code8 = 16
+xbridge vdda vssa sig inp inn bridge
+xpins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
++ trial_pins range_bit = {range_bit} code64 = {code64} code8 = {code8}
+xdut vdda vssa vddd inp inn outp outn chop_a chop_b steer_a steer_b dump range
++ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 violet_chop
+cloadp outp vssa 10p
+cloadn outn vssa 10p
+.ends trial_fixture
+
 * WINDOW EDGES
 vtick tick 0 pulse(0 1 {tedge} 1n 1n {2 * tclk} {4 * tclk})
 rtick tick 0 1k
@@ -34,9 +68,9 @@ vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
 xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
 + chop_a chop_b steer_a steer_b dump phase_buffers
-x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump fixture range_bit = 1
+x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump trial_fixture range_bit = 1
 + code64 = {trial64} code8 = {trial8}
-x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump fixture range_bit = 0
+x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump trial_fixture range_bit = 0
 + code64 = {trial64} code8 = {trial8}
 .nodeset v(outp64) = {vdd / 2} v(outn64) = {vdd / 2} v(outp8) = {vdd / 2} v(outn8) = {vdd / 2}
 

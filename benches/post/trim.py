@@ -74,10 +74,10 @@ def chopped_run(folder):
 
 
 def check_same_draw(held_levels, chopped_levels, codes):
-    """Fail unless each chopped amplifier starts where the held sweep had it at the same code.
+    """Fail unless each chopped amplifier starts where the held sweep had it at the same codes.
 
-    Both decks hold phase A at their operating point, so a difference means the
-    two runs drew different mismatch or set different codes.
+    Both decks solve their operating point in phase A without signal, so a
+    difference means that the two runs drew different mismatch.
     """
     for name, code in codes.items():
         difference = chopped_levels[name] - held_levels[name][code]
