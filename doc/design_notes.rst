@@ -38,6 +38,6 @@ Trim
 - The first held-phase search set each code with ``alterparam`` and ``reset`` and solved a cold operating point per code. At tt the operating point at code 31 failed through gmin and source stepping, and under mismatch (seed 2) the cold start with the 2 mV step failed at code 16 as well. The held deck now runs one DC sweep of an index that visits every code without and then with the step, so that each point starts from its neighbour's solution. Each index step moves the code by one or flips only its top bit, and only the first point (code 16, no signal) starts cold, as the closed_loop and offset runs do. The sweep of all 64 points takes 25 s of CPU for both amplifiers.
 - A command bench's netlist holds only the cells in its ``cell`` key, so the kit's sg13g2_buf_1 of the phase buffers was missing. It is listed in the trim bench's ``cell`` key.
 - signoff reads every line of a command's output with an equals sign as a figure. The trim command sends the ngspice output to a log in each run's folder and prints only its figures.
-- Mismatch in ngspice is drawn per device in the order the devices are expanded, so a second amplifier ahead of the first, or buffers left out of one deck, would give the same seed another draw. The held and chopped decks therefore place the phase buffers, the gain-64 amplifier and the gain-8 amplifier in the same order, and every chopped run of a search checks that its amplifiers start within 10 uV of the output that the held sweep found at the same codes. With seed 2 the two agree to 1e-11 V, and another draw moves them by about a millivolt.
-- The static pins took their codes from the two global parameters only, so one deck could not hold its two amplifiers at different trial codes. The fixture now passes code64 and code8 down to the pins, with the committed codes as defaults, so the other benches are unchanged.
+- Mismatch in ngspice is drawn per device in the order the devices are expanded, so a second amplifier ahead of the first, or buffers left out of one deck, would give the same seed another draw. The held and chopped decks therefore place the phase buffers, the gain-64 amplifier and the gain-8 amplifier in the same order, and every chopped run checks that its amplifiers start within 10 uV of the output that the held sweep found at code 16, where both decks solve their operating point. With seed 2 the two agree to 1e-11 V, and another draw moves them by about a millivolt.
+- The first mismatch run of the pick step lost seed 10: the chopped deck solved a cold operating point at the trial codes (18 and 11), and it failed through gmin stepping, source stepping and the transient operating point. The chopped deck now solves its operating point at code 16 in both ranges and moves the pins to the trial codes 50 ns later, still in phase A and without signal, where the outputs hardly move. Its amplifiers keep the fixture's bridge, load and device order. closed_loop and the other benches still solve a cold operating point at the committed codes, which is safe while both are 16. If make trim ever commits other codes, their operating points must be checked at every corner.
 - With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.

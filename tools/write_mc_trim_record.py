@@ -138,7 +138,7 @@ def document(folder, command, seeds):
         "same deck at the same codes and draw. It is not run a second time.",
         "- Every deck places the phase buffers and the two amplifiers in the same order, so a seed draws the same "
         "mismatch in the held sweep, in each chopped run and at every corner. Each chopped run of the pick step "
-        "checks that its amplifiers start from the operating point that the held sweep found at the same codes.",
+        "checks that its amplifiers start from the operating point that the held sweep found at code 16.",
         "",
         "Run",
         "---",
