@@ -27,6 +27,7 @@ class Bench:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.count = 0
+        self.nodesets = []
 
         # $ROOT is not substituted in a command's own decks
         drive = (ROOT / "benches" / "sequencer_drive.inc").read_text().replace("$ROOT", str(ROOT))
@@ -56,11 +57,13 @@ class Bench:
         return run
 
     def held(self):
-        return trim.held_sweep(self.simulate("held", "trim_held.sp") / "held.txt")
+        run = self.simulate("held", "trim_held.sp")
+        self.nodesets = trim.nodesets(run / "held_op.txt")
+        return trim.held_sweep(run / "held.txt")
 
     def chopped(self, codes):
         self.count += 1
-        parameters = [f".param trial64 = {codes['64']}", f".param trial8 = {codes['8']}"]
+        parameters = [f".param trial64 = {codes['64']}", f".param trial8 = {codes['8']}", *self.nodesets]
         run = self.simulate(f"chopped_{self.count}_{codes['64']}_{codes['8']}", "trim_chopped.sp", parameters)
         return trim.chopped_run(run)
 
@@ -111,7 +114,9 @@ def hold(bench, codes_folder):
         if code != int(code) or not 0 <= code < trim.CODES:
             raise measure.MeasureError(f"seed {bench.seed}: code{name} = {code:g} is not a trim code")
         codes[name] = int(code)
-    gains, _ = bench.chopped(codes)
+    _, held_levels = bench.held()
+    gains, levels = bench.chopped(codes)
+    trim.check_same_draw(held_levels, levels, {name: trim.MIDDLE for name in trim.NOMINAL})
     figures = {f"code{name}": codes[name] for name in trim.NOMINAL}
     for name, nominal in trim.NOMINAL.items():
         figures[f"gain{name}_error_pct"] = trim.error_pct(gains[name], nominal)

@@ -1,6 +1,7 @@
 violet-chop trim: chopped gain of both ranges at one pair of codes
-* The trim command puts the kit, the cells, the SPICE levels above them and
-* the codes under trial (trial64, trial8) below the title line.
+* The trim command puts the kit, the cells, the SPICE levels above them, the
+* codes under trial (trial64, trial8) and the held sweep's operating point as a
+* nodeset below the title line.
 .option klu
 
 * TIMING
@@ -20,10 +21,11 @@ violet-chop trim: chopped gain of both ranges at one pair of codes
 .csparam tstop = {tend + 1u}
 
 * TRIAL PINS
-* The operating point is solved at code 16 in both ranges, and the pins move to
-* the trial codes 50 ns later, still in phase A. A cold operating point at
-* other codes failed under mismatch (seed 10 at codes 18 and 11), as in the held
-* sweep. Without signal the outputs hardly move when the code changes.
+* The operating point is solved at code 16 in both ranges, from the held
+* sweep's solution, and the pins move to the trial codes 50 ns later, still in
+* phase A. Cold operating points failed under mismatch, at codes 18 and 11 for
+* seed 10 and even at code 16 for seed 12. Without signal the outputs hardly
+* move when the code changes.
 .param tcode = 50n
 .subckt trial_pins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0
 + trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 range_bit = 1 code64 = 16 code8 = 16

@@ -3,6 +3,10 @@ violet-chop trim: gain of both ranges at every code, held in phase A
 * below the title line.
 .option klu
 
+* OPERATING POINT
+* The operating point at code 16 without signal is written out first: the
+* chopped runs of the same circuit start from it as a nodeset.
+
 * SWEEP ORDER
 * One DC sweep of the index visits every code, first without and then with the
 * 2 mV bridge step, and each point starts from its neighbour's solution. Only
@@ -67,6 +71,8 @@ x8 vdda8 0 vddd sig code outp8 outn8 chop_a chop_b steer_a steer_b dump held_fix
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+print all > held_op.txt
 dc vindex 0 63 1
 let out64 = v(outp64) - v(outn64)
 let out8 = v(outp8) - v(outn8)

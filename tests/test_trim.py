@@ -65,6 +65,14 @@ class HeldSweep(unittest.TestCase):
             gains, _ = trim.held_sweep(path)
         self.assertAlmostEqual(trim.step_pct(gains["64"], 64), -0.05, delta=1e-6)
 
+    def test_nodesets_of_the_amplifiers(self):
+        lines = trim.nodesets(os.path.join(CASES, "held_op.txt"))
+        self.assertEqual(lines, [".nodeset v(x64.xdut.xamplifier.o1) = 2.012345",
+                                 ".nodeset v(x64.xdut.xdivider.up[6]) = 1.69", ".nodeset v(x8.inp) = 1.65"])
+        for name in ("held_op_garbled.txt", "held_op_no_amplifier.txt", "no_such_op.txt"):
+            with self.subTest(name), self.assertRaises(measure.MeasureError):
+                trim.nodesets(os.path.join(CASES, name))
+
     def test_broken_sweeps_fail(self):
         for name in ("held_missing_code.txt", "held_fractional_code.txt", "held_odd_signal.txt",
                      "held_repeated_code.txt", "table_garbled.txt", "no_such_sweep.txt"):

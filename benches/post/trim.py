@@ -10,6 +10,7 @@ NOMINAL = {"64": 64, "8": 8}
 CODES = 32
 MIDDLE = 16
 CHOPPED_RUNS = 5
+AMPLIFIERS = ("x64.", "x8.")
 SAME_DRAW = 10e-6  # V at the output; another mismatch draw moves it by about a millivolt
 
 
@@ -48,6 +49,16 @@ def held_sweep(path):
             gains[name][code] = (after[name] - before[name]) / (step - zero)
             levels[name][code] = before[name]
     return gains, levels
+
+
+def nodesets(path):
+    """'.nodeset' lines for the amplifiers' nodes from the held deck's operating point."""
+    given = measure.settings(path)
+    lines = [f".nodeset v({name}) = {value:.9g}" for name, value in given.items()
+             if name.startswith(AMPLIFIERS) and "#" not in name]
+    if not lines:
+        raise measure.MeasureError(f"{path} holds no node of the amplifiers")
+    return lines
 
 
 def step_pct(gains, nominal):
