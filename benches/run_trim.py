@@ -114,12 +114,25 @@ def hold(bench, codes_folder):
         if code != int(code) or not 0 <= code < trim.CODES:
             raise measure.MeasureError(f"seed {bench.seed}: code{name} = {code:g} is not a trim code")
         codes[name] = int(code)
-    _, held_levels = bench.held()
-    gains, levels = bench.chopped(codes)
-    trim.check_same_draw(held_levels, levels, {name: trim.MIDDLE for name in trim.NOMINAL})
+
+    # The held deck's own operating point failed more often at slow_cold than
+    # the chopped deck's, so it is run only to give a failed chopped run a
+    # nodeset for its second try.
+    second_try = 0
+    try:
+        gains, _ = bench.chopped(codes)
+    except measure.MeasureError as cold:
+        second_try = 1
+        try:
+            _, held_levels = bench.held()
+            gains, levels = bench.chopped(codes)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{cold}; from the held operating point: {error}") from None
+        trim.check_same_draw(held_levels, levels, {name: trim.MIDDLE for name in trim.NOMINAL})
     figures = {f"code{name}": codes[name] for name in trim.NOMINAL}
     for name, nominal in trim.NOMINAL.items():
         figures[f"gain{name}_error_pct"] = trim.error_pct(gains[name], nominal)
+    figures["second_try"] = second_try
     return figures
 
 

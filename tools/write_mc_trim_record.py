@@ -106,7 +106,7 @@ def range_table(name, picks, errors, seeds):
     return table(["Sample", "Code"] + CORNERS, rows)
 
 
-def document(folder, command, seeds):
+def document(folder, command, seeds, note=""):
     folder = Path(folder)
     picks, held, failures = collect(folder, seeds, HOLD_CORNERS)
     errors = errors_by_corner(picks, held)
@@ -137,13 +137,16 @@ def document(folder, command, seeds):
         "- The tt column is the residual of the pick step's final chopped run, which is the hold run at tt: the "
         "same deck at the same codes and draw. It is not run a second time.",
         "- Every deck places the phase buffers and the two amplifiers in the same order, so a seed draws the same "
-        "mismatch in the held sweep, in each chopped run and at every corner. Each chopped run of the pick step "
-        "checks that its amplifiers start from the operating point that the held sweep found at code 16.",
+        "mismatch in the held sweep, in each chopped run and at every corner. Each chopped run checks that its "
+        "amplifiers start within 10 uV of the operating point that a held sweep of the same sample found at code 16, "
+        "at tt in the pick step and at its own corner in the hold step.",
         "",
         "Run",
         "---",
         "",
     ]
+    if note:
+        lines += [note.strip(), ""]
     lines += table(["Item", "Value"], [
         ["Command", f"``{command}``"],
         ["Date (UTC)", date],
@@ -200,9 +203,11 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("record", type=Path)
     parser.add_argument("--command", default="make mc-trim")
+    parser.add_argument("--note", type=Path, help="a paragraph on how this run went, placed under Run")
     options = parser.parse_args()
     try:
-        text, missed = document(options.folder, options.command, SEEDS)
+        note = options.note.read_text() if options.note else ""
+        text, missed = document(options.folder, options.command, SEEDS, note)
     except (measure.MeasureError, OSError, ValueError) as error:
         sys.exit(f"write_mc_trim_record: {error}")
     options.record.write_text(text)
