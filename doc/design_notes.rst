@@ -40,4 +40,6 @@ Trim
 - signoff reads every line of a command's output with an equals sign as a figure. The trim command sends the ngspice output to a log in each run's folder and prints only its figures.
 - Mismatch in ngspice is drawn per device in the order the devices are expanded, so a second amplifier ahead of the first, or buffers left out of one deck, would give the same seed another draw. The held and chopped decks therefore place the phase buffers, the gain-64 amplifier and the gain-8 amplifier in the same order, and every chopped run checks that its amplifiers start within 10 uV of the output that the held sweep found at code 16, where both decks solve their operating point. With seed 2 the two agree to 1e-11 V, and another draw moves them by about a millivolt.
 - The first mismatch run of the pick step lost seed 10: the chopped deck solved a cold operating point at the trial codes (18 and 11), and it failed through gmin stepping, source stepping and the transient operating point. The chopped deck now solves its operating point at code 16 in both ranges and moves the pins to the trial codes 50 ns later, still in phase A and without signal, where the outputs hardly move. Its amplifiers keep the fixture's bridge, load and device order. closed_loop and the other benches still solve a cold operating point at the committed codes, which is safe while both are 16. If make trim ever commits other codes, their operating points must be checked at every corner.
+- Seed 12 then failed at tt even with its operating point at code 16, although the held deck of the same sample converged there. The held deck now writes its operating point (``print all``), and each chopped run of the search gets the amplifiers' node voltages from it as a nodeset. Seed 12 then converged through true gmin stepping and picked codes 11 and 18.
+- At slow_cold the cold operating point failed for several samples in both decks. In a first hold pass with the chopped deck alone, seeds 6, 8 and 10 failed of the thirteen that ran. With the held deck run first, seeds 1, 2, 4, 5 and 6 failed among the first six, in the held deck itself, with singular-matrix warnings at the source of the vbn master's cascode (MN3C) in the bias block. A hold run therefore starts cold and runs the held deck only when the chopped run fails, and then tries again from the held operating point. The cause in the bias block is not found yet, and every run that still fails is listed in the mismatch trim record.
 - With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.

@@ -257,7 +257,7 @@ class Record(unittest.TestCase):
             with open(os.path.join(folder, "codes", "seed_2.failed"), "w") as handle:
                 handle.write("ngspice.log: Error: timestep too small\n")
             with open(os.path.join(folder, "held", "seed_1_slow_hot.txt"), "w") as handle:
-                handle.write("code64 = 12\ncode8 = 16\ngain64_error_pct = 0.1\ngain8_error_pct = 0.05\ncpu_min = 5\n")
+                handle.write("code64 = 12\ncode8 = 16\ngain64_error_pct = 0.1\ngain8_error_pct = 0.05\nsecond_try = 0\ncpu_min = 5\n")
             with open(os.path.join(folder, "held", "seed_1_fast_cold.txt"), "w") as handle:
                 handle.write("code64 = 12\ncode8 garbled\n")
             picks, held, failures = record.collect(folder, ["1", "2"], ["slow_hot", "fast_cold", "fast_hot"])

@@ -17,7 +17,7 @@ HOLD_CORNERS = ["slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 CORNERS = ["tt"] + HOLD_CORNERS
 BOUND = 0.3
 PICK_FIGURES = ["code64", "code8", "residual64_pct", "residual8_pct", "cpu_min"]
-HOLD_FIGURES = ["code64", "code8", "gain64_error_pct", "gain8_error_pct", "cpu_min"]
+HOLD_FIGURES = ["code64", "code8", "gain64_error_pct", "gain8_error_pct", "second_try", "cpu_min"]
 
 
 # RESULTS
@@ -96,12 +96,17 @@ def errors_by_corner(picks, held):
     return errors
 
 
-def range_table(name, picks, errors, seeds):
+def range_table(name, picks, held, errors, seeds):
     rows = []
     for seed in seeds:
         pick = picks.get(seed)
         row = [seed, int(pick[f"code{name}"]) if pick else "failed"]
-        row += [percent(errors[seed, corner][name]) if (seed, corner) in errors else "failed" for corner in CORNERS]
+        for corner in CORNERS:
+            if (seed, corner) not in errors:
+                row.append("failed")
+                continue
+            again = held.get((seed, corner), {}).get("second_try")
+            row.append(percent(errors[seed, corner][name]) + (" (2)" if again else ""))
         rows.append(row)
     return table(["Sample", "Code"] + CORNERS, rows)
 
@@ -158,8 +163,9 @@ def document(folder, command, seeds, note=""):
 
     for name in trim.NOMINAL:
         lines += [f"Gain {name}", "-" * (5 + len(name)), ""]
-        lines += ["Gain error in % with the code picked at tt held.", ""]
-        lines += range_table(name, picks, errors, seeds)
+        lines += ["Gain error in % with the code picked at tt held. (2) marks a hold run whose cold operating point "
+                  "failed and which ran again from the held deck's operating point at its corner.", ""]
+        lines += range_table(name, picks, held, errors, seeds)
 
     lines += ["Worst case", "----------", ""]
     rows, beyond = [], []
