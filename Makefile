@@ -45,7 +45,7 @@ trim: netlist
 	signoff sim $(CONFIG) trim --corner tt --out build/trim
 	python3 tools/commit_trim_codes.py build/trim/spec/trim/tt/command.log benches/fixture.inc
 
-# Trim each mismatch sample at tt, hold its codes at every corner, record it in doc/mc_trim.rst (outside CI)
+# Trim each mismatch sample at tt, hold its codes at the other corners, write doc/mc_trim.rst (outside CI)
 mc-trim: netlist
 	rm -rf build/mc_trim
 	mkdir -p build/mc_trim
