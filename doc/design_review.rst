@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - The gain is the divider ratio times the tail-current ratio, and small tails spread it past the trim reach; the gain sum was 0.345%.
      - serious
      - Each tail is four 250 um2 units (1000 um2) in one mirror with the bias unit, and each main divider section is a 276 um2 unit. Open-loop gain at 0.01 Hz is 122 to 129 dB over the five corners.
-     - Now: gain_error rows and the project row open_loop_gain at every corner. Later: make mc-trim.
+     - Now: gain_error rows and the project row open_loop_gain at every corner, and make mc-trim (record Trim under mismatch): before trim the 20 samples spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8, all within reach (codes 9 to 26), and with the codes held every result is within 0.11%. Ten of the 80 hold runs failed their operating point.
    * - 4
      - The fb chopper loads each tap like 1/(4 f C), which raises the gain at gain 8 by about 0.25% per pF.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - First-stage offset lowers the fb pair's gm as x squared in both phases, and its drift with temperature moves a trimmed gain by more than 0.3%.
      - minor
      - None needed. Held-phase DC gain of ten mismatch samples at tt, slow_cold and slow_hot moves by at most 0.026% from tt with the code held. The first-stage offset is at most 1.9 mV, below the 2 to 3 mV sigma assumed, because the sinks are 800 um2.
-     - Later: make mc-trim on the chopped transient.
+     - Now: make mc-trim on the chopped transient (record Trim under mismatch). With the codes from tt held, the worst gain error is +0.106% at gain 64 and +0.078% at gain 8, both at slow_cold. Ten of the 80 hold runs failed their operating point and have no figure.
    * - 12
      - The start-up run is too short to supply its own final value, and an output stuck at a wrong level counts as settled.
      - serious

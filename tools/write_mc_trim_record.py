@@ -26,7 +26,7 @@ def read_result(stem, names):
     """(figures, None) from stem.txt, or (None, reason) when the run failed or left nothing."""
     failed, done = stem.with_suffix(".failed"), stem.with_suffix(".txt")
     if failed.exists():
-        return None, failed.read_text().strip() or "failed, without a message"
+        return None, failed.read_text().strip().replace(f"{ROOT}/", "") or "failed, without a message"
     if not done.exists():
         return None, "no result: the run did not finish or did not start"
     try:

@@ -82,7 +82,7 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` on the schematic, not yet from a CI run.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` on the schematic, not yet from a CI run. That run came before the chopped runs moved their operating point to code 16 and took the held sweep's as a nodeset, which at codes 16 changes only the path to the operating point, and it has not been repeated since.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
@@ -92,7 +92,12 @@ The trim bench searches both codes at tt. One DC sweep of the two amplifiers hel
 | Held-phase gain error at code 16, gain 64 / gain 8 (%) | | +0.0074 / +0.0099 | trim |
 | Gain change per code, mean of codes 0 to 31, gain 64 / gain 8 (%) | | 0.0500 / 0.0500 | trim |
 
-`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch.
+`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
+
+| Worst gain error with the codes held, 20 samples (%) | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| gain 64 | -0.3 to 0.3 | +0.022 | +0.106 | +0.046 | -0.035 | -0.077 |
+| gain 8 | -0.3 to 0.3 | -0.024 | +0.078 | +0.055 | -0.030 | +0.054 |
 
 The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
 
@@ -124,6 +129,7 @@ CPU time of each bench at tt on one core of this machine, from `signoff sim` run
 | lockup | an operating point and 160 us held in phase A | 0.9 min |
 | bias_startup | the bias alone, for both ramps | 10 s |
 | trim | a DC sweep of two amplifiers over every code (25 s), then one chopped run of two amplifiers over 94 us for each pair of codes tried (4.4 min); one pair at tt | 4.9 min |
+| make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
 | CI, `bash .ci/run` | netlists, tests and `signoff run`, wall time on 8 cores | 20 min (1203 s) |
 
 ## Documents
