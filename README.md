@@ -82,7 +82,7 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` on the schematic, not yet from a CI run. That run came before the chopped runs moved their operating point to code 16 and took the held sweep's as a nodeset, which at codes 16 changes only the path to the operating point, and it has not been repeated since.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` on the schematic, not yet from a CI run.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
@@ -128,7 +128,7 @@ CPU time of each bench at tt on one core of this machine, from `signoff sim` run
 | loop_gain | an operating point and four AC sweeps | 1.1 min |
 | lockup | an operating point and 160 us held in phase A | 0.9 min |
 | bias_startup | the bias alone, for both ramps | 10 s |
-| trim | a DC sweep of two amplifiers over every code (25 s), then one chopped run of two amplifiers over 94 us for each pair of codes tried (4.4 min); one pair at tt | 4.9 min |
+| trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.7 min |
 | make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
 | CI, `bash .ci/run` | netlists, tests and `signoff run`, wall time on 8 cores | 20 min (1203 s) |
 
