@@ -22,10 +22,10 @@ violet-chop trim: chopped gain of both ranges at one pair of codes
 
 * TRIAL PINS
 * The operating point is solved at code 16 in both ranges, from the held
-* sweep's solution, and the pins move to the trial codes 50 ns later, still in
-* phase A. Cold operating points failed under mismatch, at codes 18 and 11 for
-* seed 10 and even at code 16 for seed 12. Without signal the outputs hardly
-* move when the code changes.
+* sweep's solution where one is given, and the pins move to the trial codes
+* 50 ns later, still in phase A. Cold operating points failed under mismatch,
+* at codes 18 and 11 for seed 10 and even at code 16 for seed 12. Without
+* signal the outputs hardly move when the code changes.
 .param tcode = 50n
 .subckt trial_pins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0
 + trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 range_bit = 1 code64 = 16 code8 = 16
