@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings core test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -74,6 +74,21 @@ crossings: netlist $(LAYOUT)
 core: netlist $(LAYOUT)
 	signoff run $(CORE_CONFIG) -j $(CORES); status=$$?; \
 	signoff sim $(CONFIG) offset loop_gain --samples 0 -j $(CORES) --out build/core && exit $$status
+
+# Pick both trim codes at tt and commit them to the fixture
+trim: netlist $(LAYOUT)
+	signoff sim $(CONFIG) trim --corner tt --out build/trim
+	python3 tools/commit_trim_codes.py build/trim/spec/trim/tt/command.log benches/fixture.inc
+
+# Trim each mismatch sample at tt, hold its codes at the other corners, write doc/mc_trim.rst (outside CI)
+mc-trim: netlist $(LAYOUT)
+	rm -rf build/mc_trim
+	mkdir -p build/mc_trim
+	date +%s > build/mc_trim/start
+	-signoff sim benches/mc_trim.toml mc_pick --corner tt -j $(CORES) --out build/mc_trim/pick
+	-signoff sim benches/mc_trim.toml mc_hold -j $(CORES) --out build/mc_trim/hold
+	date +%s > build/mc_trim/end
+	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
 
 # The project's own tests, then the whole sign-off of every configuration.
 # Each configuration runs even after another has failed.

@@ -1,6 +1,7 @@
 * One amplifier in its testbench: the bridge, the strapped static pins and the next stage's load
 
-* TRIM CODES AS COMMITTED
+* TRIM CODES
+* Written by make trim from the codes that the trim bench picks at tt.
 .param trim64_code = 16
 .param trim8_code = 16
 

@@ -46,3 +46,15 @@ The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device g
 - LVS refused the schematic at first, because its estimated wire loads (CW1 to CW14) are ideal elements. They are removed, and the extraction now carries the wiring.
 - On the extracted netlist the headroom row was voided. loop_gain read Vds and Vdsat through device paths, and the extraction renumbers the devices (X0, X1, ...). loop_gain now measures copies of the input stage's sources and cascodes whose terminals follow the real nodes through unit-gain controlled sources. On the schematic the copies give the same 153.71 mV at tt as the devices themselves.
 - The first layout loaded the chopper outputs unequally. gb and fb run on to the pairs' bottom gate track, 50 um past the top track that ga and fa end on, and carried 92.4 fF against 89.9 fF. ga and fa now run to the same length, and the four nets carry 96.6 to 97.3 fF.
+
+Trim
+----
+
+- The first held-phase search set each code with ``alterparam`` and ``reset`` and solved a cold operating point per code. At tt the operating point at code 31 failed through gmin and source stepping, and under mismatch (seed 2) the cold start with the 2 mV step failed at code 16 as well. The held deck now runs one DC sweep of an index that visits every code without and then with the step, so that each point starts from its neighbour's solution. Each index step moves the code by one or flips only its top bit, and only the first point (code 16, no signal) starts cold, as the closed_loop and offset runs do. The sweep of all 64 points takes 25 s of CPU for both amplifiers.
+- A command bench's netlist holds only the cells in its ``cell`` key, so the kit's sg13g2_buf_1 of the phase buffers was missing. It is listed in the trim bench's ``cell`` key.
+- signoff reads every line of a command's output with an equals sign as a figure. The trim command sends the ngspice output to a log in each run's folder and prints only its figures.
+- Mismatch in ngspice is drawn per device in the order the devices are expanded, so a second amplifier ahead of the first, or buffers left out of one deck, would give the same seed another draw. The held and chopped decks therefore place the phase buffers, the gain-64 amplifier and the gain-8 amplifier in the same order, and every chopped run checks that its amplifiers start within 10 uV of the output that the held sweep found at code 16, where both decks solve their operating point. With seed 2 the two agree to 1e-11 V, and another draw moves them by about a millivolt.
+- The first mismatch run of the pick step lost seed 10: the chopped deck solved a cold operating point at the trial codes (18 and 11), and it failed through gmin stepping, source stepping and the transient operating point. The chopped deck now solves its operating point at code 16 in both ranges and moves the pins to the trial codes 50 ns later, still in phase A and without signal, where the outputs hardly move. Its amplifiers keep the fixture's bridge, load and device order. closed_loop and the other benches still solve a cold operating point at the committed codes, which is safe while both are 16. If make trim ever commits other codes, their operating points must be checked at every corner.
+- Seed 12 then failed at tt even with its operating point at code 16, although the held deck of the same sample converged there. The held deck now writes its operating point (``print all``), and each chopped run of the search gets the amplifiers' node voltages from it as a nodeset. Seed 12 then converged through true gmin stepping and picked codes 11 and 18.
+- At slow_cold the cold operating point failed for several samples in both decks. In a first hold pass with the chopped deck alone, seeds 6, 8 and 10 failed of the thirteen that ran. With the held deck run first, seeds 1, 2, 4, 5 and 6 failed among the first six, in the held deck itself, with singular-matrix warnings at the source of the vbn master's cascode (MN3C) in the bias block. A hold run therefore starts cold and runs the held deck only when the chopped run fails, and then tries again from the held operating point. The cause in the bias block is not found yet, and every run that still fails is listed in the mismatch trim record.
+- With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.
