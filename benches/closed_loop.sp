@@ -2,7 +2,9 @@ violet-chop closed loop: gain in both ranges from the operating point, and start
 .include ../spice/violet_chop.spice
 .include sequencer_drive.inc
 .include fixture.inc
-.option klu
+
+* KLU is left out here: with it the operating point of the unpowered start-up
+* amplifier met a singular matrix and failed at two crossings.
 
 * TIMING
 * Three amplifiers run side by side under one sequencer. Window edges sit on
@@ -44,7 +46,16 @@ vheld held 0 2m
 xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
 + chop_a chop_b steer_a steer_b dump phase_buffers
-xbuffers_up vddd_up 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
+
+* The start-up amplifier's logic ramps with its supplies, so its phases are
+* scaled to vddd_up rather than driven at full level into buffers whose
+* supply is still low.
+bup_chop_a chop_a_up_raw 0 v = v(chop_a_raw) * v(vddd_up) / {vddd}
+bup_chop_b chop_b_up_raw 0 v = v(chop_b_raw) * v(vddd_up) / {vddd}
+bup_steer_a steer_a_up_raw 0 v = v(steer_a_raw) * v(vddd_up) / {vddd}
+bup_steer_b steer_b_up_raw 0 v = v(steer_b_raw) * v(vddd_up) / {vddd}
+bup_dump dump_up_raw 0 v = v(dump_raw) * v(vddd_up) / {vddd}
+xbuffers_up vddd_up 0 chop_a_up_raw chop_b_up_raw steer_a_up_raw steer_b_up_raw dump_up_raw
 + chop_a_up chop_b_up steer_a_up steer_b_up dump_up phase_buffers
 
 * AMPLIFIERS

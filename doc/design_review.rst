@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the requirements and the plan, and a second review of the plan added three cases. Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists and is part of ``signoff run``; "later" means it waits for a part listed in ``signoff/pending``.
+The plan was reviewed before design by reviewers who saw only the requirements and the plan, a second review of the plan added three cases, and a review of the first cut added one more. Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists, in ``signoff run`` or in the make target named; "later" means it waits for a part listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,8 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - serious
      - closed_loop judges the start-up amplifier against the settled output of the gain-64 amplifier that started from its operating point, with the same 2 mV, at the same corner.
      - Now: startup row at every corner, and the measurement tests (a stuck output never settles).
+   * - 13
+     - A review of the first cut ran loop_gain at the crossing of slow MOS with bcs passives, 85 C and 3.0 V, and found 80 mV above Vdsat on the CMFB tail (at least 100). The beta-multiplier current rises with low rppd, so the tail's Vdsat and the sense devices' Vgs both grow, and the shared tail also carried the 0.35 V drop of the degeneration.
+     - serious
+     - The tail is split into a sense unit and three reference units at the sinks' density, with the 187 kOhm degeneration between the two source nodes, so no DC current flows in it at balance. The tails keep 0.48 V there, and the common-mode margin and lock-up recovery are unchanged.
+     - Now: the headroom row at every corner, and make crossings (record Crossings) at the six crossings.

@@ -20,6 +20,8 @@ MENDED = [
      "one amplifier, whose bridge resistors are made noisy between the two analyses"),
     ("ss_bcs_cold", "noise not measured: the operating point failed with gminfactor=3 and itl6=1000",
      "the solver options are back to ngspice's gmin and source stepping, with itl1=1000"),
+    ("ss_bcs_cold", "closed_loop gave no figures: with KLU the operating point met a singular matrix in the unpowered "
+     "start-up amplifier", "closed_loop uses ngspice's sparse solver"),
 ]
 
 
