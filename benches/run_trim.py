@@ -107,13 +107,7 @@ def pick(bench, nominal_run):
 
 
 def hold(bench, codes_folder):
-    given = measure.settings(codes_folder / f"seed_{bench.seed}.txt")
-    codes = {}
-    for name in trim.NOMINAL:
-        code = given[f"code{name}"]
-        if code != int(code) or not 0 <= code < trim.CODES:
-            raise measure.MeasureError(f"seed {bench.seed}: code{name} = {code:g} is not a trim code")
-        codes[name] = int(code)
+    codes = trim.printed_codes(codes_folder / f"seed_{bench.seed}.txt")
 
     # The held deck's own operating point failed more often at slow_cold than
     # the chopped deck's, so it is run only to give a failed chopped run a

@@ -218,7 +218,7 @@ class CommittedCodes(unittest.TestCase):
             with open(fixture, "w") as handle:
                 handle.write("* TRIM CODES\n.param trim64_code = 16\n.param trim8_code = 16\n.param trim_other = 3\n")
             with open(fixture) as handle:
-                text = commit_trim_codes.with_codes(handle.read(), commit_trim_codes.printed_codes(log))
+                text = commit_trim_codes.with_codes(handle.read(), trim.printed_codes(log))
             with open(fixture, "w") as handle:
                 handle.write(text)
             self.assertEqual(trim.committed_codes(fixture), {"64": 17, "8": 9})
@@ -227,7 +227,7 @@ class CommittedCodes(unittest.TestCase):
     def test_broken_logs_fail(self):
         for name in ("trim_log_garbled.txt", "trim_log_half_code.txt", "no_such_log.txt"):
             with self.subTest(name), self.assertRaises(measure.MeasureError):
-                commit_trim_codes.printed_codes(os.path.join(CASES, name))
+                trim.printed_codes(os.path.join(CASES, name))
         with self.assertRaises(measure.MeasureError):
             commit_trim_codes.with_codes("* no codes here\n", {"64": 16, "8": 16})
 

@@ -12,18 +12,6 @@ import measure  # noqa: E402
 import trim  # noqa: E402
 
 
-def printed_codes(log):
-    """{range: code} from the 'name = number' lines that the trim bench printed."""
-    given = measure.settings(log)
-    codes = {}
-    for name in trim.NOMINAL:
-        code = given[f"code{name}"]
-        if code != int(code) or not 0 <= code < trim.CODES:
-            raise measure.MeasureError(f"{log}: code{name} = {code:g} is not a trim code")
-        codes[name] = int(code)
-    return codes
-
-
 def with_codes(text, codes):
     """The fixture's text with both trim code lines set to codes."""
     for name, code in codes.items():
@@ -38,7 +26,7 @@ def main():
         sys.exit("usage: commit_trim_codes.py TRIM_LOG FIXTURE")
     log, fixture = Path(sys.argv[1]), Path(sys.argv[2])
     try:
-        codes = printed_codes(log)
+        codes = trim.printed_codes(log)
         fixture.write_text(with_codes(fixture.read_text(), codes))
     except (measure.MeasureError, OSError) as error:
         sys.exit(f"commit_trim_codes: {error}")

@@ -151,7 +151,19 @@ def held_start(held):
             for name in NOMINAL}
 
 
-# COMMITTED CODES
+# CODES
+
+def printed_codes(path):
+    """{range: code} of the 'codeR = N' lines in a file of figures."""
+    given = measure.settings(path)
+    codes = {}
+    for name in NOMINAL:
+        code = given[f"code{name}"]
+        if code != int(code) or not 0 <= code < CODES:
+            raise measure.MeasureError(f"{path}: code{name} = {code:g} is not a trim code")
+        codes[name] = int(code)
+    return codes
+
 
 def committed_codes(path):
     """{range: code} of the '.param trimR_code = N' lines of the fixture."""
