@@ -47,15 +47,15 @@ doc/input_stage_layout.png: $(LAYOUT) tools/plot_layout.py
 
 # RUNS
 # The whole amplifier at typical, both ranges
-typ: netlist
+typ: netlist $(LAYOUT)
 	signoff sim $(CONFIG) closed_loop --corner tt --out build/typ
 
 # Every bench at every corner, without mismatch
-corners: netlist
+corners: netlist $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(CORES) --out build/corners
 
 # The fixed-seed mismatch run of the offset and ripple rows
-mc: netlist
+mc: netlist $(LAYOUT)
 	signoff sim $(CONFIG) offset --corner tt -j $(CORES) --out build/mc
 
 # Every bench once at each crossing beyond the five corners, recorded in

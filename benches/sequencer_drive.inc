@@ -59,4 +59,13 @@ xbuffer_chop_b chop_b chop_b_raw vddd vssa sg13g2_buf_1
 xbuffer_steer_a steer_a steer_a_raw vddd vssa sg13g2_buf_1
 xbuffer_steer_b steer_b steer_b_raw vddd vssa sg13g2_buf_1
 xbuffer_dump dump dump_raw vddd vssa sg13g2_buf_1
+* Wire loads of the phase lines, about 100 um of route each from the logic to
+* the level shifters at 0.1 fF/um. Without them the start-up amplifier's
+* buffers, on a logic supply of 0.65 V during the ramp, stopped closed_loop at
+* two slow cold crossings ('timestep too small' on a buffer's output).
+cw_chop_a chop_a vssa 10f
+cw_chop_b chop_b vssa 10f
+cw_steer_a steer_a vssa 10f
+cw_steer_b steer_b vssa 10f
+cw_dump dump vssa 10f
 .ends phase_buffers

@@ -22,6 +22,9 @@ MENDED = [
      "the solver options are back to ngspice's gmin and source stepping, with itl1=1000"),
     ("ss_bcs_cold", "closed_loop gave no figures: with KLU the operating point met a singular matrix in the unpowered "
      "start-up amplifier", "closed_loop uses ngspice's sparse solver"),
+    ("ss_bcs_cold and ss_cold_3v6", "closed_loop gave no figures: ngspice stopped on 'timestep too small' at a "
+     "phase buffer's output of the start-up amplifier, 6.0 and 6.5 us into the supply ramp",
+     "each phase line carries its wire load of 10 fF; the same deck then ran to its end at both crossings"),
 ]
 
 

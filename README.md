@@ -23,7 +23,7 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | Block | View | File |
 |---|---|---|
 | bias | xschem leaf | xschem/bias.sch |
-| input_stage | xschem leaf | xschem/input_stage.sch |
+| input_stage | xschem leaf, drawn in Magic by layout/input_stage.tcl | xschem/input_stage.sch, layout/input_stage.tcl |
 | second_stage | xschem leaf | xschem/second_stage.sch |
 | feedback_divider | xschem leaf, written by tools/gen_feedback_divider.py | xschem/feedback_divider.sch |
 | level_shifter | xschem leaf | xschem/level_shifter.sch |
@@ -47,6 +47,16 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | trim64_4 .. trim64_0, trim8_4 .. trim8_0 | input, static | vddd | gain trim of each range, about 0.05% a step, code 16 nominal, gain rises with the code |
 
 The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a and steer_a high, so the amplifier runs unchopped in phase A.
+
+## The drawn core
+
+The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (96.6 to 97.3 fF on the four chopper outputs). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.74 pF of wiring capacitance.
+
+![The drawn input stage](doc/input_stage_layout.png)
+
+doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, KLayout's Python module) from the generated layout.
+
+Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage and its phase-margin row on loop_gain with the extracted core; the other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
 
 ## Results
 
@@ -82,7 +92,7 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` on the schematic, not yet from a CI run.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` with input_stage extracted, the run that picked the committed codes; they are not part of CI.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
@@ -109,12 +119,26 @@ Two commands, from a clone:
 
 ```
 make typ     # the whole amplifier at typical in both ranges (closed_loop at tt)
-make test    # the project's tests, then signoff run on signoff/violet_chop.toml
+make test    # the project's tests, then signoff run on each configuration in signoff/
 ```
 
-`make corners` runs every bench at every corner and `make mc` the fixed-seed mismatch run of the offset bench. `make trim` picks both trim codes at tt and commits them to the fixture. `make mc-trim` trims each of the 20 mismatch samples at tt, holds its codes at the other corners and writes the record Trim under mismatch; it runs outside CI. `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer) and runs `make test`.
+Other targets:
 
-The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Python 3 and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, with the open items listed in `signoff/pending`.
+| Target | What it does | In CI |
+|---|---|---|
+| `make netlist` | netlists of the leaf cells from xschem and the Icarus image of the sequencer | yes, through `make test` |
+| `make layout` | draws input_stage in Magic into build/layout/input_stage.gds | yes, through `make test` |
+| `make picture` | writes doc/input_stage_layout.png from the layout with KLayout's Python module | no |
+| `make corners` | every bench of the whole amplifier at the five corners, without mismatch | no |
+| `make mc` | the fixed-seed mismatch run of the offset bench at tt | no |
+| `make core` | `signoff run` on the drawn core, then offset and loop_gain of the whole amplifier at the five corners on the extracted core | no |
+| `make trim` | picks both trim codes at tt and writes them into benches/fixture.inc | no |
+| `make mc-trim` | trims each of the 20 mismatch samples at tt, holds its codes at the other four corners and writes doc/mc_trim.rst | no |
+| `make crossings` | every bench at the six crossings of process, passives, supply and temperature, and writes doc/crossings.rst | no |
+
+`bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer, the layout from Magic) and runs `make test`, which runs `signoff run` whole on signoff/violet_chop.toml and signoff/violet_chop_core.toml.
+
+The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Magic with the kit's technology files, Python 3 and `signoff`, the sign-off command; `make picture` also needs KLayout's Python module. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
 ## Run times
 
@@ -137,3 +161,5 @@ CPU time of each bench at tt on one core of this machine, from `signoff sim` run
 - doc/design_review.rst: the review of the plan, with the run that covers each finding.
 - doc/design_notes.rst: each design failure met so far, with its cause and fix.
 - doc/mc_trim.rst: the record of `make mc-trim`, written by tools/write_mc_trim_record.py.
+- doc/crossings.rst: the record of `make crossings`, written by tools/crossings_record.py.
+- doc/input_stage_layout.png: the drawn input stage, written by `make picture`.
