@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core datasheet test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -89,6 +89,19 @@ mc-trim: netlist $(LAYOUT)
 	-signoff sim benches/mc_trim.toml mc_hold -j $(CORES) --out build/mc_trim/hold
 	date +%s > build/mc_trim/end
 	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
+
+# The datasheet and its plots, from the sign-off run that make test leaves in
+# build/signoff and a run of the offset bench at gain 8. RUN names the sign-off run.
+RUN ?= sign-off run in build/signoff/violet_chop
+datasheet: netlist $(LAYOUT) build/venv/bin/python
+	test -s build/signoff/violet_chop/spec/values.csv
+	signoff sim $(CONFIG) offset --at offset_range=0 --samples 0 -j $(CORES) --out build/datasheet
+	build/venv/bin/python tools/write_datasheet.py build/signoff/violet_chop build/datasheet doc \
+	  --run "$(RUN)" --extra-run "gain-8 offset run of make datasheet"
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib==3.9.2
 
 # The project's own tests, then the whole sign-off of every configuration.
 # Each configuration runs even after another has failed.

@@ -1,4 +1,4 @@
-violet-chop loop gain: differential and common-mode loops at gain 8, 10 pF on each output, held in phase A
+violet-chop loop gain: differential and common-mode loops at gain 8, 10 pF on each output, held in phase A, and the differential loop at heavier loads
 .include ../spice/violet_chop.spice
 .include fixture.inc
 
@@ -118,5 +118,31 @@ alter izn ac = 0.5
 ac dec 20 0.01 100meg
 let back = i(vzp) + i(vzn)
 wrdata cm_current.txt back
+
+* LOAD SWEEP
+* The differential loop at heavier loads, for the largest load that keeps
+* the phase margin.
+echo > loads.txt
+foreach cap 22p 47p 100p 220p 470p 1n
+  alter cloadp = $cap
+  alter cloadn = $cap
+  alter izp ac = 0
+  alter izn ac = 0
+  alter vzp ac = 0.5
+  alter vzn ac = -0.5
+  ac dec 10 100 100meg
+  let amplifier = v(ap) - v(an)
+  let load = v(bp) - v(bn)
+  let feedback = v(fbp) - v(fbn)
+  wrdata load_{$cap}_voltage.txt amplifier load feedback
+  alter vzp ac = 0
+  alter vzn ac = 0
+  alter izp ac = 0.5
+  alter izn ac = -0.5
+  ac dec 10 100 100meg
+  let back = i(vzp) - i(vzn)
+  wrdata load_{$cap}_current.txt back
+  echo "$cap" >> loads.txt
+end
 .endc
 .end

@@ -15,10 +15,19 @@ xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 fixture range_bit = 1 bridge_nois
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 noise v(outp, outn) vsig lin 1 38.4k 38.4k
 let en_nv = 1e9 * inoise_spectrum
 let gain_ac = onoise_spectrum / inoise_spectrum
 print en_nv gain_ac
+
+* SPECTRUM
+* The unchopped amplifier's own input noise, flicker included. A sweep leaves
+* its integrated noise as the current plot, and its densities in noise2.
+noise v(outp, outn) vsig dec 10 1 10meg
+setplot noise2
+wrdata noise_spectrum.txt inoise_spectrum
 alter @r.xamp.xbridge.rpos[noisy] = 1
 alter @r.xamp.xbridge.rneg[noisy] = 1
 noise v(outp, outn) vsig lin 1 38.4k 38.4k

@@ -1,4 +1,4 @@
-violet-chop offset: residual input offset and chop ripple at gain 64, inputs balanced
+violet-chop offset: residual input offset and chop ripple, inputs balanced
 .include ../spice/violet_chop.spice
 .include sequencer_drive.inc
 .include fixture.inc
@@ -20,6 +20,11 @@ violet-chop offset: residual input offset and chop ripple at gain 64, inputs bal
 vtick tick 0 pulse(0 1 {tedge} 1n 1n {2 * tclk} {4 * tclk})
 rtick tick 0 1k
 
+* RANGE
+* Gain 64 unless a corner's parameters choose gain 8.
+.param offset_range = 1
+.csparam offset_gain = {8 + 56 * offset_range}
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
@@ -28,7 +33,7 @@ vsig sig 0 0
 xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
 + chop_a chop_b steer_a steer_b dump phase_buffers
-xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = 1
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {offset_range}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control
@@ -41,6 +46,7 @@ let out = v(outp) - v(outn)
 wrdata offset.txt out
 let end_time = tend
 let period = tchop
-print end_time period > settings.txt
+let gain = offset_gain
+print end_time period gain > settings.txt
 .endc
 .end

@@ -254,10 +254,16 @@ class BenchFigures(unittest.TestCase):
         values = [64 * 3e-6 + square(t, -0.2, 0.25, PERIOD, PERIOD / 1280) - 0.025 for t in times]
         with tempfile.TemporaryDirectory() as folder:
             write_table(os.path.join(folder, "offset.txt"), ["time", "out"], [[t, v] for t, v in zip(times, values)])
-            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD})
+            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD, "gain": 64})
             found = offset.figures(folder)
+            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD, "gain": 8})
+            at_gain8 = offset.figures(folder)
+            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD})
+            with self.assertRaises(measure.MeasureError):
+                offset.figures(folder)
         self.assertAlmostEqual(found["vos_uv"], 3.0, delta=0.05)
         self.assertAlmostEqual(found["ripple_mvpp"], 450, delta=0.1)
+        self.assertAlmostEqual(at_gain8["vos_uv"], 24.0, delta=0.4)
 
     def test_bias_startup(self):
         times = grid(110e-6, 100e-9)
@@ -295,7 +301,30 @@ class BenchFigures(unittest.TestCase):
                             [[f, 1 - 1e-12, 0] for f in frequencies])
             with open(os.path.join(folder, "headroom.txt"), "w") as handle:
                 handle.write("\nxinput.xmsa1.nsg13_hv_nmos 0.25\nxinput.xmca.nsg13_hv_nmos 0.14\n")
+            # The second pole falls as the load rises
+            loads = {"22p": 22.0, "47p": 47.0, "1n": 1000.0}
+            for name, load in loads.items():
+                heavier = two_pole_loop(frequencies, 10 ** (97 / 20), 10, 3e6 * 10 / load)
+                write_table(os.path.join(folder, f"load_{name}_voltage.txt"),
+                            ["frequency", "amplifier", "amplifier", "load", "load", "feedback", "feedback"],
+                            [[f, (-t).real, (-t).imag, 1, 0, beta, 0] for f, t in zip(frequencies, heavier)])
+                write_table(os.path.join(folder, f"load_{name}_current.txt"), ["frequency", "back", "back"],
+                            [[f, 1 - 1e-12, 0] for f in frequencies])
+            with open(os.path.join(folder, "loads.txt"), "w") as handle:
+                handle.write("\n22p\n47p\n1n\n")
             found = loop_gain.figures(folder)
+            margins = {}
+            for load in (22.0, 47.0, 1000.0):
+                crossing = unity_crossing(10 ** (97 / 20), 10, 3e6 * 10 / load)
+                margins[load] = 180 - math.degrees(math.atan(crossing / 10) + math.atan(crossing * load / 3e7))
+                self.assertAlmostEqual(found[f"pm_{load:g}pf_deg"], margins[load], delta=0.3)
+            self.assertLess(margins[47.0], 55)
+            self.assertGreater(margins[22.0], 55)
+            self.assertGreater(found["load_limit_pf"], 22)
+            self.assertLess(found["load_limit_pf"], 47)
+            os.remove(os.path.join(folder, "loads.txt"))
+            with self.assertRaises(measure.MeasureError):
+                loop_gain.figures(folder)
         self.assertAlmostEqual(found["loop_db"], 97, delta=0.01)
         self.assertAlmostEqual(found["aol_db"], 97 + 20 * math.log10(8), delta=0.01)
         self.assertAlmostEqual(found["headroom_mv"], 140, delta=1e-6)
@@ -305,6 +334,23 @@ class BenchFigures(unittest.TestCase):
         common_crossing = unity_crossing(10 ** (50 / 20), 1000, 1e6)
         expected = 180 - math.degrees(math.atan(common_crossing / 1000) + math.atan(common_crossing / 1e6))
         self.assertAlmostEqual(found["cm_pm_deg"], expected, delta=0.3)
+
+    def test_load_limit_in_both_orders(self):
+        rising = {10.0: 70.0, 100.0: 60.0, 1000.0: 50.0}
+        falling = dict(reversed(list(rising.items())))
+        expected = math.exp(math.log(100) + 0.5 * math.log(10))
+        self.assertAlmostEqual(loop_gain.load_limit(rising), expected, delta=1e-6)
+        self.assertAlmostEqual(loop_gain.load_limit(falling), expected, delta=1e-6)
+        self.assertIsNone(loop_gain.load_limit({10.0: 70.0, 1000.0: 56.0}))
+        with self.assertRaises(measure.MeasureError):
+            loop_gain.load_limit({10.0: 50.0, 100.0: 40.0})
+
+    def test_load_names(self):
+        self.assertEqual(loop_gain.load_pf("22p"), 22.0)
+        self.assertEqual(loop_gain.load_pf("1n"), 1000.0)
+        for garbled in ("22", "22u", "p", ""):
+            with self.assertRaises(measure.MeasureError):
+                loop_gain.load_pf(garbled)
 
 
 if __name__ == "__main__":
