@@ -48,19 +48,9 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 
 The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a and steer_a high, so the amplifier runs unchopped in phase A.
 
-## The drawn core
-
-The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (96.6 to 97.3 fF on the four chopper outputs). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.74 pF of wiring capacitance.
-
-![The drawn input stage](doc/input_stage_layout.png)
-
-doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, KLayout's Python module) from the generated layout.
-
-Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage and its phase-margin row on loop_gain with the extracted core; the other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
-
 ## Results
 
-All figures are from the schematic, with the kit's models, estimated wire loads and both trim codes at 16. They come from the CI run, `bash .ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN and wrote them to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit 7ab5621, `bash .ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN on both configurations and wrote them to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -72,37 +62,42 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.002 | 64.006 | 64.009 | 63.994 | 63.999 | closed_loop |
-| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.004 | +0.009 | +0.014 | -0.009 | -0.002 | closed_loop |
-| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.011 | +0.014 | -0.001 | +0.004 | closed_loop |
+| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.005 | 64.009 | 64.011 | 63.996 | 64.001 | closed_loop |
+| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.013 | +0.018 | -0.006 | +0.001 | closed_loop |
+| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.010 | +0.015 | +0.018 | +0.003 | +0.007 | closed_loop |
 | Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 32.5 | 32.5 | 32.5 | 29.3 | 29.3 | closed_loop |
-| Supply current on vdda (uA) | at most 500 at tt | 217.6 | 169.9 | 219.6 | 257.1 | 286.4 | closed_loop |
-| Residual input offset, gain 64 (uV) | -20 to 20 | 2.09 | 1.45 | 1.84 | 2.03 | 2.19 | offset |
-| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.89 to 3.16 | | | | | offset |
-| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 2.1 to 218.8, 5 above | | | | | offset |
-| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 15.9 | 21.0 | noise |
+| Supply current on vdda (uA) | at most 500 at tt | 217.4 | 169.7 | 219.4 | 256.8 | 286.0 | closed_loop |
+| Residual input offset, gain 64 (uV) | -20 to 20 | 1.52 | 0.96 | 1.33 | 1.43 | 1.55 | offset |
+| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.85 to 3.22 | | | | | offset |
+| Chop ripple, gain 64 (mVpp) | | 1.49 | 1.30 | 1.48 | 1.56 | 1.80 | offset |
+| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 5.0 to 309.8, 8 above | | | | | offset |
+| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 15.8 | 20.9 | noise |
 | The same with the bridge's 2 kOhm (nV/rtHz) | | 20.7 | 19.8 | 25.0 | 16.7 | 21.9 | noise |
-| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.4 | 74.6 | 74.6 | 69.0 | 69.5 | loop_gain |
-| Unity loop gain, gain 8 (kHz) | | 690 | 584 | 535 | 1024 | 828 | loop_gain |
-| Common-mode phase margin (deg) | at least 45 | 68.8 | 71.2 | 70.4 | 68.4 | 65.7 | loop_gain |
+| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.5 | 74.7 | 74.7 | 69.2 | 69.7 | loop_gain |
+| Unity loop gain, gain 8 (kHz) | | 691 | 585 | 535 | 1025 | 829 | loop_gain |
+| Common-mode phase margin (deg) | at least 45 | 68.9 | 71.3 | 70.6 | 68.5 | 65.8 | loop_gain |
 | Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.4 | 129.3 | 127.8 | 122.5 | 123.6 | loop_gain |
-| Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 134 | 150 | 114 | loop_gain |
+| Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 182 | 150 | 114 | loop_gain |
 | Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
-| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.4 | 19.9 | 10.3 | 12.4 | lockup |
+| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.5 | 20.2 | 10.4 | 12.4 | lockup |
+
+On the extracted core the nominal chop ripple rose from about 0.5 mVpp on the schematic to 1.3 to 1.8 mVpp, and the mismatch ripple's greatest sample from 219 to 310 mVpp. The residual offset stays under 3.3 uV everywhere.
+
+The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extraction and its layout fault in the same run. Its phase-margin row on the extracted core gave 72.55 deg at tt, 74.73 at slow_cold, 74.75 at slow_hot and 69.19 at fast_cold. At fast_hot its locked corner sets no logic supply, so loop_gain stops on an undefined parameter there; phase_margin above gives the same extracted core's 69.7 deg at fast_hot. Both items stand open in signoff/pending with their reasons.
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The figures below are from `make trim` with input_stage extracted, the run that picked the committed codes; they are not part of CI.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of the same commit.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
 | Codes picked, gain 64 / gain 8 | as committed (project row) | 16 / 16 | trim |
-| Residual gain error at the picked codes, gain 64 / gain 8 (%) | -0.05 to 0.05 (project rows) | +0.0072 / +0.0099 | trim |
-| Chopped gain error at code 16, gain 64 / gain 8 (%) | | +0.0072 / +0.0099 | trim |
+| Residual gain error at the picked codes, gain 64 / gain 8 (%) | -0.05 to 0.05 (project rows) | +0.0073 / +0.0101 | trim |
+| Chopped gain error at code 16, gain 64 / gain 8 (%) | | +0.0073 / +0.0101 | trim |
 | Held-phase gain error at code 16, gain 64 / gain 8 (%) | | +0.0074 / +0.0099 | trim |
 | Gain change per code, mean of codes 0 to 31, gain 64 / gain 8 (%) | | 0.0500 / 0.0500 | trim |
 
-`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
+`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. That run predates the drawn core and the present solver options and phase-line loads, so its figures are from the schematic input stage. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
 
 | Worst gain error with the codes held, 20 samples (%) | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -112,6 +107,16 @@ The trim bench searches both codes at tt. One DC sweep of the two amplifiers hel
 The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. The ripple stretch row is unmet: there is no ripple-reduction loop, and sink mismatch sets the first-stage offset that the chopper turns into ripple.
+
+## The drawn core
+
+The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (96.6 to 97.3 fF on the four chopper outputs). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.74 pF of wiring capacitance.
+
+![The drawn input stage](doc/input_stage_layout.png)
+
+doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, KLayout's Python module) from the generated layout.
+
+Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage and its phase-margin row on loop_gain with the extracted core; the other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
 
 ## Set-up
 
@@ -142,19 +147,21 @@ The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_R
 
 ## Run times
 
-CPU time of each bench at tt on one core of this machine, from `signoff sim` runs of that bench alone, and the wall time of CI:
+Wall time of each run at tt in the CI run of commit 7ab5621, where `signoff run` kept eight runs going on the eight cores, so each is close to its CPU time on one core:
 
-| Bench | What runs | CPU at tt |
+| Bench | What runs | Time at tt |
 |---|---|---|
-| closed_loop | three whole amplifiers side by side for 170 us of transient (`make typ`) | 11.0 min |
-| offset | one whole amplifier, 107 us of transient, for each of 21 runs at tt | 2.2 min a run |
-| noise | two operating points and .noise | 1.0 min |
-| loop_gain | an operating point and four AC sweeps | 1.1 min |
-| lockup | an operating point and 160 us held in phase A | 0.9 min |
-| bias_startup | the bias alone, for both ramps | 10 s |
-| trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.7 min |
+| closed_loop | three whole amplifiers side by side for 170 us of transient, with ngspice's own sparse solver (`make typ`) | 23.4 min |
+| offset | one whole amplifier, 107 us of transient, for each of 21 runs at tt | 2.7 to 3.1 min a run |
+| noise | one operating point and two .noise sweeps | 18 s |
+| loop_gain | an operating point and four AC sweeps | 1.8 min |
+| lockup | an operating point and 160 us held in phase A | 1.1 min |
+| trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.2 min |
 | make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
-| CI, `bash .ci/run` | netlists, tests and `signoff run`, wall time on 8 cores | 20 min (1203 s) |
+| make crossings | six benches at six crossings, two runs at a time on each of four crossings at once, on 8 cores | about 45 min wall |
+| CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) |
+
+closed_loop runs without KLU, because KLU's operating point of the unpowered start-up amplifier failed at a crossing (design notes, Simulation). That doubled its time, and closed_loop sets CI's wall time, which is over the 30-minute aim. Its fast_cold run took 24.2 min.
 
 ## Documents
 
