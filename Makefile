@@ -13,9 +13,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 BENCHES := closed_loop offset noise loop_gain bias_startup lockup
 CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
+SEQUENCER_GDS := build/flow/spec/flow/tt/results/ihp-sg13g2/chop_sequencer/base/6_final.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core flow sequencer-picture test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -89,6 +90,16 @@ mc-trim: netlist $(LAYOUT)
 	-signoff sim benches/mc_trim.toml mc_hold -j $(CORES) --out build/mc_trim/hold
 	date +%s > build/mc_trim/end
 	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
+
+# The sequencer through the stock OpenROAD flow, timed at the slow and fast
+# corners with a 5% derate
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
+
+# The routed sequencer of the last make flow, drawn into doc/
+sequencer-picture:
+	@test -s $(SEQUENCER_GDS) || { echo "$(SEQUENCER_GDS) is missing, run make flow first"; exit 1; }
+	python3 tools/plot_layout.py $(SEQUENCER_GDS) doc/chop_sequencer_layout.png --height 700
 
 # The project's own tests, then the whole sign-off of every configuration.
 # Each configuration runs even after another has failed.

@@ -60,3 +60,9 @@ Trim
 - Seed 12 then failed at tt even with its operating point at code 16, although the held deck of the same sample converged there. The held deck now writes its operating point (``print all``), and each chopped run of the search gets the amplifiers' node voltages from it as a nodeset. Seed 12 then converged through true gmin stepping and picked codes 11 and 18.
 - At slow_cold the cold operating point failed for several samples in both decks. In a first hold pass with the chopped deck alone, seeds 6, 8 and 10 failed of the thirteen that ran. With the held deck run first, seeds 1, 2, 4, 5 and 6 failed among the first six, in the held deck itself, with singular-matrix warnings at the source of the vbn master's cascode (MN3C) in the bias block. A hold run therefore starts cold and runs the held deck only when the chopped run fails, and then tries again from the held operating point. The cause in the bias block is not found yet, and every run that still fails is listed in the mismatch trim record.
 - With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.
+
+Sequencer flow
+--------------
+
+- The first floorplan, at 30% utilization, gave a core 53 um wide, and the stock power grid stopped with PDN-0185 because its TopMetal2 straps did not fit. The sequencer needs only about 900 um2 of cells, so the die is now fixed at 100 by 100 um with a 65 um core.
+- Synthesis ran with a clock target of 0 ps. The stock flow reads the period for ABC from an SDC variable named ``clk_period`` or from a literal ``-period``, and our constraints used another name. The variable is now ``clk_period``, and ABC gets 813800 ps.
