@@ -65,7 +65,10 @@ mc: netlist $(LAYOUT)
 crossings: netlist $(LAYOUT)
 	@mkdir -p build/crossings
 	printf '%s\n' $(CROSSINGS) | xargs -P $$(( ($(CORES) + 1) / 2 )) -I {} sh -c \
-	  'signoff sim benches/crossings.toml $(BENCHES) --corner {} --samples 0 -j 2 --out build/crossings/{} > build/crossings/{}.log 2>&1 || true'
+	  'signoff sim benches/crossings.toml closed_loop --corner {} --samples 0 --out build/crossings/{}_closed_loop \
+	     > build/crossings/{}.closed_loop.log 2>&1 & \
+	   signoff sim benches/crossings.toml $(filter-out closed_loop,$(BENCHES)) --corner {} --samples 0 \
+	     --out build/crossings/{} > build/crossings/{}.log 2>&1; wait'
 	python3 tools/crossings_record.py build/crossings "make crossings" $(CROSSINGS) > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
 

@@ -46,6 +46,15 @@ class CrossingsRecord(unittest.TestCase):
         with self.assertRaises(crossings_record.RecordError):
             crossings_record.read_log(os.path.join(LOGS, "ff_cold.log"), "ss_hot")
 
+    def test_closed_loop_log_replaces_its_rows(self):
+        folder = os.path.join(os.path.dirname(__file__), "cases", "crossings_separate")
+        rows, failures = crossings_record.read_crossing(folder, "ss_hot")
+        self.assertEqual(rows["function"][:3], ("met on the schematic", "64.01", "V/V"))
+        self.assertEqual(rows["offset"][1], "1.5")
+        self.assertEqual(failures, [])
+        rows, failures = crossings_record.read_crossing(folder, "ff_cold")
+        self.assertIsNone(rows["function"][1])
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -77,8 +77,19 @@ def cell(entry):
     return f"{value} ({'met' if status.startswith('met') else 'MISSED'})"
 
 
+def read_crossing(folder, crossing):
+    """(rows, failures) of a crossing's main log and of its closed_loop log, whose rows win where both have one."""
+    rows, failures = read_log(Path(folder) / f"{crossing}.log", crossing)
+    separate = Path(folder) / f"{crossing}.closed_loop.log"
+    if separate.exists():
+        loop_rows, loop_failures = read_log(separate, crossing)
+        rows.update(loop_rows)
+        failures = [text for text in failures if not text.startswith("closed_loop")] + loop_failures
+    return rows, failures
+
+
 def record(folder, crossings, command, day):
-    logs = {crossing: read_log(Path(folder) / f"{crossing}.log", crossing) for crossing in crossings}
+    logs = {crossing: read_crossing(folder, crossing) for crossing in crossings}
     names = sorted({name for rows, _ in logs.values() for name in rows})
     limits = {}
     for rows, _ in logs.values():
