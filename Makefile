@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim model model-defaults core test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -89,6 +89,17 @@ mc-trim: netlist $(LAYOUT)
 	-signoff sim benches/mc_trim.toml mc_hold -j $(CORES) --out build/mc_trim/hold
 	date +%s > build/mc_trim/end
 	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
+
+# The real-number model against the transistors at the five corners: each run
+# fits the model to block runs at its corner, then compares chopped gains and
+# measures the model's 0.1 to 10 Hz noise
+model: netlist $(LAYOUT)
+	signoff sim $(CONFIG) model --samples 0 -j $(CORES) --out build/model
+
+# Fit the model at tt and write the fit into its defaults
+model-defaults: netlist $(LAYOUT)
+	signoff sim $(CONFIG) model --corner tt --out build/model_defaults
+	python3 tools/commit_model_fit.py build/model_defaults/spec/model/tt/command.log model/violet_chop_model.sv
 
 # The project's own tests, then the whole sign-off of every configuration.
 # Each configuration runs even after another has failed.

@@ -1,0 +1,198 @@
+// The model bench's runs of the real-number model with the real sequencer.
+// Two tops; pick one with iverilog -s:
+//
+//   model_step   both ranges side by side and a 2 mV bridge step, with the
+//                timing of benches/trim_chopped.sp; writes chopped.txt
+//                (time out64 out8, every 10 ns) and settings.txt
+//   model_noise  gain 64 with noise and no signal for +seconds=S (default 10);
+//                the sequencer's phases of one chop period replayed; writes
+//                the output averaged over windows of 40 chop periods to
+//                noise.txt, and the window to settings.txt
+//
+// Both take the committed codes as +code64=N +code8=N, and the model's
+// parameters as plusargs (see model/violet_chop_model.sv).
+`timescale 1ns/1ps
+
+// CLOCK AND RESET
+// Rising clock edges at a quarter period and every period after, as in
+// benches/sequencer_drive.inc. Reset falls at 0.1 ns, so that its edge is
+// seen, and rises at trelease.
+module model_clock #(parameter real TRELEASE = 0.0) (output logic clk, rst_n, output real tclk);
+    bit stop = 0;                         // set from above to end the clock
+    initial tclk = 1.0e9 / 1.2288e6;      // ns
+    initial begin
+        clk = 0;
+        #(tclk / 4);
+        while (!stop) begin
+            clk = 1;
+            #(tclk / 2) clk = 0;
+            #(tclk / 2);
+        end
+    end
+    initial begin
+        rst_n = 1;
+        #(0.1) rst_n = 0;
+        #(TRELEASE - 0.1) rst_n = 1;
+    end
+endmodule
+
+module model_step;
+    localparam real TCLK = 1.0e9 / 1.2288e6;
+    localparam real TEDGE = TCLK / 4;
+    localparam real TCHOP = 32 * TCLK;
+    localparam real TRELEASE = TEDGE + 2.5 * TCLK;
+    localparam real TSTEP = TEDGE + 4 * TCLK + 1.5 * TCHOP;
+    localparam real TEND = TSTEP + 2 * TCHOP;
+    localparam real BRIDGE_STEP = 2e-3;
+
+    logic clk, rst_n;
+    real tclk;
+    logic chop_a, chop_b, steer_a, steer_b, dump;
+    logic [4:0] trim64 = 16, trim8 = 16;
+    real vin = 0.0;
+    real out64, out8;
+    integer code, handle, k;
+    real t;
+
+    model_clock #(.TRELEASE(TRELEASE)) clock (.clk, .rst_n, .tclk);
+    chop_sequencer sequencer (.clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump);
+    violet_chop_model gain64 (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .range_64(1'b1),
+                              .trim64, .trim8, .vin, .vout(out64));
+    violet_chop_model gain8  (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .range_64(1'b0),
+                              .trim64, .trim8, .vin, .vout(out8));
+
+    initial begin
+        if ($value$plusargs("code64=%d", code)) trim64 = code;
+        if ($value$plusargs("code8=%d", code)) trim8 = code;
+        handle = $fopen("chopped.txt", "w");
+        $fdisplay(handle, "time out64 out8");
+        fork
+            begin
+                // the transistor deck's 100 ns ramp, in steps of 10 ns
+                #(TSTEP);
+                for (k = 1; k <= 10; k++) begin
+                    vin = BRIDGE_STEP * k / 10.0;
+                    #10;
+                end
+            end
+            begin
+                // samples between the model's ticks
+                $fdisplay(handle, "%.10e %.12e %.12e", 0.0, out64, out8);
+                #5;
+                for (t = 5; t <= TEND + 1000.0; t = t + 10) begin
+                    $fdisplay(handle, "%.10e %.12e %.12e", t * 1e-9, out64, out8);
+                    #10;
+                end
+            end
+        join
+        $fclose(handle);
+        handle = $fopen("settings.txt", "w");
+        $fdisplay(handle, "step_time = %.11e", TSTEP * 1e-9);
+        $fdisplay(handle, "end_time = %.11e", TEND * 1e-9);
+        $fdisplay(handle, "period = %.11e", TCHOP * 1e-9);
+        $fclose(handle);
+        $finish;
+    end
+endmodule
+
+module model_noise;
+    localparam real TCLK = 1.0e9 / 1.2288e6;
+    localparam real TCHOP = 32 * TCLK;
+    localparam integer WINDOW_PERIODS = 40;
+    localparam integer EDGES = 64;
+
+    logic clk, rst_n;
+    real tclk;
+    logic [4:0] sequenced;                      // {chop_a, chop_b, steer_a, steer_b, dump}
+    logic [4:0] phases;
+    logic [4:0] trim64 = 16, trim8 = 16;
+    real vin = 0.0;
+    real out64;
+    integer code, handle, windows, k, edges, e;
+    real seconds;
+    realtime start;
+    real edge_time [0:EDGES-1];
+    logic [4:0] edge_value [0:EDGES-1];
+    bit replay = 0;
+
+    model_clock #(.TRELEASE(TCLK / 4 + 2.5 * TCLK)) clock (.clk, .rst_n, .tclk);
+    chop_sequencer sequencer (.clk, .rst_n, .chop_a(sequenced[4]), .chop_b(sequenced[3]),
+                              .steer_a(sequenced[2]), .steer_b(sequenced[1]), .dump(sequenced[0]));
+    violet_chop_model gain64 (.chop_a(phases[4]), .chop_b(phases[3]), .steer_a(phases[2]), .steer_b(phases[1]),
+                              .dump(phases[0]), .range_64(1'b1), .trim64, .trim8, .vin, .vout(out64));
+
+    // PHASES
+    // The real sequencer runs for two chop periods after reset, and the
+    // second one is recorded. From then on its clock stops, and the phases
+    // replay that period edge for edge: the model sees the same phases
+    // without the clock's two events a cycle, which took most of the time.
+    always @(sequenced) begin
+        if (!replay) begin
+            phases = sequenced;
+            if (edges >= 0 && edges < EDGES) begin
+                edge_time[edges] = $realtime - start;
+                edge_value[edges] = sequenced;
+                edges = edges + 1;
+            end
+        end
+    end
+
+    // The output steps only at the model's events, so its integral is exact
+    // between them.
+    real area = 0.0, last_value = 0.0;
+    realtime last_time = 0, window_start = 0;
+    always @(out64) begin
+        area = area + last_value * ($realtime - last_time);
+        last_value = out64;
+        last_time = $realtime;
+    end
+
+    initial begin
+        edges = -1;
+        if ($value$plusargs("code64=%d", code)) trim64 = code;
+        if ($value$plusargs("code8=%d", code)) trim8 = code;
+        if (!$value$plusargs("seconds=%f", seconds)) seconds = 10.0;
+        windows = $rtoi(seconds * 1e9 / (WINDOW_PERIODS * TCHOP) + 0.5);
+
+        // RECORD
+        @(posedge rst_n);
+        repeat (32) @(posedge clk);
+        start = $realtime;
+        edges = 0;
+        repeat (32) @(posedge clk);
+        if ($realtime - start > TCHOP + 0.01 || $realtime - start < TCHOP - 0.01)
+            $fatal(1, "model_noise: the recorded period lasts %f ns, not %f ns", $realtime - start, TCHOP);
+        replay = 1;
+        clock.stop = 1;
+        if (edges == 0 || edges == EDGES)
+            $fatal(1, "model_noise: %0d phase changes in one chop period", edges);
+
+        // REPLAY
+        handle = $fopen("noise.txt", "w");
+        $fdisplay(handle, "window out");
+        area = 0.0;
+        last_time = $realtime;
+        window_start = $realtime;
+        for (k = 0; k < windows; k++) begin
+            repeat (WINDOW_PERIODS) begin
+                start = $realtime;
+                for (e = 0; e < edges; e++) begin
+                    #(edge_time[e] - ($realtime - start));
+                    phases = edge_value[e];
+                end
+                #(TCHOP - ($realtime - start));
+            end
+            area = area + last_value * ($realtime - last_time);
+            last_time = $realtime;
+            $fdisplay(handle, "%0d %.12e", k, area / ($realtime - window_start));
+            area = 0.0;
+            window_start = $realtime;
+        end
+        $fclose(handle);
+        handle = $fopen("settings.txt", "w");
+        $fdisplay(handle, "window = %.11e", WINDOW_PERIODS * TCHOP * 1e-9);
+        $fdisplay(handle, "phase_changes = %0d", edges);
+        $fclose(handle);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,391 @@
+"""Tests of the model bench's fit and figures, on tables with known answers, and of the model itself in Icarus."""
+
+import math
+import os
+import random
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import commit_model_fit  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+import run_model  # noqa: E402
+import trim  # noqa: E402
+
+
+def beta_of(name, code):
+    nominal = 1 / int(name)
+    return nominal * (1 - 0.0005 * (code - 16))
+
+
+def write_divider(path, rows=None, offset=-4e-7):
+    """The divider deck's sweep, beta linear in the code, with a small offset at zero output."""
+    if rows is None:
+        rows = []
+        for name in ("64", "8"):
+            for code in range(32):
+                for stepped in (0, 1):
+                    out = stepped * (0.128 if name == "64" else 0.016)
+                    rows.append([1 if name == "64" else 0, code, stepped, out, offset + beta_of(name, code) * out])
+    with open(path, "w") as handle:
+        handle.write("v-sweep is64 code stepped out fb\n")
+        for index, row in enumerate(rows):
+            handle.write(" ".join(f"{value:.12e}" for value in [index, *row]) + "\n")
+    return rows
+
+
+def write_complex(path, names, frequencies, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["frequency"] + [name for name in names for _ in range(2)]) + "\n")
+        for k, f in enumerate(frequencies):
+            values = [f]
+            for column in columns:
+                values += [column[k].real, column[k].imag]
+            handle.write(" ".join(f"{value:.15e}" for value in values) + "\n")
+
+
+def write_open_loop(folder, a0, pole, ratio, beta, second=None):
+    """The open-loop deck's tables for an amplifier Ab = a0 / (1 + jf / pole), Af = ratio * Ab."""
+    frequencies = [0.01 * 10 ** (k / 10) for k in range(101)]
+    bridge_gain = [a0 / (1 + 1j * f / pole) / (1 + 1j * f / second if second else 1) for f in frequencies]
+    loop_gain = [ratio * ab * beta for ab in bridge_gain]
+    # measure.middlebrook gives (x - 1) / 2 when both injection ratios are x
+    ratios = [2 * t + 1 for t in loop_gain]
+    load = [1 + 0j] * len(frequencies)
+    write_complex(os.path.join(folder, "diff_voltage.txt"), ["amplifier", "load", "feedback"], frequencies,
+                  [[-x for x in ratios], load, [beta * value for value in load]])
+    write_complex(os.path.join(folder, "diff_current.txt"), ["back"], frequencies, [[x / (1 + x) for x in ratios]])
+    write_complex(os.path.join(folder, "closed.txt"), ["closed", "bridge"], frequencies,
+                  [[ab / (1 + t) for ab, t in zip(bridge_gain, loop_gain)], [1 + 0j] * len(frequencies)])
+
+
+def write_spectrum(path, white, corner, slope, low=0.1, high=1e6, per_decade=10):
+    count = int(round(math.log10(high / low) * per_decade)) + 1
+    with open(path, "w") as handle:
+        handle.write("frequency en\n")
+        for k in range(count):
+            f = low * 10 ** (k / per_decade)
+            handle.write(f"{f:.10e} {white * math.sqrt(1 + (corner / f) ** slope):.10e}\n")
+
+
+# DIVIDER
+
+class Divider(unittest.TestCase):
+    def test_betas_of_every_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "divider.txt")
+            write_divider(path)
+            betas = model.divider_betas(path)
+        for name in ("64", "8"):
+            for code in (0, 16, 31):
+                self.assertAlmostEqual(betas[name][code] / beta_of(name, code), 1, delta=1e-9)
+
+    def test_broken_sweeps_fail(self):
+        rows = write_divider(os.devnull)
+        broken = {
+            "missing code": rows[:-2],
+            "repeated code": rows[:-2] + [rows[0], rows[1]],
+            "half code": [[row[0], row[1] + 0.5, *row[2:]] if k == 5 else row for k, row in enumerate(rows)],
+            "no output step": [[*row[:3], 0.0, row[4]] for row in rows],
+            "code out of range": [[row[0], 40, *row[2:]] if k == 0 else row for k, row in enumerate(rows)],
+        }
+        for name, table in broken.items():
+            with self.subTest(name), tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "divider.txt")
+                write_divider(path, table)
+                with self.assertRaises(measure.MeasureError):
+                    model.divider_betas(path)
+
+    def test_garbled_and_missing_tables_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "divider.txt")
+            write_divider(path)
+            with open(path) as handle:
+                text = handle.read()
+            with open(path, "w") as handle:
+                handle.write(text.replace("e-03", "e-0x", 1))
+            for name in (path, os.path.join(folder, "no_such_table.txt")):
+                with self.subTest(name), self.assertRaises(measure.MeasureError):
+                    model.divider_betas(name)
+
+
+# OPEN LOOP
+
+class OpenLoop(unittest.TestCase):
+    def test_single_pole_amplifier(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_open_loop(folder, 2.6e6, 2.2, 0.9999, 1 / 64)
+            found = model.open_loop(folder)
+        self.assertAlmostEqual(found["a0"] / 2.6e6, 1, delta=1e-6)
+        self.assertAlmostEqual(found["fp_hz"] / 2.2, 1, delta=1e-6)
+        self.assertAlmostEqual(found["gbw_hz"] / (2.6e6 * 2.2), 1, delta=1e-6)
+        self.assertAlmostEqual(found["unity_hz"] / (2.6e6 * 2.2), 1, delta=0.02)
+        self.assertAlmostEqual(found["ratio"], 0.9999, delta=1e-7)
+        self.assertAlmostEqual(found["beta_insitu"] * 64, 1, delta=1e-9)
+        loop = 2.6e6 * 0.9999 / 64
+        self.assertAlmostEqual(found["gain_held"], 64 / 0.9999 * loop / (1 + loop), delta=1e-6)
+
+    def test_second_pole_leaves_the_low_frequency_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_open_loop(folder, 1e6, 5.0, 1.002, 1 / 8, second=20e6)
+            found = model.open_loop(folder)
+        self.assertAlmostEqual(found["ratio"], 1.002, delta=1e-6)
+        self.assertAlmostEqual(found["fp_hz"] / 5.0, 1, delta=1e-4)
+
+    def test_no_pole_in_the_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_open_loop(folder, 2.6e6, 1e12, 1.0, 1 / 64)
+            with self.assertRaises(measure.MeasureError):
+                model.open_loop(folder)
+
+    def test_missing_closed_loop_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_open_loop(folder, 2.6e6, 2.2, 1.0, 1 / 64)
+            os.remove(os.path.join(folder, "closed.txt"))
+            with self.assertRaises(measure.MeasureError):
+                model.open_loop(folder)
+
+    def test_offset(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "held_op.txt")
+            with open(path, "w") as handle:
+                handle.write("out = 2.56e-05\n")
+            self.assertAlmostEqual(model.first_stage_offset(path, 64), 4e-7, delta=1e-15)
+            with self.assertRaises(measure.MeasureError):
+                model.first_stage_offset(path, 0)
+            with open(path, "w") as handle:
+                handle.write("v(ap) = 1.65\n")
+            with self.assertRaises(measure.MeasureError):
+                model.first_stage_offset(path, 64)
+
+
+# NOISE
+
+class NoiseFit(unittest.TestCase):
+    def test_white_and_flicker(self):
+        for slope in (0.9, 1.0, 1.14):
+            with self.subTest(slope), tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "noise_spectrum.txt")
+                write_spectrum(path, 18.8e-9, 8.7e3, slope)
+                white, corner, found = model.noise_fit(path)
+            self.assertAlmostEqual(white / 18.8e-9, 1, delta=1e-3)
+            self.assertAlmostEqual(corner / 8.7e3, 1, delta=0.01)
+            self.assertAlmostEqual(found, slope, delta=0.006)
+
+    def test_white_alone(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "noise_spectrum.txt")
+            write_spectrum(path, 20e-9, 0.0, 1.0)
+            white, corner, _ = model.noise_fit(path)
+        self.assertAlmostEqual(white / 20e-9, 1, delta=1e-6)
+        self.assertLess(corner, 1e-3)
+
+    def test_broken_spectra_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "noise_spectrum.txt")
+            cases = {
+                "too few points": "frequency en\n1 2e-8\n10 2e-8\n100 2e-8\n",
+                "negative density": "frequency en\n1 2e-8\n10 -2e-8\n100 2e-8\n1000 2e-8\n10000 2e-8\n",
+                "garbled": "frequency en\n1 2e-8\n10 two\n100 2e-8\n1000 2e-8\n",
+                "no column en": "frequency onoise\n1 2e-8\n10 2e-8\n100 2e-8\n1000 2e-8\n",
+            }
+            for name, text in cases.items():
+                with self.subTest(name):
+                    with open(path, "w") as handle:
+                        handle.write(text)
+                    with self.assertRaises(measure.MeasureError):
+                        model.noise_fit(path)
+            with self.assertRaises(measure.MeasureError):
+                model.noise_fit(os.path.join(folder, "no_such_spectrum.txt"))
+
+
+class LowFrequencyNoise(unittest.TestCase):
+    def test_sine_in_the_band(self):
+        interval = 0.01
+        values = [3.0 + 1e-6 * math.sin(2 * math.pi * 1.0 * n * interval + 0.3) for n in range(1000)]
+        peak_to_peak, rms = model.band_peak_to_peak(values, interval, 0.1, 10)
+        self.assertAlmostEqual(peak_to_peak, 2e-6, delta=1e-9)
+        self.assertAlmostEqual(rms, 1e-6 / math.sqrt(2), delta=1e-10)
+
+    def test_sines_outside_the_band_are_removed(self):
+        interval = 0.01
+        values = [1e-6 * math.sin(2 * math.pi * 20.0 * n * interval) + 1e-6 * math.sin(2 * math.pi * 0.05 * n * interval)
+                  + 2e-7 * math.cos(2 * math.pi * 10.0 * n * interval) for n in range(2000)]
+        peak_to_peak, rms = model.band_peak_to_peak(values, interval, 0.1, 10)
+        self.assertAlmostEqual(peak_to_peak, 4e-7, delta=1e-9)
+        self.assertAlmostEqual(rms, 2e-7 / math.sqrt(2), delta=1e-10)
+
+    def test_white_noise_rms(self):
+        generator = random.Random(5)
+        interval, count, density = 1 / 960, 9600, 20e-9
+        spread = density * math.sqrt(0.5 / interval)
+        values = [generator.gauss(0, spread) for _ in range(count)]
+        _, rms = model.band_peak_to_peak(values, interval, 0.1, 10)
+        self.assertAlmostEqual(rms / (density * math.sqrt(9.9)), 1, delta=0.15)
+
+    def test_records_that_cannot_hold_the_band_fail(self):
+        for values, interval in (([0.0] * 3, 0.01), ([0.0] * 100, 0.01), ([0.0] * 1000, 0.1)):
+            with self.subTest(len(values)), self.assertRaises(measure.MeasureError):
+                model.band_peak_to_peak(values, interval, 0.1, 10)
+
+    def test_noise_run_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "noise.txt")
+            with open(path, "w") as handle:
+                handle.write("window out\n")
+                for n in range(1005):
+                    value = 64e-6 * math.sin(2 * math.pi * 2.5 * (n - 2) * 0.01) if 2 <= n < 1002 else 1.0
+                    handle.write(f"{n} {value:.12e}\n")
+            peak_to_peak, _ = model.lf_noise(path, 0.01, 64, 10.0)
+            self.assertAlmostEqual(peak_to_peak, 2e-6, delta=1e-9)
+            for gain, seconds in ((0, 10.0), (64, 10.1)):
+                with self.subTest(gain=gain, seconds=seconds), self.assertRaises(measure.MeasureError):
+                    model.lf_noise(path, 0.01, gain, seconds)
+            with open(path, "a") as handle:
+                handle.write("1005 nan\n")
+            with self.assertRaises(measure.MeasureError):
+                model.lf_noise(path, 0.01, 64, 10.0)
+
+    def test_diff_pct(self):
+        self.assertAlmostEqual(model.diff_pct(64.064, 64), 0.1, delta=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            model.diff_pct(64, 0)
+
+
+# SEQUENCER IN THE TRANSISTOR RUN
+
+class Sequencer(unittest.TestCase):
+    def test_a_sequencer_that_did_not_run_fails(self):
+        saved = run_model.SEQUENCER
+        with tempfile.TemporaryDirectory() as folder:
+            log = os.path.join(folder, "ngspice.log")
+            with open(log, "w") as handle:
+                handle.write("Instance: a.xlogic.asequencer   Message: Warning: mismatched XSPICE/co-simulator "
+                             "input counts: 2/0.\n")
+            try:
+                run_model.SEQUENCER = run_model.Path(log)
+                with self.assertRaises(measure.MeasureError):
+                    run_model.check_sequencer(log)
+                with open(log, "w") as handle:
+                    handle.write("No. of Data Rows : 5221\n")
+                run_model.check_sequencer(log)
+                run_model.SEQUENCER = run_model.Path(folder) / "no_such.vvp"
+                with self.assertRaises(measure.MeasureError):
+                    run_model.check_sequencer(log)
+            finally:
+                run_model.SEQUENCER = saved
+
+
+# DEFAULTS
+
+MODEL_TEXT = """module m #(
+    parameter real    A0        = 2.5e6,          // DC gain
+    parameter real    FP        = 0.25,
+    parameter real    R64       = 1.0,
+    parameter real    R8        = 1.0,
+    parameter real    VOS       = 0.0,
+    parameter real    EN_WHITE  = 20e-9,
+    parameter real    F_CORNER  = 1e3,
+    parameter real    FLICKER_SLOPE = 1.0,
+    parameter real    FLICKER_LOW_HZ = 1e-3
+);
+    task t;
+        // BETAS TT BEGIN
+        beta64[0] = 1;
+        // BETAS TT END
+    endtask
+endmodule
+"""
+
+
+def fit_values():
+    fit = {"a0": 2.62e6, "fp": 2.2, "r64": 0.9999, "r8": 0.9998, "vos": 4e-7, "en_white": 1.88e-8,
+           "f_corner": 8760.0, "flicker_slope": 1.14}
+    for name in ("64", "8"):
+        for code in range(32):
+            fit[f"beta{name}_{code}"] = beta_of(name, code)
+    return fit
+
+
+class Defaults(unittest.TestCase):
+    def test_fit_written_into_the_model(self):
+        text = commit_model_fit.with_fit(MODEL_TEXT, fit_values())
+        self.assertIn("parameter real    A0        = 2620000,        // DC gain", text)
+        self.assertIn("parameter real    FLICKER_SLOPE = 1.14,", text)
+        self.assertIn("parameter real    FLICKER_LOW_HZ = 1e-3", text)
+        self.assertIn("        beta64[16] = 0.015625;", text)
+        self.assertIn("        beta8[31] = 0.1240625;", text)
+        self.assertNotIn("beta64[0] = 1;", text)
+        self.assertEqual(commit_model_fit.with_fit(text, fit_values()), text)
+
+    def test_missing_value_or_marker_fails(self):
+        fit = fit_values()
+        del fit["beta8_5"]
+        with self.assertRaises(KeyError):
+            commit_model_fit.with_fit(MODEL_TEXT, fit)
+        with self.assertRaises(measure.MeasureError):
+            commit_model_fit.with_fit(MODEL_TEXT.replace("// BETAS TT END", ""), fit_values())
+        with self.assertRaises(measure.MeasureError):
+            commit_model_fit.with_fit(MODEL_TEXT.replace("R64", "RX"), fit_values())
+
+
+# THE MODEL IN ICARUS
+
+@unittest.skipUnless(shutil.which("iverilog"), "needs Icarus Verilog")
+class ModelRuns(unittest.TestCase):
+    """The step top of the model bench with the real sequencer, against the model's own equations."""
+
+    def step(self, folder, *plusargs):
+        sources = [os.path.join(ROOT, path) for path in
+                   ("benches/model_bench.sv", "model/violet_chop_model.sv", "rtl/chop_sequencer.sv")]
+        subprocess.run(["iverilog", "-g2012", "-s", "model_step", "-o", "bench.vvp", *sources], cwd=folder,
+                       check=True, capture_output=True)
+        subprocess.run(["vvp", "-n", "bench.vvp", "+noise=0", *plusargs], cwd=folder, check=True, capture_output=True)
+        return trim.chopped_run(folder)
+
+    def test_chopped_gain_is_the_held_equation(self):
+        a0, r64, r8, beta64, beta8 = 2e6, 1.001, 0.999, 1 / 64.5, 1 / 7.9
+        with tempfile.TemporaryDirectory() as folder:
+            gains, levels = self.step(folder, f"+a0={a0}", "+fp=3", f"+r64={r64}", f"+r8={r8}",
+                                      f"+beta64_16={beta64}", f"+beta8_16={beta8}", "+vos=5e-6")
+            table = measure.read_table(os.path.join(folder, "chopped.txt"))
+            given = measure.settings(os.path.join(folder, "settings.txt"))
+        steering = 11.393 / 13.0208      # the steering share of each half period
+        for name, ratio, beta in (("64", r64, beta64), ("8", r8, beta8)):
+            loop = a0 * steering * ratio * beta
+            expected = 1 / (ratio * beta) * loop / (1 + loop)
+            self.assertAlmostEqual(gains[name] / expected, 1, delta=2e-5)
+            # the 5 uV first-stage offset chops into a ripple that averages out
+            time, output = table["time"], table[f"out{name}"]
+            before = measure.average(time, output, given["step_time"] - given["period"], given["step_time"])
+            ripple = measure.peak_to_peak(time, output, given["step_time"] - given["period"], given["step_time"])
+            self.assertLess(abs(before), 0.02 * 5e-6 / (ratio * beta))
+            self.assertGreater(ripple, 10 * abs(before))
+
+    def test_trim_code_picks_its_divider_ratio(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gains, _ = self.step(folder, "+code64=3", "+beta64_3=0.0155", "+beta64_16=0.02", "+a0=1e9", "+fp=0.01")
+        self.assertAlmostEqual(gains["64"] * 0.0155 * commit_model_fit_r64(), 1, delta=1e-5)
+
+
+def commit_model_fit_r64():
+    """The model's default R64, read from its source."""
+    with open(os.path.join(ROOT, "model", "violet_chop_model.sv")) as handle:
+        for line in handle:
+            words = line.replace("=", " ").replace(",", " ").split()
+            if words[:3] == ["parameter", "real", "R64"]:
+                return float(words[3])
+    raise AssertionError("the model has no R64 default")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -31,6 +31,7 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | switch_drivers | SPICE | spice/switch_drivers.spice |
 | chop_amplifier, violet_chop | SPICE | spice/violet_chop.spice |
 | chop_sequencer | SystemVerilog | rtl/chop_sequencer.sv |
+| violet_chop_model | real-number SystemVerilog model of the whole amplifier | model/violet_chop_model.sv |
 
 ## Pins
 
@@ -57,6 +58,22 @@ The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script
 doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, KLayout's Python module) from the generated layout.
 
 Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage and its phase-margin row on loop_gain with the extracted core; the other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
+
+## The model
+
+model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Its header gives its equations. Seen from the bridge input the amplifier is one integrator: the input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise, white plus flicker and seeded, enter between the two choppers: chopping turns the offset into a ripple and moves the flicker noise up to the chop frequency. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
+
+The bench `model` (benches/run_model.py) fits the model at its corner to four block runs of the transistors:
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| the divider alone, DC, every code of both ranges, its select lines driven directly | benches/model_divider.sp | divider ratio at each code |
+| the amplifier held in phase A at gain 64 and at gain 8, operating point and open-loop AC, as loop_gain | benches/model_open_loop.sp | open-loop gain and its pole, gm ratio of each range, first-stage offset |
+| .noise held in phase A at gain 64, 0.1 Hz to 1 MHz | benches/model_noise.sp | white density, flicker corner and slope |
+
+Then the bench runs the model in Icarus with the real sequencer and a 2 mV bridge step in both ranges (benches/model_bench.sv), and the transistors' chopped closed loop of the trim bench (benches/trim_chopped.sp) at the committed codes. It compares the gains from chop-period averages before and after the step. A 10 s seeded run of the model at gain 64 gives the 0.1 to 10 Hz noise, band-limited and referred to the input. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time. `make model` runs the bench at the five corners. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
+
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it: model_gain_g64 reads -0.200% at tt against its bar of 0.1%. The open-loop run sees the slip too, as a divider ratio in place 0.2% below the divider run's (beta64_insitu_pct in the bench's log). The gain-error row, with its bar of 0.3%, lets it through.
 
 ## Results
 
@@ -89,6 +106,10 @@ All figures are from the schematic, with the kit's models, estimated wire loads 
 | Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 134 | 150 | 114 | loop_gain |
 | Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
 | Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.4 | 19.9 | 10.3 | 12.4 | lockup |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0002 | -0.0004 | +0.0000 | -0.0005 | -0.0000 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0003 | -0.0000 | -0.0005 | -0.0003 | model |
+| 0.1 to 10 Hz input noise, gain 64, model, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.33 | 0.42 | model |
+| The same as rms (nV) | | 69.4 | 66.2 | 83.9 | 57.3 | 73.3 | model |
 
 ### Trim
 
@@ -109,7 +130,7 @@ The trim bench searches both codes at tt. One DC sweep of the two amplifiers hel
 | gain 64 | -0.3 to 0.3 | +0.022 | +0.106 | +0.046 | -0.035 | -0.077 |
 | gain 8 | -0.3 to 0.3 | -0.024 | +0.078 | +0.055 | -0.030 | +0.054 |
 
-The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
+The model rows come from `make model`, run outside CI on this tree; CI's `signoff run` repeats the same bench. At every corner the fit finds a flicker slope of 1.13 to 1.14 and a corner of 8.5 to 9.9 kHz. The sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. The ripple stretch row is unmet: there is no ripple-reduction loop, and sink mismatch sets the first-stage offset that the chopper turns into ripple.
 
@@ -135,6 +156,8 @@ Other targets:
 | `make trim` | picks both trim codes at tt and writes them into benches/fixture.inc | no |
 | `make mc-trim` | trims each of the 20 mismatch samples at tt, holds its codes at the other four corners and writes doc/mc_trim.rst | no |
 | `make crossings` | every bench at the six crossings of process, passives, supply and temperature, and writes doc/crossings.rst | no |
+| `make model` | the model bench at the five corners: fit, model against transistors, model noise | no (`signoff run` in CI runs the same bench) |
+| `make model-defaults` | the model bench at tt, then writes its fit into the model's defaults | no |
 
 `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer, the layout from Magic) and runs `make test`, which runs `signoff run` whole on signoff/violet_chop.toml and signoff/violet_chop_core.toml.
 
@@ -153,6 +176,7 @@ CPU time of each bench at tt on one core of this machine, from `signoff sim` run
 | lockup | an operating point and 160 us held in phase A | 0.9 min |
 | bias_startup | the bias alone, for both ramps | 10 s |
 | trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.7 min |
+| model | the divider's DC sweep, two held operating points with three AC sweeps each, .noise, the model's step run in Icarus, one chopped run of two amplifiers over 94 us, and 10 s of the model in Icarus; from `make model` on five cores, 8.3 to 13.2 min at the other corners | 9.0 min |
 | make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
 | CI, `bash .ci/run` | netlists, tests and `signoff run`, wall time on 8 cores | 20 min (1203 s) |
 
