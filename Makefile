@@ -16,7 +16,7 @@ LAYOUT := build/layout/input_stage.gds
 SEQUENCER_GDS := build/flow/spec/flow/tt/results/ihp-sg13g2/chop_sequencer/base/6_final.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core flow sequencer-picture datasheet test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim model model-defaults core flow sequencer-picture datasheet test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -93,6 +93,17 @@ mc-trim: netlist $(LAYOUT)
 	-signoff sim benches/mc_trim.toml mc_hold -j $(CORES) --out build/mc_trim/hold
 	date +%s > build/mc_trim/end
 	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
+
+# The real-number model against the transistors at the five corners: each run
+# fits the model to block runs at its corner, then compares chopped gains and
+# measures the model's 0.1 to 10 Hz noise
+model: netlist $(LAYOUT)
+	signoff sim $(CONFIG) model --samples 0 -j $(CORES) --out build/model
+
+# Fit the model at tt and write the fit into its defaults
+model-defaults: netlist $(LAYOUT)
+	signoff sim $(CONFIG) model --corner tt --out build/model_defaults
+	python3 tools/commit_model_fit.py build/model_defaults/spec/model/tt/command.log model/violet_chop_model.sv
 
 # The sequencer through the stock OpenROAD flow, timed at the slow and fast
 # corners with a 5% derate
