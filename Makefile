@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim core logic test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -49,6 +49,10 @@ doc/input_stage_layout.png: $(LAYOUT) tools/plot_layout.py
 # The whole amplifier at typical, both ranges
 typ: netlist $(LAYOUT)
 	signoff sim $(CONFIG) closed_loop --corner tt --out build/typ
+
+# The sequencer's self-checking testbench around the model and its reset test in Icarus
+logic:
+	signoff sim $(CONFIG) sequencer --out build/logic
 
 # Every bench at every corner, without mismatch
 corners: netlist $(LAYOUT)

@@ -60,3 +60,14 @@ Trim
 - Seed 12 then failed at tt even with its operating point at code 16, although the held deck of the same sample converged there. The held deck now writes its operating point (``print all``), and each chopped run of the search gets the amplifiers' node voltages from it as a nodeset. Seed 12 then converged through true gmin stepping and picked codes 11 and 18.
 - At slow_cold the cold operating point failed for several samples in both decks. In a first hold pass with the chopped deck alone, seeds 6, 8 and 10 failed of the thirteen that ran. With the held deck run first, seeds 1, 2, 4, 5 and 6 failed among the first six, in the held deck itself, with singular-matrix warnings at the source of the vbn master's cascode (MN3C) in the bias block. A hold run therefore starts cold and runs the held deck only when the chopped run fails, and then tries again from the held operating point. The cause in the bias block is not found yet, and every run that still fails is listed in the mismatch trim record.
 - With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.
+
+Sequencer testbench
+-------------------
+
+The testbench drives the real-number model from the sequencer and checks the phases on the half-cycle grid, at their edges and through the model's chop-period averages. The reset test asserts rst_n at 14 points of the chop period and counts unknown outputs. Both run in Icarus under the sequencer bench.
+
+- Icarus 13 stopped on an unpacked struct for the reset points ("sorry: Unpacked structs not supported"). The points are now parallel arrays filled by a task.
+- Icarus refused a bit select of a queue element inside a condition ("Array index expressions must be constant here"). The element is copied to a vector first.
+- With rst_n declared low from time zero, Icarus sees no reset edge. Every output stayed unknown until the first rising clock edge, and then only the rising-edge flops took their reset values. Both benches start rst_n high and assert it a quarter of a half-cycle later.
+- The first run counted two period failures. chop_a rises from unknown to high when reset is asserted, and the bench took that edge as the start of a chop period and of phase A. The edge times are now cleared at reset release.
+- Moving the rising-edge decode of chop_b from cycle 16 to 15 changes no output, because the falling-edge flop still holds chop_b low until half-cycle 33. A slip in one flop of a pair shows only where that flop sets the edge, so the planted fault moves the falling-edge flop that ends steer_a.
