@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - At gain 8 with 10 pF, the fb-node pole and a weak second pole leave 47 to 54 deg of margin.
      - serious
      - Cc is 8 pF a side with an 8 kOhm nulling resistor, the string is 128 kOhm and the gain-8 tap sees about 32 kOhm. The margin is 69 to 75 deg at the five corners.
-     - Now: phase_margin row at every corner. Later: the crossing of slow MOS, 85 C and bcs passives (make crossings).
+     - Now: phase_margin row at every corner, and make crossings (record Crossings), which gives 69.2 deg at the crossing of slow MOS, 85 C and bcs passives and 69.0 to 75.5 deg at all six crossings.
    * - 3
      - The gain is the divider ratio times the tail-current ratio, and small tails spread it past the trim reach; the gain sum was 0.345%.
      - serious

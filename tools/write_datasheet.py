@@ -163,7 +163,13 @@ def plot_loop(pyplot, folder, path):
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_title("Differential loop gain at gain 8, 10 pF a side, tt")
     magnitude.grid(alpha=0.3)
-    phase.semilogx(frequency, [math.degrees(math.atan2(value.imag, value.real)) for value in loop], linewidth=0.9)
+    phases = []
+    for value in loop:
+        angle = math.degrees(math.atan2(value.imag, value.real))
+        if phases:
+            angle -= 360 * round((angle - phases[-1]) / 360)
+        phases.append(angle)
+    phase.semilogx(frequency, phases, linewidth=0.9)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(alpha=0.3)
@@ -206,16 +212,16 @@ def characteristics(values, rows, pending):
         entries = values.get(name, [])
         if not entries:
             reason = pending.get(f"violet_chop:spec:{name}", "no value in this run")
-            open_items.append(f"- {spec.get('about', name)}: not measured. {reason}")
+            open_items.append(f"- {spec.get('about', name.replace('_', ' '))}: not measured. {reason}")
             continue
         where, value = worst(entries, spec)
         status = "met" if met(value, spec) else "unmet"
         if spec.get("stretch"):
             status += " (stretch)"
         if status.startswith("unmet"):
-            open_items.append(f"- {spec.get('about', name)}: {number(value)} {spec.get('unit', '')} at {where}, "
+            open_items.append(f"- {spec.get('about', name.replace('_', ' '))}: {number(value)} {spec.get('unit', '')} at {where}, "
                               f"against {limit_text(spec)}{' (stretch row)' if spec.get('stretch') else ''}.")
-        body.append([spec.get("about", name), limit_text(spec), f"{number(value)} {spec.get('unit', '')}".strip(),
+        body.append([spec.get("about", name.replace("_", " ")), limit_text(spec), f"{number(value)} {spec.get('unit', '')}".strip(),
                      where, view(spec), status])
     lines += table(["Figure", "Limit", "Worst", "Where", "View", "Status"], body)
     return lines, open_items
@@ -278,7 +284,7 @@ def write(ci, extra, run_name, extra_name, out):
         "## Residual offset in both ranges",
         "",
         "Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the "
-        f"{run_name}, gain 8 from the {extra_name}. Over the 20 fixed-seed mismatch samples at tt the gain-64 "
+        f"{run_name}, gain 8 from the {extra_name}. Over the {len(mismatch)} fixed-seed mismatch samples at tt the gain-64 "
         f"offset lies between {number(min(mismatch), 3)} and {number(max(mismatch), 3)} uV.",
         "",
         *table(["Range"] + CORNERS, [

@@ -30,7 +30,8 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | swing_driver | xschem leaf | xschem/swing_driver.sch |
 | switch_drivers | SPICE | spice/switch_drivers.spice |
 | chop_amplifier, violet_chop | SPICE | spice/violet_chop.spice |
-| chop_sequencer | SystemVerilog | rtl/chop_sequencer.sv |
+| chop_sequencer | SystemVerilog, placed and routed by the kit's stock OpenROAD flow | rtl/chop_sequencer.sv, flow/ |
+| violet_chop_model | real-number SystemVerilog model of the whole amplifier | model/violet_chop_model.sv |
 
 ## Pins
 
@@ -118,6 +119,32 @@ doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, K
 
 Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage and its phase-margin row on loop_gain with the extracted core; the other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
 
+## The model
+
+model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a ripple and moves the flicker noise up to the chop frequency. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
+
+The bench `model` (benches/run_model.py) fits the model at its corner to block runs of the transistors:
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| the divider alone, DC, every code of both ranges, its select lines driven directly | benches/model_divider.sp | divider ratio at each code |
+| the amplifier held in phase A at gain 64 and at gain 8, operating point and open-loop AC | benches/model_open_loop.sp | open-loop gain and its pole, gm ratio of each range, first-stage offset |
+| .noise held in phase A at gain 64, 0.1 Hz to 1 MHz | benches/model_noise.sp | white density, flicker corner and slope |
+
+Then it runs the model in Icarus with the real sequencer and a 2 mV bridge step in both ranges (benches/model_bench.sv), and the transistors' chopped closed loop of the trim bench (benches/trim_chopped.sp) at the committed codes, and compares the gains from chop-period averages before and after the step. A 10 s seeded run of the model at gain 64 gives the 0.1 to 10 Hz noise, band-limited and referred to the input. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
+
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it, and model_gain_g64 fails. The gain-error row, with its bar of 0.3%, lets it through.
+
+## The sequencer
+
+rtl/chop_sequencer.sv derives the five phases from the 1.2288 MHz clock on a grid of 64 half-cycles per chop period. Each output is the AND of a flop on the rising edge and a flop on the falling edge, so it is free of glitches.
+
+The testbench benches/sequencer_tb.sv drives the model from the sequencer at gain 64 with 2 mV on the bridge and checks 64 chop periods after reset: every phase against the timing table on the half-cycle grid, that chop_a and chop_b never overlap, that dump is high for at least a half-cycle on both sides of every chop change, that steer_a and steer_b lie inside their chop phases and outside dump, the 32-cycle period, and the model's chop-period average within 1% of 64 times the input. benches/sequencer_reset_tb.sv asserts rst_n at 14 points of the period, mid-phase and around both clock edges, and counts every unknown output. benches/run_sequencer.py runs both in Icarus as the bench `sequencer`. Its planted logic fault, steer_a_into_dump, lets steer_a's falling-edge flop decode cycle 15 instead of 14, so steer_a runs into the dump window at the end of every phase A.
+
+flow/ puts the sequencer through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) with the slow and fast Liberty corners, and flow/slack.tcl times the routed block in OpenSTA with one corner loaded at a time and a 5% derate. benches/run_flow.py runs both as the bench `flow`. The block has 36 cells (907 um2) in a 100 by 100 um die, whose size the power grid's straps set.
+
+![The routed sequencer](doc/chop_sequencer_layout.png)
+
 ## Set-up
 
 Two commands, from a clone:
@@ -140,10 +167,16 @@ Other targets:
 | `make trim` | picks both trim codes at tt and writes them into benches/fixture.inc | no |
 | `make mc-trim` | trims each of the 20 mismatch samples at tt, holds its codes at the other four corners and writes doc/mc_trim.rst | no |
 | `make crossings` | every bench at the six crossings of process, passives, supply and temperature, and writes doc/crossings.rst | no |
+| `make model` | the model bench at the five corners: fit, model against transistors, model noise | through `signoff run` |
+| `make model-defaults` | fits the model at tt and writes the fit into its parameter defaults | no |
+| `make logic` | the sequencer's testbench around the model and its reset test in Icarus | through `signoff run` |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners | through `signoff run` |
+| `make sequencer-picture` | writes doc/chop_sequencer_layout.png from the last `make flow` | no |
+| `make datasheet` | runs the offset bench at gain 8 and writes doc/datasheet.md and its plots from the sign-off run that `make test` left in build/signoff (RUN names that run) | no |
 
 `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer, the layout from Magic) and runs `make test`, which runs `signoff run` whole on signoff/violet_chop.toml and signoff/violet_chop_core.toml.
 
-The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Magic with the kit's technology files, Python 3 and `signoff`, the sign-off command; `make picture` also needs KLayout's Python module. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, with the open items listed in `signoff/pending`.
+The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Magic with the kit's technology files, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) with Yosys, OpenROAD and OpenSTA, Python 3.11 and `signoff`, the sign-off command. `make picture` and `make sequencer-picture` also need KLayout's Python module, and `make datasheet` installs matplotlib 3.9.2 from the Python package index into build/venv. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
 ## Run times
 
@@ -170,3 +203,5 @@ closed_loop runs without KLU, because KLU's operating point of the unpowered sta
 - doc/mc_trim.rst: the record of `make mc-trim`, written by tools/write_mc_trim_record.py.
 - doc/crossings.rst: the record of `make crossings`, written by tools/crossings_record.py.
 - doc/input_stage_layout.png: the drawn input stage, written by `make picture`.
+- doc/chop_sequencer_layout.png: the routed sequencer, written by `make sequencer-picture`.
+- doc/datasheet.md and its plots doc/datasheet_*.png: written by `make datasheet` (tools/write_datasheet.py).
