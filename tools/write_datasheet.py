@@ -137,6 +137,12 @@ def view(spec):
 
 # PLOTS
 
+def finish(pyplot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
 def plot_step(pyplot, folder, path):
     table = measure.read_table(folder / "closed_loop.txt")
     given = figures(folder / "settings.txt")
@@ -151,9 +157,7 @@ def plot_step(pyplot, folder, path):
     axes.set_ylabel("outp - outn (mV)")
     axes.set_title("Gain 64, 2 mV bridge step, tt")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    finish(pyplot, figure, path)
 
 
 def plot_loop(pyplot, folder, path):
@@ -173,9 +177,7 @@ def plot_loop(pyplot, folder, path):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    finish(pyplot, figure, path)
 
 
 def plot_noise(pyplot, folder, path):
@@ -188,9 +190,7 @@ def plot_noise(pyplot, folder, path):
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.set_title("Input noise held in phase A, gain 64, tt (chop rate dashed)")
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    finish(pyplot, figure, path)
 
 
 # TEXT
