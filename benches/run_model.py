@@ -10,7 +10,6 @@ Then the model in Icarus with the real sequencer (a 2 mV step in both ranges, an
 gain 64), and the transistors' chopped closed loop of benches/trim_chopped.sp at the committed codes.
 """
 
-import os
 import resource
 import subprocess
 import sys

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import measure  # noqa: E402
 import trim  # noqa: E402
 
-FAILED_RUN = ("Error", "aborted", "could not be simulated")
+# d_cosim without the sequencer image only warns, and the phases then stay low
+FAILED_RUN = ("Error", "aborted", "could not be simulated", "mismatched XSPICE/co-simulator")
 
 
 class Bench:
