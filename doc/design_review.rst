@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - Every phase changes on both clock edges, and the kit has rising-edge flip-flops only.
      - minor
      - Each output is the AND of one flip-flop on clk and one on the inverted clock, which never change on the same edge, and reset gives phase A.
-     - Later: the sequencer bench, its reset test and the flow.
+     - Now: the sequencer bench (no failure over 64 chop periods, including the dump window around every chop change), its reset test (no unknown output at 14 reset points, both clock edges among them) and the flow (hold slack 0.44 ns slow and 0.19 ns fast with the 5% derate). The planted logic fault steer_a_into_dump is caught.
    * - 8
      - One long whole-circuit transient per corner costs about 300 core-minutes.
      - minor

@@ -51,6 +51,11 @@ class Datasheet(unittest.TestCase):
         _, listed = write_datasheet.characteristics(values, {"offset": OFFSET}, pending)
         self.assertEqual(listed, [])
 
+    def test_first_error_of_a_failed_run(self):
+        text = write_datasheet.first_error(CASES / "failed_run.log")
+        self.assertEqual(text, "ngspice: Error: Transient op failed, timestep too small. The matrix was singular at n.x1.nr1#i1.")
+        self.assertIn("can't be read", write_datasheet.first_error(CASES / "no_such.log"))
+
     def test_view(self):
         self.assertEqual(write_datasheet.view(OFFSET), "transistors, input stage extracted")
         self.assertEqual(write_datasheet.view({"name": "lf_noise", "figure": "model.lf_noise_uvpp"}), "model")

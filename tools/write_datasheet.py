@@ -92,6 +92,18 @@ def figures(path):
         raise DatasheetError(str(error)) from None
 
 
+def first_error(log):
+    """The first ngspice error of a failed run, and the node of its first singular-matrix warning."""
+    try:
+        lines = Path(log).read_text(errors="replace").splitlines()
+    except OSError as error:
+        return f"Its log can't be read ({error.strerror})."
+    errors = [line.strip() for line in lines if line.startswith("Error")]
+    singular = [line.split("check node")[-1].strip() for line in lines if "singular matrix" in line]
+    text = f"ngspice: {errors[0].rstrip('.')}." if errors else "ngspice gave no error line."
+    return text + (f" The matrix was singular at {singular[0]}." if singular else "")
+
+
 def worst(entries, spec):
     """(where, value) of the entry with the least margin to the row's limits."""
     if not entries:
@@ -234,7 +246,13 @@ def write(ci, extra, run_name, extra_name, out):
     spec = ci / "spec"
 
     offset64 = {corner: figures(spec / "offset" / corner / "post.log")["vos_uv"] for corner in CORNERS}
-    offset8 = {corner: figures(extra / "spec" / "offset" / f"{corner}_offset_range_0.0" / "post.log")["vos_uv"] for corner in CORNERS}
+    offset8, failed8 = {}, []
+    for corner in CORNERS:
+        folder = extra / "spec" / "offset" / f"{corner}_offset_range_0.0"
+        try:
+            offset8[corner] = figures(folder / "post.log")["vos_uv"]
+        except DatasheetError:
+            failed8.append(f"- Residual offset at gain 8 at {corner}: no figure. {first_error(folder / 'run.log')}")
     stability = {corner: figures(spec / "loop_gain" / corner / "post.log") for corner in CORNERS}
     trim = figures(spec / "trim" / "tt" / "command.log")
     mismatch = [value for _, value, _ in values.get("offset_mc", [])]
@@ -289,7 +307,7 @@ def write(ci, extra, run_name, extra_name, out):
         "",
         *table(["Range"] + CORNERS, [
             ["gain 64 (uV)"] + [number(offset64[corner], 3) for corner in CORNERS],
-            ["gain 8 (uV)"] + [number(offset8[corner], 3) for corner in CORNERS],
+            ["gain 8 (uV)"] + [number(offset8[corner], 3) if corner in offset8 else "no figure" for corner in CORNERS],
         ]),
         "",
         "## Stability and load",
@@ -332,7 +350,7 @@ def write(ci, extra, run_name, extra_name, out):
         "## Unmet, stretch and open figures",
         "",
     ]
-    lines += open_items or ["Every row was measured and met."]
+    lines += open_items + failed8 or ["Every row was measured and met."]
     (out / "datasheet.md").write_text("\n".join(lines) + "\n")
 
 

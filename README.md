@@ -51,7 +51,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit 7ab5621, `bash .ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN on both configurations and wrote them to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit 631cadc, `bash .ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN on both configurations and wrote them to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -81,6 +81,20 @@ The figures below come from the CI run of commit 7ab5621, `bash .ci/run` on a cl
 | Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 182 | 150 | 114 | loop_gain |
 | Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
 | Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.5 | 20.2 | 10.4 | 12.4 | lockup |
+| Largest load per output for 55 deg at gain 8 (pF) | | 30.0 | 34.8 | 35.4 | 23.5 | 24.9 | loop_gain |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0002 | -0.0004 | +0.0000 | -0.0005 | -0.0000 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0003 | -0.0000 | -0.0005 | -0.0003 | model |
+| 0.1 to 10 Hz input noise, gain 64, model, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.33 | 0.42 | model |
+
+The model rows compare the model, fitted at each corner, with the transistors' chopped closed loop at that corner. The logic rows have no corners:
+
+| Figure | Limit | Value | Bench |
+|---|---|---|---|
+| Sequencer testbench failures over 64 chop periods | 0 | 0 | sequencer |
+| Unknown outputs after reset at 14 points of the period | 0 | 0 | sequencer |
+| Detailed-route violations of the routed sequencer | 0 | 0 | flow |
+| Setup / hold slack at the slow corner (1.08 V, 125 C), 5% derate (ns) | at least 0 | 243.16 / 0.439 | flow |
+| Setup / hold slack at the fast corner (1.32 V, -40 C), 5% derate (ns) | at least 0 | 243.73 / 0.186 | flow |
 
 On the extracted core the nominal chop ripple rose from about 0.5 mVpp on the schematic to 1.3 to 1.8 mVpp, and the mismatch ripple's greatest sample from 219 to 310 mVpp. The residual offset stays under 3.3 uV everywhere.
 
@@ -104,8 +118,6 @@ The trim bench searches both codes at tt. One DC sweep of the two amplifiers hel
 |---|---|---|---|---|---|---|
 | gain 64 | -0.3 to 0.3 | +0.022 | +0.106 | +0.046 | -0.035 | -0.077 |
 | gain 8 | -0.3 to 0.3 | -0.024 | +0.078 | +0.055 | -0.030 | +0.054 |
-
-The model rows, the sequencer rows and the flow rows have no bench yet and stand in `signoff/pending` with the parts they wait for.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. The ripple stretch row is unmet: there is no ripple-reduction loop, and sink mismatch sets the first-stage offset that the chopper turns into ripple.
 
