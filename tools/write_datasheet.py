@@ -233,7 +233,7 @@ def characteristics(values, rows, pending):
         if status.startswith("unmet"):
             open_items.append(f"- {spec.get('about', name.replace('_', ' '))}: {number(value)} {spec.get('unit', '')} at {where}, "
                               f"against {limit_text(spec)}{' (stretch row)' if spec.get('stretch') else ''}.")
-        body.append([spec.get("about", name.replace("_", " ")), limit_text(spec), f"{number(value)} {spec.get('unit', '')}".strip(),
+        body.append([spec.get("about", name.replace("_", " ")), limit_text(spec), f"{number(value, 6)} {spec.get('unit', '')}".strip(),
                      where, view(spec), status])
     lines += table(["Figure", "Limit", "Worst", "Where", "View", "Status"], body)
     return lines, open_items

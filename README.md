@@ -145,7 +145,7 @@ The bench `model` (benches/run_model.py) fits the model at its corner to block r
 
 Then it runs the model in Icarus with the real sequencer and a 2 mV bridge step in both ranges (benches/model_bench.sv), and the transistors' chopped closed loop of the trim bench (benches/trim_chopped.sp) at the committed codes, and compares the gains from chop-period averages before and after the step. A 10 s seeded run of the model at gain 64 gives the 0.1 to 10 Hz noise, band-limited and referred to the input. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
 
-Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it, and model_gain_g64 fails. The gain-error row, with its bar of 0.3%, lets it through.
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit 631cadc model_gain_g64 read -0.20% at tt, slow_hot, fast_cold and fast_hot, but at slow_cold the faulted circuit's held gain-8 operating point failed, so signoff does not count the fault as caught and it stands in signoff/pending. The gain-error row, with its bar of 0.3%, lets the slip through.
 
 ## The sequencer
 
@@ -192,7 +192,7 @@ The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_R
 
 ## Run times
 
-Wall time of each run at tt in the CI run of commit 7ab5621, where `signoff run` kept eight runs going on the eight cores, so each is close to its CPU time on one core:
+Wall time of each run at tt in the CI runs of commit 7ab5621 (the analog benches) and commit 631cadc (model, sequencer and flow; the model's own CPU time), where `signoff run` kept eight runs going on the eight cores, so each is close to its CPU time on one core:
 
 | Bench | What runs | Time at tt |
 |---|---|---|
@@ -202,6 +202,9 @@ Wall time of each run at tt in the CI run of commit 7ab5621, where `signoff run`
 | loop_gain | an operating point and four AC sweeps | 1.8 min |
 | lockup | an operating point and 160 us held in phase A | 1.1 min |
 | trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.2 min |
+| model | block runs (divider DC, two held operating points and AC sweeps, .noise), the model in Icarus, the trim bench's chopped transistor run and 10 s of model noise | 10.6 min (13.8 at slow_cold) |
+| sequencer | the testbench and the reset test in Icarus | about 3 s |
+| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1.6 min wall, 1.8 min CPU |
 | make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
 | make crossings | six benches at six crossings, two runs at a time on each of four crossings at once, on 8 cores | about 45 min wall |
 | CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) |
