@@ -207,9 +207,9 @@ Wall time of each run at tt in the CI runs of commit 7ab5621 (the analog benches
 | flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1.6 min wall, 1.8 min CPU |
 | make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
 | make crossings | six benches at six crossings, two runs at a time on each of four crossings at once, on 8 cores | about 45 min wall |
-| CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) |
+| CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) on commit 7ab5621; about 74 min on commit 631cadc, of which the spec took 40 min, the faults 29 min (the model fault reruns the model bench at five corners, two at a time) and the drawn core 6 min |
 
-closed_loop runs without KLU, because KLU's operating point of the unpowered start-up amplifier failed at a crossing (design notes, Simulation). That doubled its time, and closed_loop sets CI's wall time, which is over the 30-minute aim. Its fast_cold run took 24.2 min.
+closed_loop runs without KLU, because KLU's operating point of the unpowered start-up amplifier failed at a crossing (design notes, Simulation). That doubled its time. Its fast_cold run took 24.2 min. CI's wall time is over the 30-minute aim: closed_loop, the model bench and the model fault's reruns set it.
 
 ## Documents
 
