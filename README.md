@@ -51,7 +51,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit 631cadc, `bash .ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN on both configurations and wrote them to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit 631cadc, `bash .ci/run` on a clean clone, whose `signoff run` met all 27 spec items of the whole amplifier and ended SIGNOFF FAIL there only because the model fault was not counted as caught (it now stands in signoff/pending), and ended SIGNOFF OPEN on the drawn core. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
