@@ -10,7 +10,6 @@ Then the model in Icarus with the real sequencer (a 2 mV step in both ranges, an
 gain 64), and the transistors' chopped closed loop of benches/trim_chopped.sp at the committed codes.
 """
 
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,18 +21,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model  # noqa: E402
 import trim  # noqa: E402
-from run_trim import Bench  # noqa: E402
+from run_trim import Bench, cpu_minutes  # noqa: E402
 
 NOISE_SECONDS = 10.0      # the record of the 0.1 to 10 Hz noise
 NOISE_SKIP = 2            # windows of 40 chop periods left out at the start
-SEQUENCER = ROOT / "build" / "rtl" / "chop_sequencer.vvp"
 SOURCES = [ROOT / "benches" / "model_bench.sv", ROOT / "model" / "violet_chop_model.sv",
            ROOT / "rtl" / "chop_sequencer.sv"]
-
-
-def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
 
 
 def run_logged(command, folder, log_name):
@@ -46,16 +39,6 @@ def run_logged(command, folder, log_name):
     if done.returncode or failed:
         reason = failed[0] if failed else f"{command[0]} exited with {done.returncode}"
         raise measure.MeasureError(f"{folder / log_name}: {reason}")
-
-
-def check_sequencer(log):
-    """Fails when d_cosim ran no sequencer: then every phase stays low and the amplifiers never chop."""
-    if not SEQUENCER.is_file():
-        raise measure.MeasureError(f"{SEQUENCER} is missing: make rtl builds it")
-    with open(log, errors="replace") as handle:
-        for line in handle:
-            if "mismatched XSPICE/co-simulator" in line:
-                raise measure.MeasureError(f"{log}: the sequencer did not run in d_cosim ({line.strip()})")
 
 
 # FIT
@@ -127,7 +110,6 @@ def main():
         gains_model, _ = trim.chopped_run(model_run(bench, "step", parameters, codes, noise=0))
         transistors = bench.simulate("chopped", "trim_chopped.sp",
                                      [f".param trial64 = {codes['64']}", f".param trial8 = {codes['8']}"])
-        check_sequencer(transistors / "ngspice.log")
         gains, _ = trim.chopped_run(transistors)
 
         window = 40 * 32 / 1.2288e6

@@ -13,8 +13,21 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import measure  # noqa: E402
 import trim  # noqa: E402
 
+SEQUENCER = ROOT / "build" / "rtl" / "chop_sequencer.vvp"
+
 # d_cosim without the sequencer image only warns, and the phases then stay low
 FAILED_RUN = ("Error", "aborted", "could not be simulated", "mismatched XSPICE/co-simulator")
+
+
+def check_run(log, returncode=0):
+    """Fails on an ngspice run that exited non-zero or logged a failure, and when the sequencer image is missing."""
+    if not SEQUENCER.is_file():
+        raise measure.MeasureError(f"{SEQUENCER} is missing: make rtl builds it")
+    with open(log, errors="replace") as handle:
+        failed = [line.strip() for line in handle if any(mark in line for mark in FAILED_RUN)]
+    if returncode or failed:
+        reason = failed[0] if failed else f"ngspice exited with {returncode}"
+        raise measure.MeasureError(f"{log}: {reason}")
 
 
 class Bench:
@@ -50,11 +63,7 @@ class Bench:
         (run / "deck.sp").write_text("\n".join(lines) + "\n")
         with open(run / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-        with open(run / "ngspice.log", errors="replace") as log:
-            failed = [line.strip() for line in log if any(mark in line for mark in FAILED_RUN)]
-        if done.returncode or failed:
-            reason = failed[0] if failed else f"ngspice exited with {done.returncode}"
-            raise measure.MeasureError(f"{run / 'ngspice.log'}: {reason}")
+        check_run(run / "ngspice.log", done.returncode)
         return run
 
     def held(self):

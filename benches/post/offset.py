@@ -4,6 +4,7 @@ import os
 
 import measure
 
+
 def figures(folder):
     given = measure.settings(os.path.join(folder, "settings.txt"))
     table = measure.read_table(os.path.join(folder, "offset.txt"))
