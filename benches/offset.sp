@@ -40,6 +40,10 @@ xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Newton from the nodesets first, and where that fails a power-up: the
+* supplies ramp over 10 us in a 40 us transient whose end is the operating
+* point. At slow_cold ngspice's gmin and source stepping failed here.
+optran 1 0 0 10n 40u 10u
 save outp outn
 tran 50n $&tstop
 let out = v(outp) - v(outn)

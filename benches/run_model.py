@@ -6,6 +6,7 @@ Block runs, each in its own folder under $SIGNOFF_DIR:
   open64     held in phase A at gain 64, op and AC               -> a0, fp, r64, vos
   open8      the same at gain 8                                  -> r8
   noise      .noise held in phase A at gain 64                   -> en_white, f_corner, flicker_slope
+Each held run starts from nodesets for every node that a power-up of its circuit gives (Bench.settle).
 Then the model in Icarus with the real sequencer (a 2 mV step in both ranges, and a long noise run at
 gain 64), and the transistors' chopped closed loop of benches/trim_chopped.sp at the committed codes.
 """
@@ -48,10 +49,13 @@ def fit(bench, codes):
     betas = model.divider_betas(bench.simulate("divider", "model_divider.sp") / "divider.txt")
     held = {}
     for name, bit in (("64", 1), ("8", 0)):
-        run = bench.simulate(f"open{name}", "model_open_loop.sp", [f".param range_bit = {bit}"])
+        parameters = [f".param range_bit = {bit}"]
+        settled = bench.settle(f"open{name}", "model_open_loop.sp", parameters)
+        run = bench.simulate(f"open{name}", "model_open_loop.sp", [*parameters, *settled])
         held[name] = model.open_loop(run)
         held[name]["vos"] = model.first_stage_offset(run / "held_op.txt", held[name]["gain_held"])
-    en_white, f_corner, slope = model.noise_fit(bench.simulate("noise", "model_noise.sp") / "noise_spectrum.txt")
+    settled = bench.settle("noise", "model_noise.sp")
+    en_white, f_corner, slope = model.noise_fit(bench.simulate("noise", "model_noise.sp", settled) / "noise_spectrum.txt")
 
     parameters = {
         "a0": held["64"]["a0"],

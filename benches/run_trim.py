@@ -66,6 +66,33 @@ class Bench:
         check_run(run / "ngspice.log", done.returncode)
         return run
 
+    def settle(self, name, template, parameters=()):
+        """'.nodeset' lines for every node of a template's circuit at the operating point of a power-up.
+
+        The circuit part of the template runs with its supplies ramped over 10 us in a 40 us transient
+        whose end is the operating point, where Newton from the deck's own nodesets fails (at slow_cold
+        it did, and gmin and source stepping failed after it). An AC or noise analysis after that ramp
+        found no gain at all, so the template's own deck starts again from these nodesets, and Newton
+        then lands on the same point in a few iterations.
+        """
+        run = self.folder / name
+        run.mkdir(exist_ok=True)
+        title, *body = (ROOT / "benches" / template).read_text().splitlines()
+        if ".control" not in body:
+            raise measure.MeasureError(f"{template} has no .control line")
+        circuit = body[:body.index(".control")]
+        control = [".control", "set num_threads=1", "optran 1 0 0 10n 40u 10u", "op",
+                   "print all > settled_op.txt", ".endc", ".end"]
+        (run / "settle.sp").write_text("\n".join([title, *self.includes, *parameters, *circuit, *control]) + "\n")
+        with open(run / "settle.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        check_run(run / "settle.log", done.returncode)
+        given = measure.settings(run / "settled_op.txt")
+        lines = [f".nodeset v({node}) = {value:.9g}" for node, value in given.items() if "#" not in node]
+        if not lines:
+            raise measure.MeasureError(f"{run / 'settled_op.txt'} holds no node")
+        return lines
+
     def held(self):
         run = self.simulate("held", "trim_held.sp")
         self.nodesets = trim.nodesets(run / "held_op.txt")

@@ -80,6 +80,10 @@ x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump trial_fixtur
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Newton from the nodesets first, and where that fails a power-up: the
+* supplies ramp over 10 us in a 40 us transient whose end is the operating
+* point. At slow_cold ngspice's gmin and source stepping failed here.
+optran 1 0 0 10n 40u 10u
 save outp64 outn64 outp8 outn8
 tran 50n $&tstop
 let out64 = v(outp64) - v(outn64)
