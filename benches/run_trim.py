@@ -43,8 +43,16 @@ class Bench:
         self.count = 0
         self.nodesets = []
 
-        # $ROOT is not substituted in a command's own decks
-        drive = (ROOT / "benches" / "sequencer_drive.inc").read_text().replace("$ROOT", str(ROOT))
+        # $ROOT is not substituted in a command's own decks. ngspice lowercases the
+        # sequencer's path in the deck, so the decks, each in a folder of its own
+        # below this one, reach the image through a link with a lowercase name here.
+        link = self.folder / "chop_sequencer.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(SEQUENCER)
+        drive = (ROOT / "benches" / "sequencer_drive.inc").read_text().replace(
+            "$ROOT/build/rtl/chop_sequencer.vvp", "../chop_sequencer.vvp")
+        if "$ROOT" in drive:
+            raise measure.MeasureError("benches/sequencer_drive.inc names $ROOT other than in the sequencer's path")
         (self.folder / "sequencer_drive.inc").write_text(drive)
         self.includes = [
             f".include {self.header}",
