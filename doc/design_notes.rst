@@ -27,8 +27,10 @@ Simulation
 - At both crossings (bcs passives at 3.0 V, and wcs passives at 3.6 V) the start-up run still stops on 'timestep too small' in a phase buffer of the start-up amplifier, 6.0 to 6.5 us into the supply ramp, where the logic supply passes 0.65 V. In a 16 us trial at the first crossing, reltol=1e-4 carried the run past that point, at a CPU cost that CI can't carry at every corner. At that moment the bias is starting up, the level shifters' latches resolve, and they pull through their input gates on the buffers' outputs, which the buffers hold only weakly at 0.65 V in the slow cold corner and which had no wire capacitance in the deck. The phase lines now carry their wire loads, 10 fF each for about 100 um of route from the logic to the level shifters, in all decks that use the phase buffers. The whole closed_loop deck then ran to its end at both crossings: gain 64.002 and 64.006, settling 29.3 and 32.5 us (trial runs of the crossing decks, outside signoff; the record Crossings has the figures of make crossings).
 - In make crossings the closed_loop runs at four crossings passed signoff's 30-minute limit while other runs shared the machine (24 min at fast_cold in CI with every core busy). The bench may now run 60 min, and make crossings runs closed_loop beside the short benches with its own log. In the rerun three of them passed, but ss_cold_3v6 stopped on a time reversal of Icarus in d_cosim at 36.4 us, the hazard of a rejected step across a sequencer event that the 50 ns step limit only makes rare. It is not mended, and the crossing stays in signoff/pending.
 - The noise bench's new spectrum sweep stopped on 'no such vector inoise_spectrum'. A .noise sweep leaves its integrated noise as the current plot and its densities in the plot before it, while a single-point analysis makes only the density plot. The deck selects the density plot (noise2) before it writes the spectrum.
-- The datasheet's run of the offset bench at gain 8 failed its operating point at slow_cold, through gmin and source stepping and the transient operating point, with KLU reporting a singular matrix at the first unit of the gain-8 trim interpolator. The gain-64 runs of the same deck converge at every corner and mismatch sample. It is not mended, and the datasheet prints no gain-8 offset at slow_cold.
+- The datasheet's run of the offset bench at gain 8 failed its operating point at slow_cold, through gmin and source stepping and the transient operating point, with KLU reporting a singular matrix at the first unit of the gain-8 trim interpolator. The gain-64 runs of the same deck converge at every corner and mismatch sample. The datasheet of that run prints no gain-8 offset at slow_cold; the next items mend it.
 - In CI the planted trim-bit fault moved model_gain_g64 by -0.20% at four corners, but at slow_cold the faulted circuit's held gain-8 operating point in the model bench failed through gmin and source stepping and the transient operating point. signoff then sees an error, not a miss, and does not count the fault as caught. Operating points at slow_cold fail in several decks (this one, the gain-8 offset run, the trim hold runs), and the cause is not found yet, so the fault stands in signoff/pending.
+- The cause of both, on trial decks at slow_cold outside signoff: Newton from a deck's own nodesets fails (in the model's held decks it fails at tt too, where gmin stepping used to rescue it), gmin and source stepping then fail after up to 10 min, and ngspice's own transient operating point, which follows them without ramping the supplies, stops on 'timestep too small' with every node at nan, so the failure names no block. A power-up converges: the supplies ramp over 10 us in a 40 us transient (``optran 1 0 0 10n 40u 10u``), and its end is the operating point. The faulted gain-8 held deck took 45 s that way and landed within 0.5 nV at the output of the point that KLU's gmin stepping gave. The offset and chopped trim decks now take that power-up wherever Newton fails; the gain-8 offset at slow_cold then read 4.12 uV, and 4.12 uV without KLU by gmin stepping. After a ramped operating point, though, an AC sweep found no gain at all (closed-loop gain 2.5e-20), so the model's held decks (open-loop AC and .noise) take the power-up in a first run of their circuit alone and start their own deck from nodesets for every node (390 in the gain-8 deck). Newton then converges at once: 7 s for that deck. The model bench at slow_cold then gave the same held gain-64 closed-loop gain as the CI run of 631cadc (64.008611), and model_gain_g64 -0.00018%, model_gain_g8 -0.00016% and lf_noise 0.38 uVpp; at tt it gave the figures of before (-0.00016%, -0.00026%, 0.40 uVpp). With the fault planted, model_gain_g64 read -0.1995% at slow_cold, a miss, so the fault is caught there too (trial runs through ``signoff sim`` on a patched copy; CI has the five corners). The trim bench's held deck, which only the mismatch hold runs reach at slow_cold, is unchanged.
+- A model run from a folder whose path held capitals lost its sequencer. ngspice lowercases the deck's text, the image's path in d_cosim's sim_args with it, so Icarus found no file, d_cosim warned of mismatched port counts and the run check stopped the bench. The benches' own decks now reach the image through a link with a lowercase name in the bench's folder, as signoff does for the decks that it runs.
 
 Circuit
 -------
