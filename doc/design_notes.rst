@@ -26,6 +26,7 @@ Simulation
 - closed_loop then failed at two crossings of slow MOS at -20 C. With KLU, at bcs passives and 3.0 V, the operating point met a singular matrix at a node of the start-up amplifier, whose supplies are still at 0 V there, and failed through every stepping method. The deck now uses ngspice's own sparse solver, which solves the operating point at the five corners and at both crossings, for about twice the CPU time. The start-up amplifier's phases are also scaled to its ramping logic supply, as its sequencer's gates would be.
 - At both crossings (bcs passives at 3.0 V, and wcs passives at 3.6 V) the start-up run still stops on 'timestep too small' in a phase buffer of the start-up amplifier, 6.0 to 6.5 us into the supply ramp, where the logic supply passes 0.65 V. In a 16 us trial at the first crossing, reltol=1e-4 carried the run past that point, at a CPU cost that CI can't carry at every corner. At that moment the bias is starting up, the level shifters' latches resolve, and they pull through their input gates on the buffers' outputs, which the buffers hold only weakly at 0.65 V in the slow cold corner and which had no wire capacitance in the deck. The phase lines now carry their wire loads, 10 fF each for about 100 um of route from the logic to the level shifters, in all decks that use the phase buffers. The whole closed_loop deck then ran to its end at both crossings: gain 64.002 and 64.006, settling 29.3 and 32.5 us (trial runs of the crossing decks, outside signoff; the record Crossings has the figures of make crossings).
 - In make crossings the closed_loop runs at four crossings passed signoff's 30-minute limit while other runs shared the machine (24 min at fast_cold in CI with every core busy). The bench may now run 60 min, and make crossings runs closed_loop beside the short benches with its own log. In the rerun three of them passed, but ss_cold_3v6 stopped on a time reversal of Icarus in d_cosim at 36.4 us, the hazard of a rejected step across a sequencer event that the 50 ns step limit only makes rare. It is not mended, and the crossing stays in signoff/pending.
+- Two more attempts at the ss_cold_3v6 crossing, each a closed_loop run through ``signoff sim benches/crossings.toml`` on a trial copy, after the 50 ns step limit above. First, d_cosim's output delay at 60 ns, longer than the largest step, so that d_cosim never cuts a step back to hand over an output: the run stopped at 6.41 us on 'timestep too small' in the start-up amplifier's chop_a buffer, the weak point of the ramping logic supply described above, which the later phase edge now met. Second, breakpoints on every clock edge and 1 ns before it, from a triangle source: the reversal came at the same instant as before, 36.4176 to 36.4118 us, and the run then stopped on 'timestep too small' at steer_b_raw at 36.4187 us, just after the phase edge that follows that clock edge by d_cosim's 1 ns delay. The saved timepoints jump from 5.9 ns before the clock edge to 1 ns after it, with none on the two breakpoints between, which suggests that the step that failed is the one across the phase edge and that the reversal is a trace of that failure rather than its cause. A run with the same source but its breakpoints moved past the end stopped at the same point, although the record's run, without that source, went on past 36.4 us. Neither change is kept. The crossing stays open: the phase-line drive at slow MOS, -20 C and 3.6 V does not converge at that edge with these models and options.
 - The noise bench's new spectrum sweep stopped on 'no such vector inoise_spectrum'. A .noise sweep leaves its integrated noise as the current plot and its densities in the plot before it, while a single-point analysis makes only the density plot. The deck selects the density plot (noise2) before it writes the spectrum.
 - The datasheet's run of the offset bench at gain 8 failed its operating point at slow_cold, through gmin and source stepping and the transient operating point, with KLU reporting a singular matrix at the first unit of the gain-8 trim interpolator. The gain-64 runs of the same deck converge at every corner and mismatch sample. The datasheet of that run prints no gain-8 offset at slow_cold; the next items mend it.
 - In CI the planted trim-bit fault moved model_gain_g64 by -0.20% at four corners, but at slow_cold the faulted circuit's held gain-8 operating point in the model bench failed through gmin and source stepping and the transient operating point. signoff then sees an error, not a miss, and does not count the fault as caught. Operating points at slow_cold fail in several decks (this one, the gain-8 offset run, the trim hold runs), and the cause is not found yet, so the fault stands in signoff/pending.
