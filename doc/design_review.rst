@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - One long whole-circuit transient per corner costs about 300 core-minutes.
      - minor
      - closed_loop runs three amplifiers side by side under one sequencer (gain 64, gain 8, start-up), the clock stays digital, and the level shifters have single output inverters. Per-bench CPU times are in the README.
-     - Now: the CI wall time in the README: 34 min before the model, about 74 min with the model bench and its fault, over the 30-minute aim.
+     - Now: the CI wall time in the README: 34 min before the model, about 74 min with the model bench and its fault, and 86 min once the model's held runs start from a power-up, over the 30-minute aim.
    * - 9
      - Sink mismatch gives 2 to 3 mV of first-stage offset and 0.3 to 1 Vpp of chop ripple.
      - minor

@@ -51,7 +51,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit 631cadc, `bash .ci/run` on a clean clone, whose `signoff run` met all 27 spec items of the whole amplifier and ended SIGNOFF FAIL there only because the model fault was not counted as caught (it now stands in signoff/pending), and ended SIGNOFF OPEN on the drawn core. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit 2da68e8, `bash .ci/run` on a clean clone with an empty HOME, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (27 of 27 spec items, 3 of 3 faults) and SIGNOFF OPEN on the drawn core, with only its two items of signoff/pending open. Every figure of the table equals that of the CI run of commit 631cadc to the digits shown, except the model rows at slow_cold. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -82,8 +82,8 @@ The figures below come from the CI run of commit 631cadc, `bash .ci/run` on a cl
 | Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
 | Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.5 | 20.2 | 10.4 | 12.4 | lockup |
 | Largest load per output for 55 deg at gain 8 (pF) | | 30.0 | 34.8 | 35.4 | 23.5 | 24.9 | loop_gain |
-| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0002 | -0.0004 | +0.0000 | -0.0005 | -0.0000 | model |
-| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0003 | -0.0000 | -0.0005 | -0.0003 | model |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0002 | -0.0002 | +0.0000 | -0.0005 | -0.0000 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0002 | -0.0000 | -0.0005 | -0.0003 | model |
 | 0.1 to 10 Hz input noise, gain 64, model, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.33 | 0.42 | model |
 
 The model rows compare the model, fitted at each corner, with the transistors' chopped closed loop at that corner. The logic rows have no corners:
@@ -145,7 +145,7 @@ The bench `model` (benches/run_model.py) fits the model at its corner to block r
 
 Then it runs the model in Icarus with the real sequencer and a 2 mV bridge step in both ranges (benches/model_bench.sv), and the transistors' chopped closed loop of the trim bench (benches/trim_chopped.sp) at the committed codes, and compares the gains from chop-period averages before and after the step. A 10 s seeded run of the model at gain 64 gives the 0.1 to 10 Hz noise, band-limited and referred to the input. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
 
-Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit 631cadc model_gain_g64 read -0.20% at tt, slow_hot, fast_cold and fast_hot, but at slow_cold the faulted circuit's held gain-8 operating point failed, so signoff does not count the fault as caught and it stands in signoff/pending. The gain-error row, with its bar of 0.3%, lets the slip through.
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit 2da68e8 model_gain_g64 read -0.200% at tt, -0.1995% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.201% at fast_hot, so signoff counts the fault as caught. In the CI run of commit 631cadc the faulted circuit's held gain-8 operating point had failed at slow_cold; the held runs now start from the operating point of a power-up (design notes, Simulation). The gain-error row, with its bar of 0.3%, lets the slip through.
 
 ## The sequencer
 
@@ -202,12 +202,12 @@ Wall time of each run at tt in the CI runs of commit 7ab5621 (the analog benches
 | loop_gain | an operating point and four AC sweeps | 1.8 min |
 | lockup | an operating point and 160 us held in phase A | 1.1 min |
 | trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.2 min |
-| model | block runs (divider DC, two held operating points and AC sweeps, .noise), the model in Icarus, the trim bench's chopped transistor run and 10 s of model noise | 10.6 min (13.8 at slow_cold) |
+| model | block runs (divider DC, two held operating points and AC sweeps, .noise, each after a power-up run of its circuit), the model in Icarus, the trim bench's chopped transistor run and 10 s of model noise | 12.2 min CPU (13.2 at slow_cold) in the CI run of commit 2da68e8 |
 | sequencer | the testbench and the reset test in Icarus | about 3 s |
 | flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1.6 min wall, 1.8 min CPU |
 | make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
 | make crossings | six benches at six crossings, two runs at a time on each of four crossings at once, on 8 cores | about 45 min wall |
-| CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) on commit 7ab5621; about 74 min on commit 631cadc, of which the spec took 40 min, the faults 29 min (the model fault reruns the model bench at five corners, two at a time) and the drawn core 6 min |
+| CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) on commit 7ab5621; about 74 min on commit 631cadc; 86 min (5158 s) on commit 2da68e8, of which the spec took 41 min, the faults 39 min (the model fault reruns the model bench at five corners, two at a time) and the drawn core 5 min |
 
 closed_loop runs without KLU, because KLU's operating point of the unpowered start-up amplifier failed at a crossing (design notes, Simulation). That doubled its time. Its fast_cold run took 24.2 min. CI's wall time is over the 30-minute aim: closed_loop, the model bench and the model fault's reruns set it.
 

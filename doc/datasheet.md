@@ -4,7 +4,7 @@
 
 violet-chop is a chopper-stabilized instrumentation amplifier for resistive bridges on IHP SG13G2, with gains of 64 and 8, a 5-bit gain trim in each range and a residual input offset of at most 20 uV untrimmed. The analog part runs on sg13_hv devices from 3.0 to 3.6 V, and its chop sequencer is sg13g2_stdcell logic on 1.2 V. The first stage is a chopped differential-difference folded cascode whose output chopper steers current inside the cascode, and a Miller second stage with resistive common-mode sense drives the outputs.
 
-Every figure below comes from the CI run of commit 631cadc, unless it names the gain-8 offset run of make datasheet's first step on commit f7d8ae9. In those runs the input stage is its extracted layout and every other block is its schematic with estimated wire loads; signoff labels such a netlist as a schematic. Model figures come from the real-number model, and the sequencer's from its RTL.
+Every figure below comes from the CI run of commit 2da68e8, unless it names the gain-8 offset run of make datasheet on commit 2da68e8. In those runs the input stage is its extracted layout and every other block is its schematic with estimated wire loads; signoff labels such a netlist as a schematic. Model figures come from the real-number model, and the sequencer's from its RTL.
 
 ## Pins
 
@@ -39,8 +39,8 @@ The sequencer's inputs are clk (1.2288 MHz, a chop rate of 38.4 kHz) and rst_n.
 | transistors: after a 10 us supply ramp, the chop-period average of the gain-64 output is within 1% of final | at most 150 us | 32.5212 us | tt | transistors, input stage extracted | met |
 | transistors: the self-biased reference is within 2% of its final current after the supply ramp ends, for a fast and a slow ramp | at most 20 us | 0.15 us | slow_cold ramp=10u | transistors, input stage extracted | met |
 | transistors: 3.3 V supply, averaged over whole chop periods of a transient | at most 500 uA | 217.368 uA | tt | transistors, input stage extracted | met |
-| model against transistors: closed-loop gain at gain 64 | -0.1 to 0.1 % | -0.000485388 % | fast_cold | model against transistors | met |
-| model against transistors: closed-loop gain at gain 8 | -0.1 to 0.1 % | -0.000483373 % | fast_cold | model against transistors | met |
+| model against transistors: closed-loop gain at gain 64 | -0.1 to 0.1 % | -0.000485375 % | fast_cold | model against transistors | met |
+| model against transistors: closed-loop gain at gain 8 | -0.1 to 0.1 % | -0.00048327 % | fast_cold | model against transistors | met |
 | transistors: chop ripple at the output, gain 64, over the mismatch run | at most 100 mVpp | 309.838 mVpp | tt sample 11 | transistors, input stage extracted | unmet (stretch) |
 | model: 0.1 to 10 Hz input-referred noise | at most 0.7 uVpp | 0.483823 uVpp | slow_hot | model | met (stretch) |
 | phase order and non-overlap around the model | at most 0 | 0 | tt | RTL in Icarus | met |
@@ -61,12 +61,12 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, so it i
 
 ## Residual offset in both ranges
 
-Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the CI run of commit 631cadc, gain 8 from the gain-8 offset run of make datasheet's first step on commit f7d8ae9. Over the 20 fixed-seed mismatch samples at tt the gain-64 offset lies between 0.854 and 3.22 uV.
+Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the CI run of commit 2da68e8, gain 8 from the gain-8 offset run of make datasheet on commit 2da68e8. Over the 20 fixed-seed mismatch samples at tt the gain-64 offset lies between 0.854 and 3.22 uV.
 
 | Range | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | gain 64 (uV) | 1.52 | 0.964 | 1.33 | 1.43 | 1.55 |
-| gain 8 (uV) | 6.2 | no figure | 5.52 | 5.84 | 6.37 |
+| gain 8 (uV) | 6.2 | 4.12 | 5.52 | 5.84 | 6.37 |
 
 ## Stability and load
 
@@ -102,4 +102,3 @@ Each range has one trimmed tap, a 32-unit interpolating string across a short se
 ## Unmet, stretch and open figures
 
 - transistors: chop ripple at the output, gain 64, over the mismatch run: 309.8 mVpp at tt sample 11, against at most 100 mVpp (stretch row).
-- Residual offset at gain 8 at slow_cold: no figure. ngspice: Error: Transient op failed, timestep too small. The matrix was singular at n.xamp.xdut.xdivider.xr_interp8[0].nr1#i1.
