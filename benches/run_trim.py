@@ -62,17 +62,20 @@ class Bench:
             f".include {ROOT / 'benches' / 'fixture.inc'}",
         ]
 
-    def simulate(self, name, template, parameters=()):
-        """Runs one deck from a template in its own folder and returns that folder."""
+    def run_deck(self, name, deck, log, title, body, parameters=()):
+        """Writes title, the includes, parameters and body as deck in the folder name and runs it there."""
         run = self.folder / name
         run.mkdir(exist_ok=True)
-        title, *body = (ROOT / "benches" / template).read_text().splitlines()
-        lines = [title, *self.includes, *parameters, *body]
-        (run / "deck.sp").write_text("\n".join(lines) + "\n")
-        with open(run / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-        check_run(run / "ngspice.log", done.returncode)
+        (run / deck).write_text("\n".join([title, *self.includes, *parameters, *body]) + "\n")
+        with open(run / log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
+        check_run(run / log, done.returncode)
         return run
+
+    def simulate(self, name, template, parameters=()):
+        """Runs one deck from a template in its own folder and returns that folder."""
+        title, *body = (ROOT / "benches" / template).read_text().splitlines()
+        return self.run_deck(name, "deck.sp", "ngspice.log", title, body, parameters)
 
     def settle(self, name, template, parameters=()):
         """'.nodeset' lines for every node of a template's circuit at the operating point of a power-up.
@@ -83,23 +86,14 @@ class Bench:
         found no gain at all, so the template's own deck starts again from these nodesets, and Newton
         then lands on the same point in a few iterations.
         """
-        run = self.folder / name
-        run.mkdir(exist_ok=True)
         title, *body = (ROOT / "benches" / template).read_text().splitlines()
         if ".control" not in body:
             raise measure.MeasureError(f"{template} has no .control line")
         circuit = body[:body.index(".control")]
         control = [".control", "set num_threads=1", "optran 1 0 0 10n 40u 10u", "op",
                    "print all > settled_op.txt", ".endc", ".end"]
-        (run / "settle.sp").write_text("\n".join([title, *self.includes, *parameters, *circuit, *control]) + "\n")
-        with open(run / "settle.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-        check_run(run / "settle.log", done.returncode)
-        given = measure.settings(run / "settled_op.txt")
-        lines = [f".nodeset v({node}) = {value:.9g}" for node, value in given.items() if "#" not in node]
-        if not lines:
-            raise measure.MeasureError(f"{run / 'settled_op.txt'} holds no node")
-        return lines
+        run = self.run_deck(name, "settle.sp", "settle.log", title, [*circuit, *control], parameters)
+        return trim.nodesets(run / "settled_op.txt", prefixes=("",))
 
     def held(self):
         run = self.simulate("held", "trim_held.sp")

@@ -51,13 +51,14 @@ def held_sweep(path):
     return gains, levels
 
 
-def nodesets(path):
-    """'.nodeset' lines for the amplifiers' nodes from the held deck's operating point."""
+def nodesets(path, prefixes=AMPLIFIERS):
+    """'.nodeset' lines for the nodes named with one of prefixes (the amplifiers' by default) in a
+    'print all' of an operating point; an empty prefix takes every node."""
     given = measure.settings(path)
     lines = [f".nodeset v({name}) = {value:.9g}" for name, value in given.items()
-             if name.startswith(AMPLIFIERS) and "#" not in name]
+             if name.startswith(prefixes) and "#" not in name]
     if not lines:
-        raise measure.MeasureError(f"{path} holds no node of the amplifiers")
+        raise measure.MeasureError(f"{path} holds no node named with {' or '.join(map(repr, prefixes))}")
     return lines
 
 
