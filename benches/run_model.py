@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model  # noqa: E402
 import trim  # noqa: E402
-from run_trim import Bench, cpu_minutes  # noqa: E402
+from command_bench import Bench, cpu_minutes  # noqa: E402
 
 NOISE_SECONDS = 10.0      # the record of the 0.1 to 10 Hz noise
 NOISE_SKIP = 2            # windows of 40 chop periods left out at the start

@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import commit_model_fit  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-import run_trim  # noqa: E402
+import command_bench  # noqa: E402
 import trim  # noqa: E402
 
 
@@ -265,24 +265,24 @@ class LowFrequencyNoise(unittest.TestCase):
 
 class Sequencer(unittest.TestCase):
     def test_a_sequencer_that_did_not_run_fails(self):
-        saved = run_trim.SEQUENCER
+        saved = command_bench.SEQUENCER
         with tempfile.TemporaryDirectory() as folder:
             log = os.path.join(folder, "ngspice.log")
             with open(log, "w") as handle:
                 handle.write("Instance: a.xlogic.asequencer   Message: Warning: mismatched XSPICE/co-simulator "
                              "input counts: 2/0.\n")
             try:
-                run_trim.SEQUENCER = run_trim.Path(log)
+                command_bench.SEQUENCER = command_bench.Path(log)
                 with self.assertRaises(measure.MeasureError):
-                    run_trim.check_run(log)
+                    command_bench.check_run(log)
                 with open(log, "w") as handle:
                     handle.write("No. of Data Rows : 5221\n")
-                run_trim.check_run(log)
-                run_trim.SEQUENCER = run_trim.Path(folder) / "no_such.vvp"
+                command_bench.check_run(log)
+                command_bench.SEQUENCER = command_bench.Path(folder) / "no_such.vvp"
                 with self.assertRaises(measure.MeasureError):
-                    run_trim.check_run(log)
+                    command_bench.check_run(log)
             finally:
-                run_trim.SEQUENCER = saved
+                command_bench.SEQUENCER = saved
 
 
 # DEFAULTS
