@@ -17,7 +17,8 @@ violet-chop offset: residual input offset and chop ripple, inputs balanced
 .csparam tstop = {tend + 1u}
 
 * WINDOW EDGES
-vtick tick 0 pulse(0 1 {tedge} 1n 1n {2 * tclk} {4 * tclk})
+* Corners of this source put a timepoint on each window edge.
+vtick tick 0 pwl(0 0 {tend - 2 * tchop} 0 {tend - tchop} 1 {tend} 0)
 rtick tick 0 1k
 
 * RANGE
@@ -40,12 +41,17 @@ xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Newton from the nodesets first, and where that fails a power-up: the
-* supplies ramp over 10 us in a 40 us transient whose end is the operating
-* point. At slow_cold ngspice's gmin and source stepping failed here.
-optran 1 0 0 10n 40u 10u
+* ngspice cuts trtol to 1 for XSPICE devices. Its analog default of 7, with
+* a 200 ns largest step, halves the timepoints and moved the offset at tt by
+* 0.03 uV.
+set xtrtol=7
+* Plain Newton from the nodesets fails on an interpolator node that only off
+* switches reach, so ngspice starts with gmin stepping, then source stepping,
+* and where both fail ramps the supplies over 10 us in a 40 us transient whose
+* end is the operating point. At slow_cold both steppings failed here.
+optran 0 1 1 10n 40u 10u
 save outp outn
-tran 50n $&tstop
+tran 200n $&tstop
 let out = v(outp) - v(outn)
 wrdata offset.txt out
 let end_time = tend

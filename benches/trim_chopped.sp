@@ -56,7 +56,8 @@ cloadn outn vssa 10p
 .ends trial_fixture
 
 * WINDOW EDGES
-vtick tick 0 pulse(0 1 {tedge} 1n 1n {2 * tclk} {4 * tclk})
+* Corners of this source put a timepoint on each window edge.
+vtick tick 0 pwl(0 0 {tstep - tchop} 0 {tstep} 1 {tend - tchop} 0 {tend} 1)
 rtick tick 0 1k
 
 * SUPPLIES AND BRIDGE STEP
@@ -80,12 +81,17 @@ x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump trial_fixtur
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Newton from the nodesets first, and where that fails a power-up: the
-* supplies ramp over 10 us in a 40 us transient whose end is the operating
-* point. At slow_cold ngspice's gmin and source stepping failed here.
-optran 1 0 0 10n 40u 10u
+* ngspice cuts trtol to 1 for XSPICE devices. Its analog default of 7, with
+* a 200 ns largest step, halves the timepoints and moved the gains at tt by
+* under 2e-6.
+set xtrtol=7
+* Plain Newton from the nodesets fails on an interpolator node that only off
+* switches reach, so ngspice starts with gmin stepping, then source stepping,
+* and where both fail ramps the supplies over 10 us in a 40 us transient whose
+* end is the operating point. At slow_cold both steppings failed here.
+optran 0 1 1 10n 40u 10u
 save outp64 outn64 outp8 outn8
-tran 50n $&tstop
+tran 200n $&tstop
 let out64 = v(outp64) - v(outn64)
 let out8 = v(outp8) - v(outn8)
 wrdata chopped.txt out64 out8
