@@ -1,7 +1,7 @@
 violet-chop loop gain: differential and common-mode loops at gain 8, 10 pF on each output, held in phase A, and the differential loop at heavier loads
-.include ../spice/violet_chop.spice
-.include fixture.inc
-
+* The loop_gain command puts the kit, the cells, the SPICE levels above them,
+* the fixture and nodesets for every node below the title line.
+*
 * Both loops close through outp/outn between the amplifier and the divider,
 * which also holds the common-mode sense. Middlebrook's double injection
 * there gives each loop gain: a series voltage and a shunt current, in turn.

@@ -223,23 +223,30 @@ class LoopGain(unittest.TestCase):
 
 class BenchFigures(unittest.TestCase):
     def test_closed_loop(self):
-        start, stride, edge = 10e-6, 4 / 1.2288e6, 0.25 / 1.2288e6
-        end = edge + stride * math.ceil((170e-6 - edge) / stride)
-        step = end - 2 * PERIOD
-        times = grid(end, 25e-9)
-        rows = []
-        for t in times:
-            stepped = t >= step + 1e-6
-            out64 = 0.001 + ripple(t, 0.05) + (0.1279 if stepped else 0.0)
-            out8 = -0.002 + ripple(t, 0.05) + (0.01601 if stepped else 0.0)
-            out_up = 0.1279 * (1 - math.exp(-max(t - start, 0) / 10e-6)) + ripple(t, 0.05)
-            supply = -200e-6 if stepped else -190e-6
-            rows.append([t, out64, out8, out_up, supply])
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(os.path.join(folder, "closed_loop.txt"), ["time", "out64", "out8", "out_up", "i(vdda64)"], rows)
-            write_settings(os.path.join(folder, "settings.txt"),
-                           {"end_time": end, "period": PERIOD, "ramp_end": start, "stride": stride, "grid": edge})
-            found = closed_loop.figures(folder)
+        step, end = 1.63 * PERIOD, 3.63 * PERIOD
+        ramp, stride, edge = 10e-6, 4 / 1.2288e6, 0.25 / 1.2288e6
+        startup_end = edge + stride * math.ceil((170e-6 - edge) / stride)
+        with tempfile.TemporaryDirectory() as top:
+            folders = {name: os.path.join(top, name) for name in ("gain64", "gain8", "startup")}
+            for name, start, rise, before, after in (("gain64", 0.001, 0.1279, -190e-6, -200e-6),
+                                                     ("gain8", -0.002, 0.01601, -180e-6, -181e-6)):
+                rows = [[t, start + ripple(t, 0.05) + (rise if t >= step + 1e-6 else 0.0),
+                         after if t >= step + 1e-6 else before] for t in grid(end, 25e-9)]
+                os.mkdir(folders[name])
+                write_table(os.path.join(folders[name], "closed_loop.txt"), ["time", "out", "i(vdda)"], rows)
+                write_settings(os.path.join(folders[name], "settings.txt"),
+                               {"step_time": step, "end_time": end, "period": PERIOD})
+            os.mkdir(folders["startup"])
+            rows = [[t, 0.1289 * (1 - math.exp(-max(t - ramp, 0) / 10e-6)) + ripple(t, 0.05)]
+                    for t in grid(startup_end, 25e-9)]
+            write_table(os.path.join(folders["startup"], "closed_loop.txt"), ["time", "out"], rows)
+            write_settings(os.path.join(folders["startup"], "settings.txt"),
+                           {"end_time": startup_end, "period": PERIOD, "ramp_end": ramp, "stride": stride, "grid": edge})
+            found = closed_loop.figures(folders["gain64"], folders["gain8"], folders["startup"])
+            swapped = closed_loop.figures(folders["gain8"], folders["gain64"], folders["startup"])
+            os.remove(os.path.join(folders["gain8"], "settings.txt"))
+            with self.assertRaises(measure.MeasureError):
+                closed_loop.figures(folders["gain64"], folders["gain8"], folders["startup"])
         self.assertAlmostEqual(found["gain64"], 63.95, delta=0.001)
         self.assertAlmostEqual(found["gain8"], 8.005, delta=0.0005)
         self.assertAlmostEqual(found["gain64_error_pct"], -0.078125, delta=0.001)
@@ -247,6 +254,9 @@ class BenchFigures(unittest.TestCase):
         self.assertAlmostEqual(found["idd_ua"], 200, delta=0.5)
         self.assertGreater(found["settle_us"], 40)
         self.assertLess(found["settle_us"], 80)
+        # judged against the gain-8 output, the start-up run never settles within 1%
+        self.assertAlmostEqual(swapped["idd_ua"], 181, delta=0.5)
+        self.assertGreater(swapped["settle_us"], 160)
 
     def test_offset(self):
         end = 5 * PERIOD

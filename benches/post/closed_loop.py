@@ -1,4 +1,4 @@
-"""Gain in both ranges, start-up time and supply current from the closed_loop testbench."""
+"""Gain in both ranges, supply current and start-up time from the three runs of the closed_loop bench."""
 
 import os
 
@@ -7,29 +7,33 @@ import measure
 BRIDGE_STEP = 2e-3
 
 
-def figures(folder):
+def gain_run(folder):
+    """(output after the step, gain, supply current) of a gain run from its operating point."""
     given = measure.settings(os.path.join(folder, "settings.txt"))
     table = measure.read_table(os.path.join(folder, "closed_loop.txt"))
-    time = measure.column(table, "time")
-    end, period, ramp, stride, grid = (given[name] for name in ("end_time", "period", "ramp_end", "stride", "grid"))
+    time, output = measure.column(table, "time"), measure.column(table, "out")
+    step, end, period = given["step_time"], given["end_time"], given["period"]
+    before, after = measure.step_levels(time, output, step, end, period)
+    supply = measure.average(time, measure.column(table, "i(vdda)"), end - period, end)
+    return after, (after - before) / BRIDGE_STEP, -supply
 
-    def gain(output):
-        before, after = measure.step_levels(time, measure.column(table, output), end - 2 * period, end, period)
-        return after, (after - before) / BRIDGE_STEP
 
-    final64, gain64 = gain("out64")
-    _, gain8 = gain("out8")
-    supply = measure.average(time, measure.column(table, "i(vdda64)"), end - period, end)
-    settle = measure.settle_time(time, measure.column(table, "out_up"), final64, 0.01, period, ramp, stride, grid)
+def settle(folder, final):
+    """Start-up time of the run after the supply ramp, against the settled output final."""
+    given = measure.settings(os.path.join(folder, "settings.txt"))
+    table = measure.read_table(os.path.join(folder, "closed_loop.txt"))
+    return measure.settle_time(measure.column(table, "time"), measure.column(table, "out"), final, 0.01,
+                               given["period"], given["ramp_end"], given["stride"], given["grid"])
+
+
+def figures(gain64_folder, gain8_folder, startup_folder):
+    final64, gain64, supply = gain_run(gain64_folder)
+    _, gain8, _ = gain_run(gain8_folder)
     return {
         "gain64": gain64,
         "gain8": gain8,
         "gain64_error_pct": 100 * (gain64 / 64 - 1),
         "gain8_error_pct": 100 * (gain8 / 8 - 1),
-        "idd_ua": -1e6 * supply,
-        "settle_us": 1e6 * settle,
+        "idd_ua": 1e6 * supply,
+        "settle_us": 1e6 * settle(startup_folder, final64),
     }
-
-
-if __name__ == "__main__":
-    measure.report("closed_loop", figures)

@@ -79,6 +79,3 @@ def figures(folder):
         **load_sweep(folder, pm),
     }
 
-
-if __name__ == "__main__":
-    measure.report("loop_gain", figures)

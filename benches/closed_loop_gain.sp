@@ -1,0 +1,61 @@
+violet-chop closed loop: gain in one range from the operating point
+* The closed_loop command puts the kit, the cells, the SPICE levels above them,
+* the sequencer, the fixture and range_bit (1: gain 64, 0: gain 8) below the
+* title line.
+.option klu
+
+* TIMING
+* From the operating point in phase A, chopping starts at the reset release.
+* The chop-period average settles within a quarter of a period, so the window
+* before the step starts half a period after the first full clock cycle. The
+* window after the step is the whole period that follows the step's own.
+.param tclk = {1 / 1.2288e6}
+.param tedge = {tclk / 4}
+.param tchop = {32 * tclk}
+.param trelease = {tedge + 2.5 * tclk}
+.param tstep = {tedge + 4 * tclk + 1.5 * tchop}
+.param tend = {tstep + 2 * tchop}
+.csparam tchop = {tchop}
+.csparam tstep = {tstep}
+.csparam tend = {tend}
+.csparam tstop = {tend + 1u}
+
+* WINDOW EDGES
+* Corners of this source put a timepoint on each window edge.
+vtick tick 0 pwl(0 0 {tstep - tchop} 0 {tstep} 1 {tend - tchop} 0 {tend} 1)
+rtick tick 0 1k
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
+vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
+
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
++ chop_a chop_b steer_a steer_b dump phase_buffers
+xamp vdda 0 vddd step outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {range_bit}
+.nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* ngspice cuts trtol to 1 for XSPICE devices. Its analog default of 7, with
+* a 200 ns largest step, halves the timepoints and moved the gains at tt by
+* under 2e-6.
+set xtrtol=7
+* Plain Newton from the nodesets fails on an interpolator node that only off
+* switches reach, so ngspice starts with gmin stepping, then source stepping,
+* and where both fail ramps the supplies over 10 us in a 40 us transient whose
+* end is the operating point. At slow_cold both steppings failed here.
+optran 0 1 1 10n 40u 10u
+save outp outn vdda#branch
+tran 200n $&tstop
+let out = v(outp) - v(outn)
+wrdata closed_loop.txt out i(vdda)
+let step_time = tstep
+let end_time = tend
+let period = tchop
+print step_time end_time period > settings.txt
+.endc
+.end
