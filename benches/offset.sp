@@ -43,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 * ngspice cuts trtol to 1 for XSPICE devices. Its analog default of 7, with
 * a 200 ns largest step, halves the timepoints and moved the offset at tt by
-* 0.03 uV.
+* 0.06 uV.
 set xtrtol=7
 * Plain Newton from the nodesets fails on an interpolator node that only off
 * switches reach, so ngspice starts with gmin stepping, then source stepping,
