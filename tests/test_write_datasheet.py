@@ -6,22 +6,138 @@ from pathlib import Path
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 
 import write_datasheet  # noqa: E402
+from write_datasheet import DatasheetError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 OFFSET = {"name": "offset", "figure": "offset.vos_uv", "min": -20, "max": 20, "unit": "uV", "about": "offset"}
 NOISE = {"name": "noise", "figure": "noise.en_nv", "max": 30, "unit": "nV/rtHz", "about": "noise"}
+MIXED = "transistors, input_stage extracted, other blocks schematic"
+CONFIG = write_datasheet.read_config(CASES / "config.toml")
 
 
-class Datasheet(unittest.TestCase):
+def run(name="run"):
+    return write_datasheet.Run(CASES / name, CONFIG, f"{name} of the case")
+
+
+def parameter(row):
+    return next(entry for entry in write_datasheet.PARAMETERS if row in entry.rows)
+
+
+def line(ci, row, reverse=False):
+    entries = [(name, entry, write_datasheet.parse_point(entry.where, CONFIG.corners))
+               for name in parameter(row).rows for entry in ci.entries(name)]
+    return write_datasheet.line_cells(ci, parameter(row), list(parameter(row).rows),
+                                      entries[::-1] if reverse else entries, None)
+
+
+class Values(unittest.TestCase):
     def test_values(self):
         values = write_datasheet.read_values(CASES / "values.csv")
-        self.assertEqual(values["offset"][1], ("slow_cold", -12.0, "uV"))
+        self.assertEqual(values["offset"][1], ("slow_cold", -12.0, "uV", "schematic"))
         self.assertEqual(len(values["offset"]), 3)
 
     def test_garbled_or_missing_values_fail(self):
-        for name in ("values_garbled.csv", "values_foreign.csv", "no_such_file.csv"):
-            with self.assertRaises(write_datasheet.DatasheetError):
+        for name in ("values_garbled.csv", "values_foreign.csv", "values_no_netlist.csv", "values_short.csv",
+                     "no_such_file.csv"):
+            with self.assertRaises(DatasheetError, msg=name):
                 write_datasheet.read_values(CASES / name)
+
+    def test_points(self):
+        parse = write_datasheet.parse_point
+        self.assertEqual(parse("tt sample 17", CONFIG.corners), ("tt", (), 17))
+        self.assertEqual(parse("slow_cold ramp=10u", CONFIG.corners), ("slow_cold", ("ramp=10u",), None))
+        self.assertEqual(write_datasheet.point_folder("tt sample 17"), "tt_sample_17")
+        self.assertEqual(write_datasheet.point_folder("tt offset_range=0.0"), "tt_offset_range_0.0")
+        for where in ("typical", "tt sample", "tt sample x", "tt sample 3 ramp=1m", "tt ramp", ""):
+            with self.assertRaises(DatasheetError, msg=where):
+                parse(where, CONFIG.corners)
+
+    def test_number(self):
+        number = write_datasheet.number
+        self.assertEqual(number(1025, 4), "1025")
+        self.assertEqual(number(0.00729, 3), "0.00729")
+        self.assertEqual(number(64.0046, 6), "64.0046")
+        self.assertEqual(number(-0.000485375), "-0.0004854")
+        self.assertEqual(number(2.5e-20), "2.5e-20")
+        self.assertEqual(number(0.0), "0")
+
+
+class Views(unittest.TestCase):
+    def test_views_of_the_run(self):
+        ci = run()
+        self.assertEqual(ci.view("offset"), MIXED)
+        self.assertEqual(ci.view("offset_mc"), MIXED)
+        self.assertEqual(ci.view("function"), MIXED)
+        self.assertEqual(ci.view("model_gain_g64"), f"model against transistors (input_stage extracted, other blocks schematic)")
+        self.assertEqual(ci.view("lf_noise"), "model alone")
+        self.assertEqual(ci.view("sequencer_bench"), "RTL in Icarus")
+        self.assertEqual(ci.view("setup_slack_slow"), "routed sequencer")
+        self.assertEqual(ci.bench_view("loop_gain"), MIXED)
+
+    def test_schematic_only_row(self):
+        ci = run()
+        self.assertEqual(ci.view("bias_startup"), "transistors, bias schematic alone")
+        body, _, _ = write_datasheet.characteristics(ci, {})
+        bias = [row for row in body if row.startswith("| Bias start-up time")]
+        self.assertEqual(len(bias), 2)
+        self.assertTrue(all(row.endswith("| transistors, bias schematic alone |") for row in bias))
+        self.assertIn("after a 10 us supply ramp, over 5 corners | 0 | 0.07 | 0.15 | us | at most 20 |", bias[0])
+        self.assertIn("after a 1 ms supply ramp", bias[1])
+
+    def test_circuit(self):
+        circuit = write_datasheet.circuit
+        self.assertEqual(circuit(CONFIG, "schematic", ["input_stage", "bias", "sg13g2_buf_1"]),
+                         "input_stage extracted, other blocks schematic")
+        self.assertEqual(circuit(CONFIG, "schematic", ["bias", "second_stage"]), "schematic of bias and second_stage")
+        self.assertEqual(circuit(CONFIG, "schematic", ["input_stage"]), "input_stage schematic alone")
+        self.assertEqual(circuit(CONFIG, "configured", ["input_stage"]), "input_stage extracted")
+        with self.assertRaises(DatasheetError):
+            circuit(CONFIG, "configured", ["input_stage", "bias"])
+
+    def test_missing_or_garbled_views_fail(self):
+        views = run("views")
+        for row, reason in (("offset", "several netlists"), ("noise", "can't read"), ("phase_margin", "'extracted'"),
+                            ("model_gain_g64", "labelled configured holds the schematic"), ("function", "no values")):
+            with self.assertRaisesRegex(DatasheetError, reason, msg=row):
+                views.view(row)
+        with self.assertRaises(DatasheetError):
+            views.bench_view("offset")
+
+
+class Characteristics(unittest.TestCase):
+    def test_min_typ_max_in_both_orders(self):
+        ci = run()
+        for reverse in (False, True):
+            cells = line(ci, "offset", reverse)
+            self.assertEqual(cells[1:4], ["-0.42", "1.525", "3.216"])
+            self.assertEqual(cells[0], "untrimmed, inputs balanced, over 5 corners and 3 mismatch samples at tt")
+            cells = line(ci, "function", reverse)
+            self.assertEqual(cells[1:4], ["63.9962", "64.0046", "64.0113"])
+            self.assertEqual(cells[5], "63.36 to 64.64 at tt, 62.72 to 65.28")
+
+    def test_rows_at_one_point(self):
+        ci = run()
+        self.assertEqual(line(ci, "supply_current")[:4], ["vdda 3.3 V, whole chop periods, tt only", "", "217.4", ""])
+        self.assertEqual(line(ci, "ripple")[1:4], ["5", "", "309.8"])
+        self.assertEqual(line(ci, "setup_slack_slow")[1:4], ["243.2", "", ""])
+        self.assertEqual(line(ci, "flow_violations")[1:4], ["", "", "0"])
+
+    def test_flow_rows_are_at_the_liberty_corners(self):
+        corner = write_datasheet.liberty_corner
+        self.assertEqual(corner("flow.setup_slow_ns"), "slow Liberty corner (1.08 V, 125 C), 5% derate")
+        self.assertEqual(corner("flow.hold_fast_ns"), "fast Liberty corner (1.32 V, -40 C), 5% derate")
+        self.assertEqual(corner("flow.route_violations"), "slow and fast Liberty corners")
+        self.assertIn("fast Liberty corner (1.32 V, -40 C)", line(run(), "hold_slack_fast")[0])
+        with self.assertRaises(DatasheetError):
+            write_datasheet.derate(CASES / "pending")
+
+    def test_model_noise_names_its_seed_and_record(self):
+        ci = run()
+        self.assertEqual(write_datasheet.noise_record(ci, ci.entries("lf_noise")), "model estimate from one 10 s record, seed 1")
+        self.assertIn("model estimate from one 10 s record, seed 1", line(ci, "lf_noise")[0])
+        views = run("views")
+        with self.assertRaises(DatasheetError):
+            write_datasheet.noise_record(views, views.entries("lf_noise"))
 
     def test_worst_is_the_least_margin_in_both_orders(self):
         entries = [("tt", 1.5), ("slow_cold", -12.0), ("fast_hot", 9.0)]
@@ -29,7 +145,7 @@ class Datasheet(unittest.TestCase):
         self.assertEqual(write_datasheet.worst(list(reversed(entries)), OFFSET), ("slow_cold", -12.0))
         self.assertEqual(write_datasheet.worst([("a", 19.0), ("b", 25.0)], NOISE), ("b", 25.0))
         self.assertEqual(write_datasheet.worst([("b", 25.0), ("a", 19.0)], NOISE), ("b", 25.0))
-        with self.assertRaises(write_datasheet.DatasheetError):
+        with self.assertRaises(DatasheetError):
             write_datasheet.worst([], OFFSET)
 
     def test_limits(self):
@@ -40,26 +156,102 @@ class Datasheet(unittest.TestCase):
         self.assertEqual(write_datasheet.limit_text(NOISE), "at most 30 nV/rtHz")
 
     def test_unmet_and_unmeasured_rows_are_listed(self):
-        values = write_datasheet.read_values(CASES / "values.csv")
-        pending = write_datasheet.read_pending(CASES / "pending")
-        model = {"name": "model_gain_g64", "figure": "model.gain64_diff_pct", "min": -0.1, "max": 0.1, "about": "model"}
-        tight = dict(NOISE, max=10, name="noise")
-        _, listed = write_datasheet.characteristics(values, {"noise": tight, "model_gain_g64": model}, pending)
-        self.assertEqual(len(listed), 2)
-        self.assertIn("19.9", listed[0])
-        self.assertIn("the model is not built yet", listed[1])
-        _, listed = write_datasheet.characteristics(values, {"offset": OFFSET}, pending)
-        self.assertEqual(listed, [])
+        _, notes, listed = write_datasheet.characteristics(run(), write_datasheet.read_pending(CASES / "pending"))
+        self.assertEqual(listed, [
+            "- Chop ripple at the output, gain 64 (ripple): 309.8 mVpp at tt sample 2, against at most 100 mVpp (stretch row).",
+            "- Model against transistors, gain 8 (model_gain_g8): not measured. The gain-8 comparison is left out of this case.",
+        ])
+        self.assertIn('[^2]: Row function reads "transistors: the same run at every corner, within 2% of 64".', notes)
 
+    def test_a_row_without_a_line_fails(self):
+        rows = dict(CONFIG.rows, new_row={"name": "new_row", "figure": "noise.en_nv", "max": 1})
+        ci = write_datasheet.Run(CASES / "run", CONFIG._replace(rows=rows), "run")
+        with self.assertRaises(DatasheetError):
+            write_datasheet.characteristics(ci, {})
+
+
+class Trim(unittest.TestCase):
+    FIGURES = {"step64_pct": 0.05, "step8_pct": 0.05}
+
+    def settings(self):
+        return write_datasheet.figures(CASES / "run" / "spec" / "closed_loop" / "tt" / "gain64" / "settings.txt")
+
+    def test_reach(self):
+        low, high = write_datasheet.trim_reach(0.05)
+        self.assertAlmostEqual(low, -0.8)
+        self.assertAlmostEqual(high, 0.75)
+        low, high = write_datasheet.trim_reach(-0.1)
+        self.assertAlmostEqual(low, 1.6)
+        self.assertAlmostEqual(high, -1.5)
+
+    def test_record(self):
+        title, view, codes, samples = write_datasheet.record_codes(CASES / "mc_trim.rst")
+        self.assertEqual((title, view, samples), ("Trim under mismatch", "schematic", 3))
+        self.assertEqual(codes, {"64": (10, 20), "8": (9, 26)})
+        for name in ("mc_trim_no_gain8.rst", "mc_trim_bad_code.rst", "mc_trim_no_view.rst", "no_such.rst"):
+            with self.assertRaises(DatasheetError, msg=name):
+                write_datasheet.record_codes(CASES / name)
+
+    def test_windows(self):
+        period, periods = write_datasheet.step_windows(self.settings())
+        self.assertAlmostEqual(period * 1.2288e6, 32, places=3)
+        self.assertEqual(periods, 2)
+        with self.assertRaises(DatasheetError):
+            write_datasheet.step_windows(dict(self.settings(), end_time=self.settings()["step_time"] + 1.5 * period))
+        with self.assertRaises(DatasheetError):
+            write_datasheet.step_windows(write_datasheet.figures(
+                CASES / "views" / "spec" / "closed_loop" / "tt" / "gain64" / "settings.txt"))
+
+    def test_procedure(self):
+        record = write_datasheet.record_codes(CASES / "mc_trim.rst")
+        text = "\n".join(write_datasheet.trim_procedure(self.FIGURES, self.settings(), record, "3.3 V and 27 C"))
+        self.assertIn("by 2 mV", text)
+        self.assertIn("(26.04 us, 32 clock cycles) that ends at the step", text)
+        self.assertIn("which ends 2 periods after the step", text)
+        self.assertIn("the gain rises with the code", text)
+        self.assertIn("down for a gain that reads high", text)
+        self.assertIn("reach -0.80% to +0.75% in both ranges", text)
+        self.assertIn("plus or minus 0.8%", text)
+        self.assertIn("10 to 20 at gain 64 and 9 to 26 at gain 8, so 9 to 26 in all, and none needed code 0 or 31", text)
+        falling = {"step64_pct": -0.05, "step8_pct": -0.05}
+        text = "\n".join(write_datasheet.trim_procedure(falling, self.settings(), record, "3.3 V and 27 C"))
+        self.assertIn("the gain falls with the code", text)
+        self.assertIn("up for a gain that reads high", text)
+        for figures in ({"step64_pct": 0.05, "step8_pct": -0.05}, {"step64_pct": 0.0, "step8_pct": 0.05}):
+            with self.assertRaises(DatasheetError):
+                write_datasheet.trim_procedure(figures, self.settings(), record, "3.3 V and 27 C")
+
+
+class Runs(unittest.TestCase):
     def test_first_error_of_a_failed_run(self):
         text = write_datasheet.first_error(CASES / "failed_run.log")
         self.assertEqual(text, "ngspice: Error: Transient op failed, timestep too small. The matrix was singular at n.x1.nr1#i1.")
         self.assertIn("can't be read", write_datasheet.first_error(CASES / "no_such.log"))
 
-    def test_view(self):
-        self.assertEqual(write_datasheet.view(OFFSET), "transistors, input stage extracted")
-        self.assertEqual(write_datasheet.view({"name": "lf_noise", "figure": "model.lf_noise_uvpp"}), "model")
-        self.assertEqual(write_datasheet.view({"name": "x", "figure": "sequencer.failures"}), "RTL in Icarus")
+    def test_gain8_offsets(self):
+        found, failed = write_datasheet.gain8_offsets(run("extra"))
+        self.assertEqual(found, {"tt": 6.2, "slow_hot": 5.52, "fast_cold": 5.84, "fast_hot": 6.37})
+        self.assertEqual(len(failed), 1)
+        self.assertIn("at slow_cold: no figure. ngspice: Error: Transient op failed", failed[0])
+
+    def test_step_trace(self):
+        folder = CASES / "run" / "spec" / "closed_loop" / "tt" / "gain64"
+        time, output, given = write_datasheet.step_trace(folder)
+        self.assertGreaterEqual(time[0], given["step_time"] - 2 * given["period"])
+        self.assertGreaterEqual(time[-1], given["end_time"])
+        self.assertAlmostEqual(output[-1], 0.1281, delta=0.002)
+        with self.assertRaises(DatasheetError):
+            write_datasheet.step_trace(CASES / "views" / "spec" / "closed_loop" / "tt" / "gain64")
+
+    def test_whole_text(self):
+        text = "\n".join(write_datasheet.text(run(), run("extra"), write_datasheet.read_pending(CASES / "pending"),
+                                             write_datasheet.record_codes(CASES / "mc_trim.rst")))
+        self.assertIn("| gain 8 (uV) | 6.2 | no figure | 5.52 | 5.84 | 6.37 | " + MIXED + " |", text)
+        self.assertIn("| phase margin at 10 pF (deg) | 72.5 | 74.7 | 74.7 | 69.2 | 69.7 |", text)
+        self.assertIn("| Setup slack[^17] | worst path, slow Liberty corner (1.08 V, 125 C), 5% derate | 243.2 |  |  | ns |", text)
+        self.assertIn("Typ is the figure at tt, 3.3 V and 27 C.", text)
+        self.assertIn("- Residual offset at gain 8 at slow_cold: no figure.", text)
+        self.assertIn(f"The gain-64 run of closed_loop at tt. View: {MIXED}.", text)
 
 
 if __name__ == "__main__":

@@ -4,17 +4,27 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
+import run_flow  # noqa: E402
+import trim  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+TYPICAL = "tt"
+FIELDS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "configured", "layout")
+LOGIC_VIEWS = {"sequencer": "RTL in Icarus", "flow": "routed sequencer"}
+LF_NOISE = "model.lf_noise_uvpp"
+CLOCK_HZ = 1.2288e6
 
 PINS = [
     ("vdda, vssa", "supply", "3.0 to 3.6 V", "analog supply and ground"),
@@ -29,45 +39,85 @@ PINS = [
     ("trim8_4 .. trim8_0", "input, static", "vddd logic", "gain trim at gain 8, the same steps"),
 ]
 
+# CHARACTERISTICS
+# One line of the table for each entry, and for each of its `at` points. Rows
+# that share a figure share a line, so that min and max span the corners and
+# the mismatch run together.
+Parameter = namedtuple("Parameter", "name rows conditions digits at", defaults=(4, None))
+
+PARAMETERS = [
+    Parameter("Closed-loop gain, gain 64", ("function_typ", "function"),
+              "2 mV bridge step through 2 kOhm, committed trim codes", 6),
+    Parameter("Gain error, gain 64", ("gain_error_g64",), "trim codes picked at tt and held"),
+    Parameter("Gain error, gain 8", ("gain_error_g8",), "trim codes picked at tt and held"),
+    Parameter("Residual input offset, gain 64", ("offset", "offset_mc"), "untrimmed, inputs balanced"),
+    Parameter("Chop ripple at the output, gain 64", ("ripple",), "inputs balanced"),
+    Parameter("Input noise density, gain 64", ("noise",), "estimate, .noise held in phase A at 38.4 kHz"),
+    Parameter("Input noise, 0.1 to 10 Hz, gain 64", ("lf_noise",), "peak to peak"),
+    Parameter("Supply current", ("supply_current",), "vdda 3.3 V, whole chop periods"),
+    Parameter("Start-up time, gain 64", ("startup",), "10 us supply ramp, output to 1% of final"),
+    Parameter("Bias start-up time", ("bias_startup",), "reference current to 2% of final",
+              at={"ramp=10u": "after a 10 us supply ramp", "ramp=1m": "after a 1 ms supply ramp"}),
+    Parameter("Phase margin", ("phase_margin",), "gain 8, 10 pF on each output"),
+    Parameter("Common-mode phase margin", ("cm_phase_margin",), "gain 8, 10 pF on each output"),
+    Parameter("Open-loop gain", ("open_loop_gain",), "differential, 0.01 Hz"),
+    Parameter("Headroom of current sources and cascodes", ("headroom",), "smallest Vds - Vdsat, held in phase A"),
+    Parameter("Recovery from both outputs at vdda", ("lockup_recovery",), "gain 64, to 1% and 20 mV"),
+    Parameter("Trim residual, gain 64", ("trim_residual_g64",), "chopped, at the code picked"),
+    Parameter("Trim residual, gain 8", ("trim_residual_g8",), "chopped, at the code picked"),
+    Parameter("Codes picked off the committed pair", ("trim_codes_committed",), "sum over both ranges"),
+    Parameter("Model against transistors, gain 64", ("model_gain_g64",), "chopped closed-loop gain, model fitted at each corner"),
+    Parameter("Model against transistors, gain 8", ("model_gain_g8",), "chopped closed-loop gain, model fitted at each corner"),
+    Parameter("Sequencer testbench failures", ("sequencer_bench",), "64 chop periods around the model"),
+    Parameter("Unknown sequencer outputs after reset", ("sequencer_reset",), "reset at 14 points of the period"),
+    Parameter("Detailed-route violations", ("flow_violations",), "stock OpenROAD flow"),
+    Parameter("Setup slack", ("setup_slack_slow",), "worst path"),
+    Parameter("Hold slack", ("hold_slack_slow",), "worst path"),
+    Parameter("Setup slack", ("setup_slack_fast",), "worst path"),
+    Parameter("Hold slack", ("hold_slack_fast",), "worst path"),
+]
+
 
 class DatasheetError(Exception):
     """A run folder that can't give the datasheet a figure it needs."""
 
 
-# READING THE RUNS
+# CONFIGURATION
 
-def read_values(path):
-    """{row: [(where, value, unit)]} of signoff's values.csv."""
+Config = namedtuple("Config", "rows benches corners cells layouts typical")
+
+
+def load_toml(path):
+    """A configuration with the files that it includes, their lists joined."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
-    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
-        raise DatasheetError(f"{path} is not signoff's table of values")
-    found = {}
-    for row in rows:
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path}: '{row['value']}' of {row['row']} is not a number") from None
-        found.setdefault(row["row"], []).append((row["where"], value, row["unit"]))
-    return found
-
-
-def read_rows(config):
-    """{row name: [[spec]] entry} of a configuration and the files that it includes."""
-    try:
-        with open(config, "rb") as handle:
+        with open(path, "rb") as handle:
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"can't read {config}: {error}") from None
-    included = data.get("include", [])
-    rows = {}
+        raise DatasheetError(f"can't read {path}: {error}") from None
+    included = data.pop("include", [])
+    merged = {}
     for name in [included] if isinstance(included, str) else included:
-        rows.update(read_rows(ROOT / name))
-    rows.update({spec["name"]: spec for spec in data.get("spec", [])})
-    return rows
+        for key, value in load_toml(ROOT / name).items():
+            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    for key, value in data.items():
+        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    return merged
+
+
+def read_config(path):
+    data = load_toml(path)
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    typical = [corner for corner in data.get("corner", []) if corner["name"] == TYPICAL]
+    if not typical or "vdd" not in typical[0] or "temp" not in typical[0]:
+        raise DatasheetError(f"{path} has no corner {TYPICAL} with its supply and temperature")
+    return Config(
+        rows={spec["name"]: spec for spec in data.get("spec", [])},
+        benches={bench["name"]: bench for bench in data.get("bench", [])},
+        corners=corners,
+        cells=list(data.get("library", {}).get("cells", [])),
+        layouts={cell["name"] for cell in data.get("cell", []) if "layout" in cell},
+        typical=f"{typical[0]['vdd']:g} V and {typical[0]['temp']:g} C",
+    )
 
 
 def read_pending(path):
@@ -82,6 +132,61 @@ def read_pending(path):
             key, _, reason = line.strip().partition(" ")
             pending[key] = reason.strip()
     return pending
+
+
+# READING THE RUNS
+
+Entry = namedtuple("Entry", "where value unit netlist")
+Point = namedtuple("Point", "corner changes sample")
+
+
+def read_values(path):
+    """{row: [Entry]} of signoff's values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            rows = list(reader)
+            header = reader.fieldnames
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    if not rows or header != FIELDS:
+        raise DatasheetError(f"{path} is not signoff's table of values")
+    found = {}
+    for number, row in enumerate(rows, 2):
+        if None in row or any(row[field] is None for field in FIELDS):
+            raise DatasheetError(f"{path}: line {number} has another width than its header")
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: '{row['value']}' of {row['row']} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {row['row']} at {row['where']} is {row['value']}")
+        if not row["netlist"].strip():
+            raise DatasheetError(f"{path}: {row['row']} at {row['where']} names no netlist")
+        found.setdefault(row["row"], []).append(Entry(row["where"], value, row["unit"], row["netlist"].strip()))
+    return found
+
+
+def parse_point(where, corners):
+    """Point of a run as values.csv spells it: 'tt', 'tt ramp=10u', 'tt sample 17'."""
+    words = where.split()
+    if not words or words[0] not in corners:
+        raise DatasheetError(f"'{where}' starts with no corner of the configuration")
+    changes, sample, rest = [], None, words[1:]
+    while rest:
+        word = rest.pop(0)
+        if word == "sample" and rest and rest[0].isdigit() and sample is None:
+            sample = int(rest.pop(0))
+        elif re.fullmatch(r"\w+=\S+", word) and sample is None:
+            changes.append(word)
+        else:
+            raise DatasheetError(f"'{where}' is not a corner, its conditions and a sample")
+    return Point(words[0], tuple(changes), sample)
+
+
+def point_folder(where):
+    """The run folder's name that signoff gives a point."""
+    return re.sub(r"[^\w.+-]", "_", where)
 
 
 def figures(path):
@@ -104,6 +209,109 @@ def first_error(log):
     return text + (f" The matrix was singular at {singular[0]}." if singular else "")
 
 
+# VIEWS
+
+def join(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def bench_of(spec):
+    return spec["figure"].split(".")[0]
+
+
+def bench_cells(config, folder, bench, where):
+    """The cells of a bench: a command bench's cell list, or the subcircuits in a deck run's cells.spice."""
+    entry = config.benches.get(bench)
+    if entry is None:
+        raise DatasheetError(f"the configuration has no [[bench]] named {bench}")
+    if "command" in entry:
+        cells = entry.get("cell", [])
+        return [cells] if isinstance(cells, str) else list(cells)
+    path = folder / "spec" / bench / point_folder(where) / "cells.spice"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    return re.findall(r"(?im)^\.subckt\s+(\S+)", text)
+
+
+def circuit(config, netlist, cells):
+    """How the library's cells of a run were simulated."""
+    own = [cell for cell in config.cells if cell in cells]
+    extracted = [cell for cell in own if cell in config.layouts]
+    plain = [cell for cell in own if cell not in config.layouts]
+
+    # A schematic netlist with every cell drawn is a --schematic run.
+    if netlist == "schematic" and extracted and plain:
+        return f"{join(extracted)} extracted, other blocks schematic"
+    if netlist == "schematic":
+        return f"{own[0]} schematic alone" if len(own) == 1 else f"schematic of {join(own)}"
+    if plain:
+        raise DatasheetError(f"a netlist labelled {netlist} holds the schematic of {join(plain)}")
+    return f"{join(extracted)} extracted"
+
+
+def describe(config, spec, netlist, cells):
+    """The view of one run of a row."""
+    if netlist not in NETLISTS:
+        raise DatasheetError(f"row {spec['name']}: '{netlist}' is not a netlist that signoff names")
+    bench = bench_of(spec)
+    if spec["figure"] == LF_NOISE:
+        return "model alone"
+    if not any(cell in config.cells for cell in cells):
+        if bench in LOGIC_VIEWS:
+            return LOGIC_VIEWS[bench]
+        raise DatasheetError(f"bench {bench} holds none of the library's cells, and it has no view of its own")
+    text = circuit(config, netlist, cells)
+    return f"model against transistors ({text})" if bench == "model" else f"transistors, {text}"
+
+
+class Run:
+    """A folder that signoff sim or signoff run left, read against its configuration."""
+
+    def __init__(self, folder, config, name):
+        self.folder, self.config, self.name = Path(folder), config, name
+        self.values = read_values(self.folder / "spec" / "values.csv")
+
+    def entries(self, row):
+        return self.values.get(row, [])
+
+    def view(self, row):
+        """The view of a row, the same in each of its runs."""
+        spec = self.config.rows[row]
+        entries = self.entries(row)
+        if not entries:
+            raise DatasheetError(f"row {row} has no values in {self.name}, so its view is unknown")
+        views = {}
+        for entry in entries:
+            cells = bench_cells(self.config, self.folder, bench_of(spec), entry.where)
+            views.setdefault(describe(self.config, spec, entry.netlist, cells), entry.where)
+        if len(views) > 1:
+            raise DatasheetError(f"row {row} ran on several netlists: "
+                                 + ", ".join(f"{view} at {where}" for view, where in views.items()))
+        return next(iter(views))
+
+    def bench_view(self, bench):
+        """The view of a bench's transistor runs, from the rows that it measures."""
+        views = {self.view(name) for name, spec in self.config.rows.items()
+                 if bench_of(spec) == bench and spec["figure"] != LF_NOISE and self.entries(name)}
+        if len(views) != 1:
+            found = ", ".join(sorted(views)) or "no row with values"
+            raise DatasheetError(f"bench {bench} in {self.name} has no single view ({found})")
+        return views.pop()
+
+    def run_figures(self, bench, where, log, *names):
+        """{name: value} of a run's post.log or command.log, which must give every one of names."""
+        path = self.folder / "spec" / bench / point_folder(where) / log
+        given = figures(path)
+        missing = [name for name in names if name not in given]
+        if missing:
+            raise DatasheetError(f"{path} gives no {join(missing)}")
+        return given
+
+
+# CHARACTERISTICS
+
 def worst(entries, spec):
     """(where, value) of the entry with the least margin to the row's limits."""
     if not entries:
@@ -118,15 +326,15 @@ def worst(entries, spec):
             gaps.append(spec["max"] - value)
         return min(gaps) if gaps else 0.0
 
-    return min(entries, key=margin)[:2]
+    return tuple(min(entries, key=margin)[:2])
 
 
 def met(value, spec):
     return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
 
 
-def limit_text(spec):
-    unit = f" {spec['unit']}" if spec.get("unit") else ""
+def limit_text(spec, unit=True):
+    unit = f" {spec['unit']}" if unit and spec.get("unit") else ""
     if "min" in spec and "max" in spec:
         return f"{spec['min']:g} to {spec['max']:g}{unit}"
     if "min" in spec:
@@ -134,20 +342,296 @@ def limit_text(spec):
     return f"at most {spec['max']:g}{unit}"
 
 
-def view(spec):
-    bench = spec["figure"].split(".")[0]
-    if spec["name"] == "lf_noise":
-        return "model"
-    if bench == "model":
-        return "model against transistors"
-    if bench == "sequencer":
-        return "RTL in Icarus"
-    if bench == "flow":
-        return "routed sequencer"
-    return "transistors, input stage extracted"
+def number(value, digits=4):
+    """value to digits significant figures, without an exponent between 1e-5 and 1e6."""
+    if value == 0:
+        return "0"
+    rounded = float(f"{value:.{digits}g}")
+    if not 1e-5 <= abs(rounded) < 1e6:
+        return f"{rounded:.{digits}g}"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(rounded))))
+    text = f"{rounded:.{places}f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def span(points, corners):
+    """Where a line's min and max come from."""
+    nominal = [corner for corner in corners if any(p.corner == corner and p.sample is None for p in points)]
+    samples = [p for p in points if p.sample is not None]
+    if nominal == [TYPICAL] and not samples:
+        return f"{TYPICAL} only"
+    parts = []
+    if len(nominal) == len(corners):
+        parts.append(f"{len(corners)} corners")
+    elif nominal:
+        parts.append(join(nominal))
+    if samples:
+        sampled = [corner for corner in corners if any(p.corner == corner for p in samples)]
+        parts.append(f"{len(samples)} mismatch samples at {join(sampled)}")
+    return "over " + " and ".join(parts)
+
+
+def liberty_corner(figure):
+    """'slow Liberty corner (1.08 V, 125 C)' for a flow figure that names one of the flow's corners."""
+    words = figure.split(".", 1)[-1].split("_")
+    named = [corner for corner in run_flow.CORNER_LIBS if corner in words]
+    if not named:
+        return "slow and fast Liberty corners"
+    library = run_flow.CORNER_LIBS[named[0]]
+    match = re.search(r"_(\d+)p(\d+)V_(m?)(\d+)C\.lib$", library)
+    if not match:
+        raise DatasheetError(f"the Liberty file {library} names no supply and temperature")
+    volts = float(f"{match[1]}.{match[2]}")
+    temperature = -int(match[4]) if match[3] else int(match[4])
+    return f"{named[0]} Liberty corner ({volts:g} V, {temperature} C), {derate()}"
+
+
+def derate(path=ROOT / "flow" / "slack.tcl"):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    match = re.search(r"(?m)^set_timing_derate -late (\S+)", text)
+    if not match:
+        raise DatasheetError(f"{path} sets no late derate")
+    return f"{100 * (float(match[1]) - 1):g}% derate"
+
+
+def noise_record(run, entries):
+    """Seed and record length of the model's 0.1 to 10 Hz noise runs, from each run's command.log."""
+    seeds, records = set(), set()
+    for entry in entries:
+        given = run.run_figures("model", entry.where, "command.log", "lf_noise_seed", "lf_noise_record_s")
+        seeds.add(given["lf_noise_seed"])
+        records.add(given["lf_noise_record_s"])
+    seed = "seed " + ", ".join(f"{value:g}" for value in sorted(seeds))
+    record = " or ".join(f"{value:g}" for value in sorted(records))
+    return f"model estimate from one {record} s record, {seed}"
+
+
+def line_cells(run, parameter, rows, entries, changes):
+    """Conditions, min, typ, max, unit and limit of one line."""
+    config = run.config
+    specs = [config.rows[name] for name in rows]
+    no_corners = any("no_corners" in config.benches.get(bench_of(spec), {}) for spec in specs)
+    values = {}
+    for _, entry, point in entries:
+        if values.setdefault(entry.where, (point, entry.value))[1] != entry.value:
+            raise DatasheetError(f"rows {join(rows)} give two values at {entry.where}")
+    units = {spec.get("unit", "") for spec in specs}
+    if len(units) > 1:
+        raise DatasheetError(f"rows {join(rows)} share a line in other units")
+
+    conditions = [parameter.conditions]
+    if changes:
+        conditions.append(parameter.at[changes])
+    for name in rows:
+        spec = config.rows[name]
+        if spec["figure"] == LF_NOISE and run.entries(name):
+            conditions.append(noise_record(run, run.entries(name)))
+        if bench_of(spec) == "flow" and spec["figure"] != "flow.route_violations":
+            conditions.append(liberty_corner(spec["figure"]))
+    if values and not no_corners:
+        conditions.append(span([point for point, _ in values.values()], config.corners))
+
+    low = typical = high = ""
+    digits = parameter.digits
+    measured = [value for _, value in values.values()]
+    if no_corners and len(measured) == 1:
+        spec = specs[0]
+        if "min" in spec and "max" not in spec:
+            low = number(measured[0], digits)
+        elif "max" in spec and "min" not in spec:
+            high = number(measured[0], digits)
+        else:
+            typical = number(measured[0], digits)
+    elif measured:
+        nominal = [value for point, value in values.values() if point.corner == TYPICAL and point.sample is None]
+        typical = number(nominal[0], digits) if nominal else ""
+        if len(measured) > 1:
+            low, high = number(min(measured), digits), number(max(measured), digits)
+
+    limits = []
+    for spec in specs:
+        text = limit_text(spec, unit=False)
+        if len(specs) > 1 and spec.get("corners") == [TYPICAL]:
+            text += f" at {TYPICAL}"
+        if spec.get("stretch"):
+            text += ", stretch"
+        if text not in limits:
+            limits.append(text)
+    return [", ".join(part for part in conditions if part), low, typical, high, units.pop(), ", ".join(limits)]
+
+
+def characteristics(run, pending):
+    """(table lines, footnote lines, open items) of the characteristics."""
+    config = run.config
+    placed = {name for parameter in PARAMETERS for name in parameter.rows}
+    unplaced = [name for name in config.rows if name not in placed]
+    if unplaced:
+        raise DatasheetError(f"rows {join(unplaced)} have no line in the datasheet's PARAMETERS")
+    body, notes, open_items = [], [], []
+    for parameter in PARAMETERS:
+        rows = [name for name in parameter.rows if name in config.rows]
+        if not rows:
+            continue
+        marks = ""
+        for name in rows:
+            about = config.rows[name].get("about") or config.rows[name].get("reason")
+            if about:
+                notes.append(f'[^{len(notes) + 1}]: Row {name} reads "{about}".')
+                marks += f"[^{len(notes)}]"
+
+        lines = {}
+        for name in rows:
+            for entry in run.entries(name):
+                point = parse_point(entry.where, config.corners)
+                if point.changes and (not parameter.at or point.changes[0] not in parameter.at or len(point.changes) > 1):
+                    raise DatasheetError(f"row {name} at {entry.where}: the datasheet has no words for its conditions")
+                lines.setdefault(point.changes[0] if point.changes else None, []).append((name, entry, point))
+        views = {run.view(name) for name in rows if run.entries(name)}
+        if len(views) > 1:
+            raise DatasheetError(f"rows {join(rows)} share a line and ran on several netlists")
+        view = views.pop() if views else "not measured"
+        order = list(parameter.at or []) + [None]
+        for changes in sorted(lines, key=order.index) or [None]:
+            cells = line_cells(run, parameter, rows, lines.get(changes, []), changes)
+            body.append([parameter.name + marks] + cells + [view])
+
+        for name in rows:
+            spec = config.rows[name]
+            label = f"{parameter.name} ({name})"
+            entries = run.entries(name)
+            if not entries:
+                reason = pending.get(f"violet_chop:spec:{name}", "no value in this run")
+                open_items.append(f"- {label}: not measured. {reason[:1].upper()}{reason[1:].rstrip('.')}.")
+                continue
+            where, value = worst([(entry.where, entry.value) for entry in entries], spec)
+            if not met(value, spec):
+                unit = f" {spec['unit']}" if spec.get("unit") else ""
+                stretch = " (stretch row)" if spec.get("stretch") else ""
+                open_items.append(f"- {label}: {number(value)}{unit} at {where}, against {limit_text(spec)}{stretch}.")
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "View"]
+    return table(header, body), notes, open_items
+
+
+# TRIM
+
+def record_codes(path):
+    """(title, view, {range: (lowest, highest code)}, samples) of the record Trim under mismatch."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    view = re.search(r"Every figure is from the ([a-z ]+?)[,.]", " ".join(lines))
+    if not lines or not view:
+        raise DatasheetError(f"{path} says nothing of the view of its figures")
+    codes, section = {}, None
+    for line, under in zip(lines, lines[1:] + [""]):
+        if re.fullmatch(r"-+", under) and len(under) == len(line):
+            section = line.strip()
+            continue
+        match = re.fullmatch(r"\s*(\d+)\s+(\d+)\s.*", line)
+        if match and section in (f"Gain {name}" for name in trim.NOMINAL):
+            code = int(match[2])
+            if not 0 <= code < trim.CODES:
+                raise DatasheetError(f"{path}: '{line.strip()}' holds no trim code")
+            codes.setdefault(section.split()[1], {})[int(match[1])] = code
+    missing = [name for name in trim.NOMINAL if name not in codes]
+    if missing:
+        raise DatasheetError(f"{path} has no codes for gain {join(missing)}")
+    samples = {len(picks) for picks in codes.values()}
+    if len(samples) != 1:
+        raise DatasheetError(f"{path} lists another number of samples in each range")
+    reach = {name: (min(picks.values()), max(picks.values())) for name, picks in codes.items()}
+    return lines[0].strip(), view[1], reach, samples.pop()
+
+
+def step_windows(given):
+    """(period, periods from the step to the end) of a step run's settings."""
+    missing = [name for name in ("step_time", "end_time", "period") if name not in given]
+    if missing:
+        raise DatasheetError(f"the step run's settings give no {join(missing)}")
+    period, step, end = given["period"], given["step_time"], given["end_time"]
+    periods = (end - step) / period
+    if period <= 0 or abs(periods - round(periods)) > 1e-3 or round(periods) < 2:
+        raise DatasheetError(f"the step run ends {periods:.6g} chop periods after its step, not a whole number of two or more")
+    return period, round(periods)
+
+
+def trim_reach(step_pct):
+    """(lowest, highest) gain change in % that codes 0 to 31 reach about code 16."""
+    return -trim.MIDDLE * step_pct, (trim.CODES - 1 - trim.MIDDLE) * step_pct
+
+
+def signed(value):
+    return f"{value:+.2f}"
+
+
+def per_range(words):
+    """'X in both ranges', or 'X at gain 64 and Y at gain 8'."""
+    if len(set(words.values())) == 1:
+        return f"{next(iter(words.values()))} in both ranges"
+    return join([f"{text} at gain {name}" for name, text in words.items()])
+
+
+def trim_procedure(given, settings, record, typical):
+    """Lines of the production trim, from the trim run's figures, the step run's settings and the record."""
+    steps = {name: given[f"step{name}_pct"] for name in trim.NOMINAL}
+    if any(step == 0 for step in steps.values()) or len({step > 0 for step in steps.values()}) > 1:
+        raise DatasheetError("the trim run's steps per code do not move both gains the same way")
+    rising = next(iter(steps.values())) > 0
+    period, periods = step_windows(settings)
+    title, view, codes, samples = record
+    ranges = sorted(trim.NOMINAL, key=lambda name: -trim.NOMINAL[name])
+    step_words = per_range({name: f"{number(abs(steps[name]), 2)}%" for name in ranges})
+    reaches = {name: trim_reach(steps[name]) for name in ranges}
+    reach_words = per_range({name: f"{signed(min(reaches[name]))}% to {signed(max(reaches[name]))}%" for name in ranges})
+    largest = max(abs(value) for pair in reaches.values() for value in pair)
+    needed = join([f"{codes[name][0]} to {codes[name][1]} at gain {name}" for name in ranges])
+    lowest, highest = min(low for low, _ in codes.values()), max(high for _, high in codes.values())
+    ends = "none needed code 0 or 31" if 0 < lowest and highest < trim.CODES - 1 else "some needed an end code"
+    after = "one period" if periods == 2 else f"{periods - 1} periods"
+    return [
+        "### Production trim",
+        "",
+        f"Each part is trimmed once, at {typical} with the sequencer clocked, and its codes are then held "
+        "over supply and temperature. The two ranges are trimmed one after the other, each starting from code 16.",
+        "",
+        "1. Select the range, set its code to 16 and let the amplifier start up.",
+        f"2. With the bridge input steady, average outp - outn over one whole chop period ({1e6 * period:.2f} us, "
+        f"{round(period * CLOCK_HZ)} clock cycles) that ends at the step.",
+        f"3. Step the bridge input by {1e3 * trim.BRIDGE_STEP:g} mV. Wait {after} and average outp - outn over the next "
+        f"whole chop period, which ends {periods} periods after the step.",
+        f"4. The gain is the change of the two averages over {1e3 * trim.BRIDGE_STEP:g} mV, and its error is taken "
+        "against the nominal 64 or 8.",
+        f"5. A code step moves the gain by about {step_words}, and the gain {'rises' if rising else 'falls'} with the "
+        "code. Move the code by the error over the step, rounded, "
+        f"{'down' if rising else 'up'} for a gain that reads high and {'up' if rising else 'down'} for one that reads low.",
+        "6. Measure again at the new code, and repeat from step 2 until step 5 leaves the code where it is. "
+        f"The trim bench's search ends the same way, within {trim.CHOPPED_RUNS} chopped runs.",
+        "",
+        f"About code 16, codes 0 to {trim.CODES - 1} reach {reach_words}, so the trim covers about plus or minus "
+        f"{largest:.1f}% of gain error. A part whose error at code 16 lies outside that reach can't be trimmed. "
+        f"In the record {title}, sections Gain 64 and Gain 8, the {samples} fixed-seed mismatch samples at tt, "
+        f"simulated from the {view}, needed codes {needed}, so {lowest} to {highest} in all, and {ends}.",
+    ]
 
 
 # PLOTS
+
+def step_trace(folder):
+    """(time, output, settings) of the gain-64 step run, from two chop periods before the step to its end."""
+    table = measure.read_table(folder / "closed_loop.txt")
+    given = figures(folder / "settings.txt")
+    step_windows(given)
+    time, output = measure.column(table, "time"), measure.column(table, "out")
+    start = given["step_time"] - 2 * given["period"]
+    shown = [(t, v) for t, v in zip(time, output) if t >= start]
+    if len(shown) < 10 or time[-1] < given["end_time"] * (1 - 1e-9):
+        raise DatasheetError(f"{folder / 'closed_loop.txt'} ends before its step run")
+    return [t for t, _ in shown], [v for _, v in shown], given
+
 
 def finish(pyplot, figure, path):
     figure.tight_layout()
@@ -156,18 +640,15 @@ def finish(pyplot, figure, path):
 
 
 def plot_step(pyplot, folder, path):
-    table = measure.read_table(folder / "closed_loop.txt")
-    given = figures(folder / "settings.txt")
-    time, output = measure.column(table, "time"), measure.column(table, "out64")
-    start = given["end_time"] - 4 * given["period"]
-    shown = [(t, v) for t, v in zip(time, output) if t >= start]
-    if len(shown) < 10:
-        raise DatasheetError("closed_loop.txt ends before its gain run")
+    time, output, given = step_trace(folder)
     figure, axes = pyplot.subplots(figsize=(6, 3.2))
-    axes.plot([1e6 * t for t, _ in shown], [1e3 * v for _, v in shown], linewidth=0.8)
+    axes.plot([1e6 * t for t in time], [1e3 * v for v in output], linewidth=0.8)
+    period, step, end = given["period"], given["step_time"], given["end_time"]
+    for start, stop in ((step - period, step), (end - period, end)):
+        axes.axvspan(1e6 * start, 1e6 * stop, color="grey", alpha=0.15, linewidth=0)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("Gain 64, 2 mV bridge step, tt")
+    axes.set_title("Gain 64, 2 mV bridge step, tt (averaging windows shaded)")
     axes.grid(alpha=0.3)
     finish(pyplot, figure, path)
 
@@ -205,6 +686,16 @@ def plot_noise(pyplot, folder, path):
     finish(pyplot, figure, path)
 
 
+def plots(ci, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    spec = ci.folder / "spec"
+    plot_step(pyplot, spec / "closed_loop" / TYPICAL / "gain64", out / "datasheet_step.png")
+    plot_loop(pyplot, spec / "loop_gain" / TYPICAL, out / "datasheet_loop_gain.png")
+    plot_noise(pyplot, spec / "noise" / TYPICAL, out / "datasheet_noise.png")
+
+
 # TEXT
 
 def table(header, rows):
@@ -213,61 +704,41 @@ def table(header, rows):
     return lines
 
 
-def number(value, digits=4):
-    return f"{value:.{digits}g}"
-
-
-def characteristics(values, rows, pending):
-    lines, open_items = [], []
-    body = []
-    for name, spec in rows.items():
-        entries = values.get(name, [])
-        if not entries:
-            reason = pending.get(f"violet_chop:spec:{name}", "no value in this run")
-            open_items.append(f"- {spec.get('about', name.replace('_', ' '))}: not measured. {reason}")
-            continue
-        where, value = worst(entries, spec)
-        status = "met" if met(value, spec) else "unmet"
-        if spec.get("stretch"):
-            status += " (stretch)"
-        if status.startswith("unmet"):
-            open_items.append(f"- {spec.get('about', name.replace('_', ' '))}: {number(value)} {spec.get('unit', '')} at {where}, "
-                              f"against {limit_text(spec)}{' (stretch row)' if spec.get('stretch') else ''}.")
-        body.append([spec.get("about", name.replace("_", " ")), limit_text(spec), f"{number(value, 6)} {spec.get('unit', '')}".strip(),
-                     where, view(spec), status])
-    lines += table(["Figure", "Limit", "Worst", "Where", "View", "Status"], body)
-    return lines, open_items
-
-
-def write(ci, extra, run_name, extra_name, out):
-    rows = read_rows(ROOT / "signoff" / "violet_chop.toml")
-    values = read_values(ci / "spec" / "values.csv")
-    pending = read_pending(ROOT / "signoff" / "pending")
-    spec = ci / "spec"
-
-    offset64 = {corner: figures(spec / "offset" / corner / "post.log")["vos_uv"] for corner in CORNERS}
-    offset8, failed8 = {}, []
-    for corner in CORNERS:
-        folder = extra / "spec" / "offset" / f"{corner}_offset_range_0.0"
+def gain8_offsets(extra):
+    """({corner: offset in uV}, [lines for the runs that failed]) of the gain-8 offset run."""
+    found, failed = {}, []
+    for corner in extra.config.corners:
+        folders = sorted((extra.folder / "spec" / "offset").glob(f"{corner}_offset_range_*"))
+        if len(folders) != 1:
+            raise DatasheetError(f"{extra.name} has {len(folders)} gain-8 offset runs at {corner}, not one")
         try:
-            offset8[corner] = figures(folder / "post.log")["vos_uv"]
-        except DatasheetError:
-            failed8.append(f"- Residual offset at gain 8 at {corner}: no figure. {first_error(folder / 'run.log')}")
-    stability = {corner: figures(spec / "loop_gain" / corner / "post.log") for corner in CORNERS}
-    trim = figures(spec / "trim" / "tt" / "command.log")
-    mismatch = [value for _, value, _ in values.get("offset_mc", [])]
+            found[corner] = figures(folders[0] / "post.log")["vos_uv"]
+        except (DatasheetError, KeyError):
+            failed.append(f"- Residual offset at gain 8 at {corner}: no figure. {first_error(folders[0] / 'run.log')}")
+    return found, failed
+
+
+def text(ci, extra, pending, record):
+    """The datasheet's text, from the sign-off run, the gain-8 run and the record of the mismatch trim."""
+    corners = ci.config.corners
+    offset64 = {corner: ci.run_figures("offset", corner, "post.log", "vos_uv")["vos_uv"] for corner in corners}
+    offset8, failed8 = gain8_offsets(extra)
+    stability = {corner: ci.run_figures("loop_gain", corner, "post.log", "pm_deg", "fu_khz", "cm_pm_deg")
+                 for corner in corners}
+    trimmed = ci.run_figures("trim", TYPICAL, "command.log", *(f"{figure}{name}{unit}" for name in trim.NOMINAL
+                             for figure, unit in (("code", ""), ("residual", "_pct"), ("step", "_pct"))))
+    settings = figures(ci.folder / "spec" / "closed_loop" / TYPICAL / "gain64" / "settings.txt")
+    mismatch = [entry.value for entry in ci.entries("offset_mc")]
     if not mismatch:
-        raise DatasheetError("the run has no mismatch samples of the offset")
+        raise DatasheetError(f"{ci.name} has no mismatch samples of the offset")
+    body, notes, open_items = characteristics(ci, pending)
+    transistors = {bench: ci.bench_view(bench) for bench in ("offset", "loop_gain", "trim", "closed_loop", "noise")}
+    view8 = extra.view("offset")
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-    out.mkdir(parents=True, exist_ok=True)
-    plot_step(pyplot, spec / "closed_loop" / "tt", out / "datasheet_step.png")
-    plot_loop(pyplot, spec / "loop_gain" / "tt", out / "datasheet_loop_gain.png")
-    plot_noise(pyplot, spec / "noise" / "tt", out / "datasheet_noise.png")
+    def figure(values, corner, digits=3):
+        return number(values[corner], digits) if corner in values else "no figure"
 
-    lines = [
+    return [
         "<!-- Written by tools/write_datasheet.py (make datasheet). Rerun it, do not edit. -->",
         "",
         "# violet-chop datasheet",
@@ -278,10 +749,10 @@ def write(ci, extra, run_name, extra_name, out):
         "on 1.2 V. The first stage is a chopped differential-difference folded cascode whose output chopper steers "
         "current inside the cascode, and a Miller second stage with resistive common-mode sense drives the outputs.",
         "",
-        f"Every figure below comes from the {run_name}, unless it names the {extra_name}. In those runs the input "
-        "stage is its extracted layout and every other block is its schematic with estimated wire loads; signoff "
-        "labels such a netlist as a schematic. Model figures come from the real-number model, and the sequencer's "
-        "from its RTL.",
+        f"Every figure below comes from the {ci.name}, unless it names the {extra.name} or a record. The View column "
+        "and the caption of each curve give what that run simulated for the figure, as the run recorded it. signoff "
+        "labels a netlist with some blocks extracted and the others schematic as a schematic, and the schematic "
+        "blocks carry estimated wire loads.",
         "",
         "## Pins",
         "",
@@ -291,66 +762,89 @@ def write(ci, extra, run_name, extra_name, out):
         "",
         "## Characteristics",
         "",
-    ]
-    body, open_items = characteristics(values, rows, pending)
-    lines += body
-    lines += [
+        f"Typ is the figure at {TYPICAL}, {ci.config.typical}. Min and max span the corners and mismatch samples that the "
+        "conditions name, and a row run at one point has only its typ. The logic rows give their one figure on the "
+        "side that their limit bounds. The footnotes give each sign-off row's own wording.",
         "",
-        "The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier "
+        *body,
+        "",
+        *notes,
+        "",
+        "The noise density is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier "
         "held in phase A at 38.4 kHz.",
         "",
         "## Residual offset in both ranges",
         "",
         "Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the "
-        f"{run_name}, gain 8 from the {extra_name}. Over the {len(mismatch)} fixed-seed mismatch samples at tt the gain-64 "
+        f"{ci.name}, gain 8 from the {extra.name}. Over the {len(mismatch)} fixed-seed mismatch samples at tt the gain-64 "
         f"offset lies between {number(min(mismatch), 3)} and {number(max(mismatch), 3)} uV.",
         "",
-        *table(["Range"] + CORNERS, [
-            ["gain 64 (uV)"] + [number(offset64[corner], 3) for corner in CORNERS],
-            ["gain 8 (uV)"] + [number(offset8[corner], 3) if corner in offset8 else "no figure" for corner in CORNERS],
+        *table(["Range"] + corners + ["View"], [
+            ["gain 64 (uV)"] + [figure(offset64, corner) for corner in corners] + [transistors["offset"]],
+            ["gain 8 (uV)"] + [figure(offset8, corner) for corner in corners] + [view8],
         ]),
         "",
         "## Stability and load",
         "",
         "At gain 8, the range with the most loop gain, with each output loaded to ground. The largest load keeps "
-        "a 55 deg margin, interpolated between the loads run (10, 22, 47, 100, 220, 470 pF and 1 nF).",
+        "a 55 deg margin, interpolated between the loads run (10, 22, 47, 100, 220, 470 pF and 1 nF). "
+        f"View of the loop_gain runs: {transistors['loop_gain']}.",
         "",
-        *table(["Figure"] + CORNERS, [
-            ["phase margin at 10 pF (deg)"] + [number(stability[c]["pm_deg"], 3) for c in CORNERS],
-            ["unity loop gain at 10 pF (kHz)"] + [number(stability[c]["fu_khz"], 3) for c in CORNERS],
-            ["common-mode phase margin (deg)"] + [number(stability[c]["cm_pm_deg"], 3) for c in CORNERS],
+        *table(["Figure"] + corners, [
+            ["phase margin at 10 pF (deg)"] + [number(stability[c]["pm_deg"], 3) for c in corners],
+            ["unity loop gain at 10 pF (kHz)"] + [number(stability[c]["fu_khz"], 4) for c in corners],
+            ["common-mode phase margin (deg)"] + [number(stability[c]["cm_pm_deg"], 3) for c in corners],
             ["largest load for 55 deg (pF)"] + [
                 number(stability[c]["load_limit_pf"], 3) if "load_limit_pf" in stability[c] else "over 1000"
-                for c in CORNERS],
+                for c in corners],
         ]),
         "",
         "## Trim",
         "",
         "Each range has one trimmed tap, a 32-unit interpolating string across a short segment of the feedback "
-        "divider, so that a code step moves the gain by about 0.05% and code 16 is nominal. The codes are picked "
-        "once, at tt and 27 C: a DC sweep of the amplifier held in phase A gives the gain at every code, and "
-        "chopped closed-loop runs at the proposed codes confirm the pick. The codes are then held at every corner.",
+        "divider, and code 16 is nominal. The trim bench picks the codes at tt and 27 C: a DC sweep of the amplifier "
+        "held in phase A gives the gain at every code, and chopped closed-loop runs at the proposed codes confirm "
+        f"the pick. View of the trim run at tt: {transistors['trim']}.",
         "",
         *table(["Figure", "Gain 64", "Gain 8"], [
-            ["code picked", f"{trim['code64']:g}", f"{trim['code8']:g}"],
-            ["residual gain error at that code (%)", number(trim["residual64_pct"], 3), number(trim["residual8_pct"], 3)],
-            ["gain change per code (%)", number(trim["step64_pct"], 3), number(trim["step8_pct"], 3)],
+            ["code picked", f"{trimmed['code64']:g}", f"{trimmed['code8']:g}"],
+            ["residual gain error at that code (%)", number(trimmed["residual64_pct"], 3), number(trimmed["residual8_pct"], 3)],
+            ["gain change per code (%)", number(trimmed["step64_pct"], 3), number(trimmed["step8_pct"], 3)],
         ]),
+        "",
+        *trim_procedure(trimmed, settings, record, ci.config.typical),
         "",
         "## Curves",
         "",
         "![Closed-loop output at gain 64 around the 2 mV step](datasheet_step.png)",
         "",
+        f"The gain-64 run of closed_loop at tt. View: {transistors['closed_loop']}. The shaded chop periods are "
+        "the averages that give the gain.",
+        "",
         "![Loop gain at gain 8](datasheet_loop_gain.png)",
         "",
+        f"The loop_gain run at tt. View: {transistors['loop_gain']}.",
+        "",
         "![Input noise spectrum held in phase A](datasheet_noise.png)",
+        "",
+        f"The noise run at tt. View: {transistors['noise']}.",
         "",
         "![The drawn input stage](input_stage_layout.png)",
         "",
         "## Unmet, stretch and open figures",
         "",
+        *(open_items + failed8 or ["Every row was measured and met."]),
     ]
-    lines += open_items + failed8 or ["Every row was measured and met."]
+
+
+def write(ci_folder, extra_folder, run_name, extra_name, out, config=ROOT / "signoff" / "violet_chop.toml",
+          pending=ROOT / "signoff" / "pending", record=ROOT / "doc" / "mc_trim.rst"):
+    configuration = read_config(config)
+    ci = Run(ci_folder, configuration, run_name)
+    extra = Run(extra_folder, configuration, extra_name)
+    lines = text(ci, extra, read_pending(pending), record_codes(record))
+    out.mkdir(parents=True, exist_ok=True)
+    plots(ci, out)
     (out / "datasheet.md").write_text("\n".join(lines) + "\n")
 
 
@@ -361,9 +855,14 @@ def main():
     parser.add_argument("out", type=Path, help="folder for datasheet.md and the plots")
     parser.add_argument("--run", required=True, help="name of the sign-off run, as the datasheet cites it")
     parser.add_argument("--extra-run", required=True, help="name of the datasheet run")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "violet_chop.toml")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
+    parser.add_argument("--record", type=Path, default=ROOT / "doc" / "mc_trim.rst",
+                        help="the record of the mismatch trim")
     options = parser.parse_args()
     try:
-        write(options.ci, options.extra, options.run, options.extra_run, options.out)
+        write(options.ci, options.extra, options.run, options.extra_run, options.out,
+              options.config, options.pending, options.record)
     except (DatasheetError, measure.MeasureError) as error:
         sys.exit(f"datasheet: {error}")
 

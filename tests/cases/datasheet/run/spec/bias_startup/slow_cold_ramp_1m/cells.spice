@@ -1,0 +1,4 @@
+* The cells of bench bias_startup
+* bias
+.subckt bias vdda vssa vbp vbn vcn von_n voff_n von_p voff_p
+.ends
