@@ -692,7 +692,7 @@ def plots(ci, out):
     import matplotlib.pyplot as pyplot
     spec = ci.folder / "spec"
     plot_step(pyplot, spec / "closed_loop" / TYPICAL / "gain64", out / "datasheet_step.png")
-    plot_loop(pyplot, spec / "loop_gain" / TYPICAL, out / "datasheet_loop_gain.png")
+    plot_loop(pyplot, spec / "loop_gain" / TYPICAL / "loop_gain", out / "datasheet_loop_gain.png")
     plot_noise(pyplot, spec / "noise" / TYPICAL, out / "datasheet_noise.png")
 
 
@@ -723,7 +723,7 @@ def text(ci, extra, pending, record):
     corners = ci.config.corners
     offset64 = {corner: ci.run_figures("offset", corner, "post.log", "vos_uv")["vos_uv"] for corner in corners}
     offset8, failed8 = gain8_offsets(extra)
-    stability = {corner: ci.run_figures("loop_gain", corner, "post.log", "pm_deg", "fu_khz", "cm_pm_deg")
+    stability = {corner: ci.run_figures("loop_gain", corner, "command.log", "pm_deg", "fu_khz", "cm_pm_deg")
                  for corner in corners}
     trimmed = ci.run_figures("trim", TYPICAL, "command.log", *(f"{figure}{name}{unit}" for name in trim.NOMINAL
                              for figure, unit in (("code", ""), ("residual", "_pct"), ("step", "_pct"))))

@@ -13,8 +13,8 @@ command = "python3 benches/run_closed_loop.py"
 
 [[bench]]
 name = "loop_gain"
-deck = "benches/loop_gain.sp"
-post = "python3 benches/post/loop_gain.py"
+cell = ["bias", "input_stage", "second_stage", "feedback_divider", "level_shifter", "swing_driver"]
+command = "python3 benches/run_loop_gain.py"
 
 [[bench]]
 name = "noise"
