@@ -82,8 +82,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * ngspice cuts trtol to 1 for XSPICE devices. Its analog default of 7, with
-* a 200 ns largest step, halves the timepoints and moved the gains at tt by
-* under 2e-6.
+* a 200 ns largest step, halves the timepoints and moved the gain errors at
+* tt by under 0.001% (gain 8 at code 16 from +0.0101% to +0.0093%).
 set xtrtol=7
 * Plain Newton from the nodesets fails on an interpolator node that only off
 * switches reach, so ngspice starts with gmin stepping, then source stepping,
