@@ -32,6 +32,14 @@ Simulation
 - In CI the planted trim-bit fault moved model_gain_g64 by -0.20% at four corners, but at slow_cold the faulted circuit's held gain-8 operating point in the model bench failed through gmin and source stepping and the transient operating point. signoff then sees an error, not a miss, and does not count the fault as caught. Operating points at slow_cold fail in several decks (this one, the gain-8 offset run, the trim hold runs), and the cause is not found yet, so the fault stands in signoff/pending.
 - The cause of both, on trial decks at slow_cold outside signoff: Newton from a deck's own nodesets fails (in the model's held decks it fails at tt too, where gmin stepping used to rescue it), gmin and source stepping then fail after up to 10 min, and ngspice's own transient operating point, which follows them without ramping the supplies, stops on 'timestep too small' with every node at nan, so the failure names no block. A power-up converges: the supplies ramp over 10 us in a 40 us transient (``optran 1 0 0 10n 40u 10u``), and its end is the operating point. The faulted gain-8 held deck took 45 s that way and landed within 0.5 nV at the output of the point that KLU's gmin stepping gave. The offset and chopped trim decks now take that power-up wherever Newton fails; the gain-8 offset at slow_cold then read 4.12 uV, and 4.12 uV without KLU by gmin stepping. After a ramped operating point, though, an AC sweep found no gain at all (closed-loop gain 2.5e-20), so the model's held decks (open-loop AC and .noise) take the power-up in a first run of their circuit alone and start their own deck from nodesets for every node (390 in the gain-8 deck). Newton then converges at once: 7 s for that deck. The model bench at slow_cold then gave the same held gain-64 closed-loop gain as the CI run of 631cadc (64.008611), and model_gain_g64 -0.00018%, model_gain_g8 -0.00016% and lf_noise 0.38 uVpp; at tt it gave the figures of before (-0.00016%, -0.00026%, 0.40 uVpp). With the fault planted, model_gain_g64 read -0.1995% at slow_cold, a miss, so the fault is caught there too (trial runs through ``signoff sim`` on a patched copy; CI has the five corners). The trim bench's held deck, which only the mismatch hold runs reach at slow_cold, is unchanged.
 - A model run from a folder whose path held capitals lost its sequencer. ngspice lowercases the deck's text, the image's path in d_cosim's sim_args with it, so Icarus found no file, d_cosim warned of mismatched port counts and the run check stopped the bench. The benches' own decks now reach the image through a link with a lowercase name in the bench's folder, as signoff does for the decks that it runs.
+- CI took 64 to 97 min against its 30-minute aim. The run folders showed where: closed_loop about 1000 s at each corner, the model bench about 600 s, each of the 25 offset runs 160 to 200 s and loop_gain 160 to 210 s, and the trim-bit fault ran the model bench again at five corners, two at a time. Trial decks with ``rusage all`` gave three causes:
+
+  - ``optran 1 0 0`` does not mean "Newton first, then the power-up". Its first flag turns the plain Newton iteration on and the next two turn gmin and source stepping off, and in trial decks plain Newton failed on the floating interpolator node at tt and at slow_cold. So every offset and chopped trim run spent its first 10,000 iterations (about 60 s) in the 40 us power-up. The decks now use ``optran 0 1 1``: gmin stepping, then source stepping, and the power-up only where both fail. At tt the operating point takes about 2,000 iterations. At slow_cold the gain-8 deck still falls through to the power-up, after about 90 s of stepping.
+  - ngspice cuts trtol to 1 for every deck that holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which nearly doubles the timepoints of a chopped run. ``set xtrtol=7`` restores the analog default, and the largest step rises from 50 to 200 ns. A gain-64 run from its operating point took 5,800 timepoints and 132 s before and 2,300 and 61 s after, and the gains moved by under 2e-6. The breakpoint source every four clock cycles is gone, and the chopped decks put breakpoints only on their window edges.
+  - Every ``ac`` analysis solves its own operating point, and in loop_gain each of the 17 did so by gmin stepping: 37,800 iterations against 10 s of AC. loop_gain is now a command bench that solves the circuit once alone and starts the deck from nodesets for every node, as the model's held runs do: 56 s at tt instead of 240 s, with every figure unchanged.
+
+- closed_loop held three amplifiers under one sequencer, because one ngspice run can hold one d_cosim instance. Each amplifier now has a deck and an ngspice run of its own with its own sequencer, and the closed_loop command runs the three side by side. The gain decks take KLU and the chopped decks' windows (the step 1.5 periods after the reset release, one whole period averaged before it and one after the period that follows it), so at tt the bench takes 2 min of wall time and 4.1 min of CPU against 17.5 min before, with the same figures to the digits of the README.
+- The start-up deck at slow_cold with the 200 ns largest step stopped on 'timestep too small' at 6.1 us in the chop_a buffer, the weak point of the ramping logic supply described above. It passed with trtol at 1 or with a 50 ns largest step. The start-up deck keeps the 50 ns step and trtol at 7.
 
 Circuit
 -------
