@@ -99,10 +99,12 @@ mc-trim: netlist $(LAYOUT)
 	python3 tools/write_mc_trim_record.py build/mc_trim doc/mc_trim.rst --command "make mc-trim CORES=$(CORES)"
 
 # The real-number model against the transistors at the five corners: each run
-# fits the model to block runs at its corner, then compares chopped gains and
-# measures the model's 0.1 to 10 Hz noise
+# fits the model to block runs at its corner, then compares gains and the
+# step's settling and measures the model's 0.1 to 10 Hz noise. Then the chop
+# ripple of the named mismatch samples at tt, model against transistors.
 model: netlist $(LAYOUT)
 	signoff sim $(CONFIG) model --samples 0 -j $(CORES) --out build/model
+	signoff sim $(CONFIG) model_ripple --corner tt -j $(CORES) --out build/model_ripple
 
 # Fit the model at tt and write the fit into its defaults
 model-defaults: netlist $(LAYOUT)

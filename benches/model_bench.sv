@@ -1,9 +1,13 @@
 // The model bench's runs of the real-number model with the real sequencer.
-// Two tops; pick one with iverilog -s:
+// Three tops; pick one with iverilog -s:
 //
 //   model_step   both ranges side by side and a 2 mV bridge step, with the
-//                timing of benches/trim_chopped.sp; writes chopped.txt
-//                (time out64 out8, every 10 ns) and settings.txt
+//                timing of benches/model_chopped.sp; writes chopped.txt
+//                (time out64 out8, every 64th of a clock period) and
+//                settings.txt
+//   model_held   both ranges held in phase A at trim codes 0, 16 and 31,
+//                without and with a 2 mV bridge step; writes held.txt
+//                (code gain64 gain8)
 //   model_noise  gain 64 with noise and no signal for +seconds=S (default 10);
 //                the sequencer's phases of one chop period replayed; writes
 //                the output averaged over windows of 40 chop periods to
@@ -44,6 +48,7 @@ module model_step;
     localparam real TSTEP = TEDGE + 4 * TCLK + 1.5 * TCHOP;
     localparam real TEND = TSTEP + 2 * TCHOP;
     localparam real BRIDGE_STEP = 2e-3;
+    localparam real SAMPLE = TCLK / 64;
 
     logic clk, rst_n;
     real tclk;
@@ -51,8 +56,7 @@ module model_step;
     logic [4:0] trim64 = 16, trim8 = 16;
     real vin = 0.0;
     real out64, out8;
-    integer code, handle, k;
-    real t;
+    integer code, handle, k, n;
 
     model_clock #(.TRELEASE(TRELEASE)) clock (.clk, .rst_n, .tclk);
     chop_sequencer sequencer (.clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump);
@@ -76,12 +80,13 @@ module model_step;
                 end
             end
             begin
-                // samples between the model's ticks
+                // 2048 samples a chop period, each midway between two
+                // points of the phases' grid, so that a sample one period
+                // later lies at the same place on the ripple
                 $fdisplay(handle, "%.10e %.12e %.12e", 0.0, out64, out8);
-                #5;
-                for (t = 5; t <= TEND + 1000.0; t = t + 10) begin
-                    $fdisplay(handle, "%.10e %.12e %.12e", t * 1e-9, out64, out8);
-                    #10;
+                for (n = 0; n * SAMPLE + SAMPLE / 2 <= TEND + 1000.0; n++) begin
+                    #(n * SAMPLE + SAMPLE / 2 - $realtime);
+                    $fdisplay(handle, "%.10e %.12e %.12e", $realtime * 1e-9, out64, out8);
                 end
             end
         join
@@ -90,6 +95,40 @@ module model_step;
         $fdisplay(handle, "step_time = %.11e", TSTEP * 1e-9);
         $fdisplay(handle, "end_time = %.11e", TEND * 1e-9);
         $fdisplay(handle, "period = %.11e", TCHOP * 1e-9);
+        $fclose(handle);
+        $finish;
+    end
+endmodule
+
+module model_held;
+    localparam real SETTLE = 100e3;           // ns, over 50 closed-loop time constants at gain 64
+    localparam real BRIDGE_STEP = 2e-3;
+
+    logic [4:0] trim64 = 16, trim8 = 16;
+    real vin = 0.0;
+    real out64, out8, zero64, zero8;
+    integer handle, k;
+    integer codes [0:2] = '{0, 16, 31};
+
+    violet_chop_model gain64 (.chop_a(1'b1), .chop_b(1'b0), .steer_a(1'b1), .steer_b(1'b0), .dump(1'b0),
+                              .range_64(1'b1), .trim64, .trim8, .vin, .vout(out64));
+    violet_chop_model gain8  (.chop_a(1'b1), .chop_b(1'b0), .steer_a(1'b1), .steer_b(1'b0), .dump(1'b0),
+                              .range_64(1'b0), .trim64, .trim8, .vin, .vout(out8));
+
+    initial begin
+        handle = $fopen("held.txt", "w");
+        $fdisplay(handle, "code gain64 gain8");
+        for (k = 0; k < 3; k++) begin
+            trim64 = codes[k];
+            trim8 = codes[k];
+            vin = 0.0;
+            #(SETTLE);
+            zero64 = out64;
+            zero8 = out8;
+            vin = BRIDGE_STEP;
+            #(SETTLE);
+            $fdisplay(handle, "%0d %.12e %.12e", codes[k], (out64 - zero64) / BRIDGE_STEP, (out8 - zero8) / BRIDGE_STEP);
+        end
         $fclose(handle);
         $finish;
     end
@@ -113,6 +152,10 @@ module model_noise;
     realtime start;
     real edge_time [0:EDGES-1];
     logic [4:0] edge_value [0:EDGES-1];
+    real kept_wait [0:EDGES-1];           // from the edge before, ns
+    logic [4:0] kept_value [0:EDGES-1];
+    integer kept;
+    real last_edge;
     bit replay = 0;
 
     model_clock #(.TRELEASE(TCLK / 4 + 2.5 * TCLK)) clock (.clk, .rst_n, .tclk);
@@ -126,6 +169,10 @@ module model_noise;
     // second one is recorded. From then on its clock stops, and the phases
     // replay that period edge for edge: the model sees the same phases
     // without the clock's two events a cycle, which took most of the time.
+    // An edge that comes while steering is off and leaves it off is skipped,
+    // which halves the model's events. With no current steered the output only
+    // decays through the open-loop pole, whatever the choppers do, and the
+    // edge that turns steering on again carries their state.
     always @(sequenced) begin
         if (!replay) begin
             phases = sequenced;
@@ -136,6 +183,10 @@ module model_noise;
             end
         end
     end
+
+    function automatic bit steering_off(input logic [4:0] value);
+        return value[2] !== 1'b1 && value[1] !== 1'b1;
+    endfunction
 
     // The output steps only at the model's events, so its integral is exact
     // between them.
@@ -166,6 +217,16 @@ module model_noise;
         clock.stop = 1;
         if (edges == 0 || edges == EDGES)
             $fatal(1, "model_noise: %0d phase changes in one chop period", edges);
+        kept = 0;
+        last_edge = 0.0;
+        for (e = 0; e < edges; e++) begin
+            if (steering_off(edge_value[e]) && steering_off(edge_value[e == 0 ? edges - 1 : e - 1]))
+                continue;
+            kept_wait[kept] = edge_time[e] - last_edge;
+            kept_value[kept] = edge_value[e];
+            last_edge = edge_time[e];
+            kept = kept + 1;
+        end
 
         // REPLAY
         handle = $fopen("noise.txt", "w");
@@ -176,9 +237,9 @@ module model_noise;
         for (k = 0; k < windows; k++) begin
             repeat (WINDOW_PERIODS) begin
                 start = $realtime;
-                for (e = 0; e < edges; e++) begin
-                    #(edge_time[e] - ($realtime - start));
-                    phases = edge_value[e];
+                for (e = 0; e < kept; e++) begin
+                    #(kept_wait[e]);
+                    phases = kept_value[e];
                 end
                 #(TCHOP - ($realtime - start));
             end
@@ -192,6 +253,7 @@ module model_noise;
         handle = $fopen("settings.txt", "w");
         $fdisplay(handle, "window = %.11e", WINDOW_PERIODS * TCHOP * 1e-9);
         $fdisplay(handle, "phase_changes = %0d", edges);
+        $fdisplay(handle, "replayed_changes = %0d", kept);
         $fclose(handle);
         $finish;
     end

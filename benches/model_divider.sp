@@ -49,6 +49,11 @@ xdivider outp outn fbp fbn cm rng rng_b c64_4 c64_4b c64_3 c64_3b c64_2 c64_2b c
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Each ratio is the difference of two points 2 mV apart, against nodes near
+* 1.65 V. At the sign-off's reltol of 1e-3 the first point after the change
+* of range stopped 10 uV short, and beta8 at code 0 read ten steps low. At
+* 1e-6 every step of both tables is within 0.01% of the others.
+option reltol=1e-6
 dc vindex 0 127 1
 let is64 = v(is64)
 let code = v(code)

@@ -1,16 +1,27 @@
-"""The model bench: fits the real-number model to block runs of the transistors at one corner, then
-compares its chopped closed-loop gain with the transistors' and measures its low-frequency noise.
+"""The model bench: fits the real-number model to block runs of the transistors at one corner and compares
+the two; with --ripple, the chop ripple of one mismatch sample, the model's offset fitted to that sample.
 
-Block runs, each in its own folder under $SIGNOFF_DIR:
-  divider    the divider alone, DC, every code of both ranges    -> beta64_k, beta8_k
-  open64     held in phase A at gain 64, op and AC               -> a0, fp, r64, vos
-  open8      the same at gain 8                                  -> r8
-  noise      .noise held in phase A at gain 64                   -> en_white, f_corner, flicker_slope
-Each held run starts from nodesets for every node that a power-up of its circuit gives (Bench.settle).
-Then the model in Icarus with the real sequencer (a 2 mV step in both ranges, and a long noise run at
-gain 64), and the transistors' chopped closed loop of benches/trim_chopped.sp at the committed codes.
+Transistor runs, each in its own folder under $SIGNOFF_DIR:
+
+  divider          the divider alone, DC, every code of both ranges      beta64_k, beta8_k
+  open64, open8    held in phase A, operating point and open-loop AC     a0, fp, r64, r8
+  noise            .noise held in phase A at gain 64                     en_white, f_corner, flicker_slope
+  held64_a, _b     held in phase A and in phase B, gain 64               vos
+  chopped64, 8     chopped, a 2 mV bridge step, one range a deck         vres64, vres8, kicks (period before the step)
+  held_codes       held in phase A, every code, both ranges (trim deck)  nothing: compared
+
+Each held run starts from nodesets for every node of its circuit (Bench.settle). What is compared:
+
+  gain at the committed codes    chopped, chop-period averages before and after the step
+  gain at codes 0, 16 and 31     held in phase A, DC, against the model held in phase A: the divider
+                                 table in place at both ends of each range
+  settling                       the chopped step with the ripple of the period before taken off
+  ripple (--ripple)              chopped, one mismatch sample, the model's offset from that sample's held runs
+
+Then 10 s of seeded model noise at gain 64 give the 0.1 to 10 Hz noise.
 """
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -22,10 +33,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model  # noqa: E402
 import trim  # noqa: E402
-from command_bench import Bench, cpu_minutes  # noqa: E402
+from command_bench import Bench, cpu_minutes, side_by_side  # noqa: E402
 
 NOISE_SECONDS = 10.0      # the record of the 0.1 to 10 Hz noise
 NOISE_SKIP = 2            # windows of 40 chop periods left out at the start
+NOISE_SEED = 1
+WINDOW = 40 * 32 / 1.2288e6
+HELD_CODES = (0, 16, 31)
+STEP_TICK_NS = 1          # the model's tick in its step run
+RANGE_BITS = {"64": 1, "8": 0}
 SOURCES = [ROOT / "benches" / "model_bench.sv", ROOT / "model" / "violet_chop_model.sv",
            ROOT / "rtl" / "chop_sequencer.sv"]
 
@@ -42,46 +58,62 @@ def run_logged(command, folder, log_name):
         raise measure.MeasureError(f"{folder / log_name}: {reason}")
 
 
-# FIT
+# TRANSISTOR RUNS
 
-def fit(bench, codes):
-    """{name: value} of the model's parameters at this corner, and the figures of the fit."""
+def open_loop(bench, name):
+    parameters = [f".param range_bit = {RANGE_BITS[name]}"]
+    settled = bench.settle(f"open{name}", "model_open_loop.sp", parameters)
+    run = bench.simulate(f"open{name}", "model_open_loop.sp", [*parameters, *settled])
+    figures = model.open_loop(run)
+    figures["vos_a"] = model.first_stage_offset(run / "held_op.txt", figures["gain_held"])
+    return figures
+
+
+def held_phases(bench, name):
+    """(output in phase A, output in phase B, gain in phase A), held without signal."""
+    outputs = []
+    for phase in ("a", "b"):
+        parameters = [f".param range_bit = {RANGE_BITS[name]}", f".param phase_b = {int(phase == 'b')}"]
+        settled = bench.settle(f"held{name}_{phase}", "model_held.sp", parameters)
+        outputs.append(model.held_output(bench.simulate(f"held{name}_{phase}", "model_held.sp",
+                                                        [*parameters, *settled])))
+    (phase_a, gain), (phase_b, _) = outputs
+    return phase_a, phase_b, gain
+
+
+def chopped(bench, name):
+    return model.chopped_wave(bench.simulate(f"chopped{name}", "model_chopped.sp",
+                                             [f".param range_bit = {RANGE_BITS[name]}"]))
+
+
+def held_codes(bench):
+    settled = bench.settle("held_codes", "trim_held.sp")
+    gains, _ = trim.held_sweep(bench.simulate("held_codes", "trim_held.sp", settled) / "held.txt")
+    return gains
+
+
+def noise_chain(bench, codes):
+    """The divider, the gain-64 open loop and the noise fit, then the model's noise run on them."""
     betas = model.divider_betas(bench.simulate("divider", "model_divider.sp") / "divider.txt")
-    held = {}
-    for name, bit in (("64", 1), ("8", 0)):
-        parameters = [f".param range_bit = {bit}"]
-        settled = bench.settle(f"open{name}", "model_open_loop.sp", parameters)
-        run = bench.simulate(f"open{name}", "model_open_loop.sp", [*parameters, *settled])
-        held[name] = model.open_loop(run)
-        held[name]["vos"] = model.first_stage_offset(run / "held_op.txt", held[name]["gain_held"])
+    open64 = open_loop(bench, "64")
     settled = bench.settle("noise", "model_noise.sp")
-    en_white, f_corner, slope = model.noise_fit(bench.simulate("noise", "model_noise.sp", settled) / "noise_spectrum.txt")
+    spectrum = bench.simulate("noise", "model_noise.sp", settled) / "noise_spectrum.txt"
+    en_white, f_corner, slope = model.noise_fit(spectrum)
+    parameters = {"a0": open64["a0"], "fp": open64["fp_hz"], "r64": open64["ratio"],
+                  "en_white": en_white, "f_corner": f_corner, "flicker_slope": slope}
+    for code in range(model.CODES):
+        parameters[f"beta64_{code}"] = betas["64"][code]
 
-    parameters = {
-        "a0": held["64"]["a0"],
-        "fp": held["64"]["fp_hz"],
-        "r64": held["64"]["ratio"],
-        "r8": held["8"]["ratio"],
-        "vos": held["64"]["vos"],
-        "en_white": en_white,
-        "f_corner": f_corner,
-        "flicker_slope": slope,
-    }
-    for name in model.RANGES:
-        for code in range(model.CODES):
-            parameters[f"beta{name}_{code}"] = betas[name][code]
-
-    figures = {}
-    for name in model.RANGES:
-        figures[f"a0_{name}_db"] = measure.decibels(held[name]["a0"])
-        figures[f"fp_{name}_hz"] = held[name]["fp_hz"]
-        figures[f"gbw_{name}_mhz"] = held[name]["gbw_hz"] / 1e6
-        # the divider ratio in place, against the divider run at the same code
-        figures[f"beta{name}_insitu_pct"] = model.diff_pct(held[name]["beta_insitu"], betas[name][codes[name]])
-        figures[f"gain{name}_held"] = held[name]["gain_held"]
-    figures["vos_uv"] = 1e6 * held["64"]["vos"]
-    figures["vos8_uv"] = 1e6 * held["8"]["vos"]
-    return parameters, figures
+    # The offsets and kicks repeat every chop period, so they add only a
+    # constant to the 40-period window averages, which the band-pass removes.
+    # They are left at zero here, so that this run need not wait for the
+    # chopped and held runs.
+    quiet = {"vos": 0.0, "vres64": 0.0, "kick_off64": 0.0, "kick_on64": 0.0}
+    run = model_run(bench, "noise", {**parameters, **quiet}, codes,
+                    seconds=NOISE_SECONDS + NOISE_SKIP * WINDOW, step_ns=0, seed=NOISE_SEED)
+    if abs(measure.settings(run / "settings.txt")["window"] / WINDOW - 1) > 1e-9:
+        raise measure.MeasureError(f"{run / 'settings.txt'}: the windows are not 40 chop periods")
+    return betas, open64, (en_white, f_corner, slope), run
 
 
 # MODEL RUNS
@@ -105,38 +137,128 @@ def model_run(bench, top, parameters, codes, **more):
     return run
 
 
+# MODEL BENCH
+
+def compare(bench):
+    codes = trim.committed_codes(ROOT / "benches" / "fixture.inc")
+    chain, *runs = side_by_side([
+        lambda: noise_chain(bench, codes),
+        lambda: chopped(bench, "64"),
+        lambda: chopped(bench, "8"),
+        lambda: (open_loop(bench, "8"), held_phases(bench, "64"), held_codes(bench)),
+    ])
+    betas, open64, (en_white, f_corner, slope), noise_run = chain
+    transistors = dict(zip(model.RANGES, runs[:2]))
+    open8, (phase_a, phase_b, gain_a), transistors_held = runs[2]
+    held = {"64": open64, "8": open8}
+    vos, static_offset = model.chop_offsets(phase_a, phase_b, gain_a)
+
+    parameters = {"a0": open64["a0"], "fp": open64["fp_hz"], "r64": open64["ratio"], "r8": open8["ratio"],
+                  "vos": vos, "en_white": en_white, "f_corner": f_corner, "flicker_slope": slope}
+    figures = {}
+    for name, (table, given) in transistors.items():
+        time, wave, steering = table["time"], table["out"], table["steering"]
+        gain = model.step_gain(time, wave, given)
+        parameters[f"vres{name}"] = model.chop_offset(time, wave, given, gain)
+        kick_off, kick_on = model.kicks(time, wave, steering, *model.before_window(given))
+        parameters[f"kick_off{name}"], parameters[f"kick_on{name}"] = kick_off, kick_on
+        figures[f"gain{name}_transistors"] = gain
+        figures[f"ripple{name}_transistors_mvpp"] = 1e3 * model.ripple(time, wave, given)
+        figures[f"square{name}_transistors_mvpp"] = 1e3 * model.square_wave(time, wave, steering,
+                                                                            *model.chopping_window(given))
+        figures[f"settle{name}_transistors_us"] = 1e6 * model.settle_time(time, wave, given)
+    for name in model.RANGES:
+        for code in range(model.CODES):
+            parameters[f"beta{name}_{code}"] = betas[name][code]
+
+    # The output is sampled 2048 times a chop period and is as old as the
+    # model's last tick. At the default 20 ns tick the age of a sample differed
+    # from that of the sample a period before, which left 30 uV spikes at the
+    # kicks at gain 8 after the ripple was taken off.
+    step_table, step_given = model.chopped_wave(model_run(bench, "step", parameters, codes, noise=0,
+                                                          step_ns=STEP_TICK_NS))
+    model_held = model.model_held_gains(model_run(bench, "held", parameters, codes, noise=0) / "held.txt")
+    results = {}
+    for name in model.RANGES:
+        time, wave = step_table["time"], step_table[f"out{name}"]
+        gain = model.step_gain(time, wave, step_given)
+        figures[f"gain{name}_model"] = gain
+        figures[f"ripple{name}_model_mvpp"] = 1e3 * model.ripple(time, wave, step_given)
+        figures[f"offset{name}_model_uv"] = 1e6 * model.chop_offset(time, wave, step_given, gain)
+        figures[f"settle{name}_model_us"] = 1e6 * model.settle_time(time, wave, step_given)
+        results[f"gain{name}_diff_pct"] = model.diff_pct(gain, figures[f"gain{name}_transistors"])
+        results[f"settle{name}_diff_us"] = figures[f"settle{name}_model_us"] - figures[f"settle{name}_transistors_us"]
+        for code in HELD_CODES:
+            results[f"held{name}_code{code}_diff_pct"] = model.diff_pct(model_held[code][name],
+                                                                       transistors_held[name][code])
+
+    noise_pp, noise_rms = model.lf_noise(noise_run / "noise.txt", WINDOW, figures["gain64_model"], NOISE_SECONDS,
+                                         skip=NOISE_SKIP)
+    results["lf_noise_uvpp"] = 1e6 * noise_pp
+    results["lf_noise_nvrms"] = 1e9 * noise_rms
+    results["lf_noise_seed"] = NOISE_SEED
+    results["lf_noise_record_s"] = NOISE_SECONDS
+    results.update(figures)
+    for name in model.RANGES:
+        results[f"a0_{name}_db"] = measure.decibels(held[name]["a0"])
+        results[f"fp_{name}_hz"] = held[name]["fp_hz"]
+        results[f"gbw_{name}_mhz"] = held[name]["gbw_hz"] / 1e6
+        # the divider ratio in place, against the divider run at the same code
+        results[f"beta{name}_insitu_pct"] = model.diff_pct(held[name]["beta_insitu"], betas[name][codes[name]])
+        results[f"gain{name}_held"] = held[name]["gain_held"]
+        results[f"divider{name}_step_spread_pct"] = 100 * model.step_spread(betas[name])
+        results[f"offset{name}_transistors_uv"] = 1e6 * parameters[f"vres{name}"]
+    results["vos_uv"] = 1e6 * vos
+    results["vos_phase_a_uv"] = 1e6 * open64["vos_a"]
+    results["static_offset_uv"] = 1e6 * static_offset
+    results["vos8_uv"] = 1e6 * open8["vos_a"]
+    results["en_white_nv"] = 1e9 * en_white
+    results.update(parameters)
+    return results
+
+
+# RIPPLE OF A MISMATCH SAMPLE
+
+def ripple_sample(bench):
+    """The chop ripple at gain 64 of the transistors and of the model with the sample's own offsets.
+
+    The model's other parameters stay at their defaults, the fit at tt
+    without mismatch, kicks included. Its offset left by chopping moves the
+    output but not the ripple.
+    """
+    if not bench.seed:
+        raise measure.MeasureError("the ripple comparison needs a mismatch sample (SIGNOFF_SEED)")
+    codes = trim.committed_codes(ROOT / "benches" / "fixture.inc")
+    (phase_a, phase_b, gain), (table, given) = side_by_side([lambda: held_phases(bench, "64"),
+                                                             lambda: chopped(bench, "64")])
+    trim.check_same_draw({"64": {codes["64"]: phase_a}}, {"64": table["out"][0]}, {"64": codes["64"]})
+    vos, static_offset = model.chop_offsets(phase_a, phase_b, gain)
+    transistors = model.ripple(table["time"], table["out"], given)
+    step_table, step_given = model.chopped_wave(model_run(bench, "step", {"vos": vos}, codes, noise=0,
+                                                          step_ns=STEP_TICK_NS))
+    ripple_model = model.ripple(step_table["time"], step_table["out64"], step_given)
+    return {
+        "ripple_diff_pct": model.diff_pct(ripple_model, transistors),
+        "ripple_transistors_mvpp": 1e3 * transistors,
+        "ripple_model_mvpp": 1e3 * ripple_model,
+        "square_transistors_mvpp": 1e3 * model.square_wave(table["time"], table["out"], table["steering"],
+                                                           *model.chopping_window(given)),
+        "square_held_mvpp": 1e3 * abs(phase_a - phase_b),
+        "vos_uv": 1e6 * vos,
+        "static_offset_uv": 1e6 * static_offset,
+        "seed": int(bench.seed),
+    }
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ripple", action="store_true", help="the ripple of one mismatch sample, model and transistors")
+    options = parser.parse_args()
     try:
         bench = Bench()
-        codes = trim.committed_codes(ROOT / "benches" / "fixture.inc")
-        parameters, figures = fit(bench, codes)
-
-        gains_model, _ = trim.chopped_run(model_run(bench, "step", parameters, codes, noise=0))
-        transistors = bench.simulate("chopped", "trim_chopped.sp",
-                                     [f".param trial64 = {codes['64']}", f".param trial8 = {codes['8']}"])
-        gains, _ = trim.chopped_run(transistors)
-
-        window = 40 * 32 / 1.2288e6
-        noise_run = model_run(bench, "noise", parameters, codes, seconds=NOISE_SECONDS + NOISE_SKIP * window,
-                              step_ns=0, seed=1)
-        if abs(measure.settings(noise_run / "settings.txt")["window"] / window - 1) > 1e-9:
-            raise measure.MeasureError(f"{noise_run / 'settings.txt'}: the windows are not 40 chop periods")
-        noise_pp, noise_rms = model.lf_noise(noise_run / "noise.txt", window, gains_model["64"], NOISE_SECONDS,
-                                             skip=NOISE_SKIP)
-
-        results = {}
-        for name in model.RANGES:
-            results[f"gain{name}_diff_pct"] = model.diff_pct(gains_model[name], gains[name])
-        results["lf_noise_uvpp"] = 1e6 * noise_pp
-        results["lf_noise_nvrms"] = 1e9 * noise_rms
-        for name in model.RANGES:
-            results[f"gain{name}_model"] = gains_model[name]
-            results[f"gain{name}_transistors"] = gains[name]
-        results.update(figures)
-        results["en_white_nv"] = 1e9 * parameters["en_white"]
-        results.update(parameters)
+        results = ripple_sample(bench) if options.ripple else compare(bench)
         results["cpu_min"] = cpu_minutes()
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, OSError, ValueError) as error:
         sys.exit(f"model: {error}")
     for name, value in results.items():
         print(f"{name} = {value:.9g}")

@@ -5,7 +5,7 @@
 // the Miller capacitors of the second stage, and the divider feeds a share of
 // the output back to the second input pair:
 //
-//     x      = s * ( m * (vin - r * beta * vout) + vos + n )
+//     x      = s * ( m * (vin + vres - r * beta * vout) + vos + n )
 //     dvout  = (wu * x - wp * vout) dt,        wu = A0 * wp,  wp = 2 pi FP
 //
 //     m      input and feedback chopper: +1 in chop_a, -1 in chop_b; while
@@ -14,18 +14,27 @@
 //            (dump, or between phases: no current reaches the outputs)
 //     beta   divider ratio of the selected range at its trim code
 //     r      gm of the feedback pair over gm of the bridge pair
+//     vres   offset that chopping leaves, referred to the bridge input
 //     vos    first-stage offset, referred to the bridge input
 //     n      first-stage input noise: white plus flicker
 //
 // Held in phase A (s = m = 1) the closed-loop gain is
 // 1 / (r * beta) / (1 + 1 / (A0 * r * beta)). Chopped, vos and the flicker
 // noise enter through s alone, so the output chopper moves them to the chop
-// frequency: vos becomes a triangular ripple of slope wu * vos, and the
-// chop-period average keeps only the signal.
+// frequency. The loop crosses over well above the chop frequency, so the
+// output settles within each phase and vos becomes a square wave of
+// 2 * vos * gain peak to peak, while the chop-period average keeps the signal
+// and vres.
+//
+// The steering switches kick the output when they open and when they close:
+// by KICK_OFF times the sign of the phase that ends and by KICK_ON times the
+// sign of the phase that starts. A kick at the start of a dump is held until
+// steering resumes, and the loop then takes both out. At tt without mismatch
+// these kicks make most of the ripple.
 //
 // Between two events every coefficient is constant, so the model steps the
 // equation exactly: vout(t + h) = vx + (vout(t) - vx) * exp(-b * h), with
-// b = wp + wu * s * m * r * beta and vx = wu * s * (m * vin + vos + n) / b.
+// b = wp + wu * s * m * r * beta and vx = wu * s * (m * (vin + vres) + vos + n) / b.
 // Events are any change of an input and, every STEP_NS, a tick that only
 // refreshes vout.
 //
@@ -52,6 +61,13 @@ module violet_chop_model #(
     parameter real    R8        = 0.999903808,
     // OFFSET AND NOISE, referred to the bridge input
     parameter real    VOS       = 4.19997409e-07, // first-stage offset, V
+    parameter real    VRES64    = 0.0,            // offset left by chopping, gain 64, V
+    parameter real    VRES8     = 0.0,            // the same at gain 8, V
+    // STEERING KICKS: at the output, times the sign of the phase that ends or starts
+    parameter real    KICK_OFF64 = 0.0,           // steering opens, gain 64, V
+    parameter real    KICK_ON64  = 0.0,           // steering closes, gain 64, V
+    parameter real    KICK_OFF8  = 0.0,           // the same at gain 8, V
+    parameter real    KICK_ON8   = 0.0,
     parameter real    EN_WHITE  = 1.88037973e-08, // V/rtHz
     parameter real    F_CORNER  = 8758.88315,     // flicker corner, Hz
     parameter real    FLICKER_SLOPE = 1.14,       // flicker density falls as 1 / f^FLICKER_SLOPE
@@ -81,7 +97,8 @@ module violet_chop_model #(
     real beta8  [0:CODES-1];
 
     // PARAMETERS IN FORCE
-    real a0, fp, r64, r8, vos, en_white, f_corner, slope, step_ns, vsat;
+    real a0, fp, r64, r8, vos, vres64, vres8, kick_off64, kick_on64, kick_off8, kick_on8;
+    real en_white, f_corner, slope, step_ns, vsat;
     integer seed, noise_on;
     bit ready = 0;
 
@@ -97,7 +114,7 @@ module violet_chop_model #(
     real    v;                  // the output
     realtime t_last;            // time of the last event, ns
     real    s_held, m_held;     // choppers over the interval now running
-    real    beta_held, r_held, vin_held;
+    real    beta_held, r_held, vin_held, vres_held;
     real    m_gates;            // input chopper state the pair gates hold
 
     // FIT AT TT
@@ -191,6 +208,12 @@ module violet_chop_model #(
         r64      = plusarg("r64", R64);
         r8       = plusarg("r8", R8);
         vos      = plusarg("vos", VOS);
+        vres64   = plusarg("vres64", VRES64);
+        vres8    = plusarg("vres8", VRES8);
+        kick_off64 = plusarg("kick_off64", KICK_OFF64);
+        kick_on64  = plusarg("kick_on64", KICK_ON64);
+        kick_off8  = plusarg("kick_off8", KICK_OFF8);
+        kick_on8   = plusarg("kick_on8", KICK_ON8);
         en_white = plusarg("en_white", EN_WHITE);
         f_corner = plusarg("f_corner", F_CORNER);
         slope    = plusarg("flicker_slope", FLICKER_SLOPE);
@@ -273,34 +296,45 @@ module violet_chop_model #(
 
     // STEP
     // Carries the output from the last event to now with the coefficients of
-    // that interval, then takes the inputs that hold from now on.
+    // that interval, then takes the inputs that hold from now on. A change of
+    // steering kicks the output first.
     task advance;
-        real h, wp, wu, a, b;
+        real h, wp, wu, a, b, s_now, kick_off, kick_on;
         if (!ready) return;
         h = ($realtime - t_last) * 1e-9;
         if (h > 0.0) begin
             wp = 2.0 * PI * fp;
             wu = a0 * wp;
-            a = s_held == 0.0 ? 0.0 : wu * s_held * (m_held * vin_held + vos + noise_over(h));
+            a = s_held == 0.0 ? 0.0 : wu * s_held * (m_held * (vin_held + vres_held) + vos + noise_over(h));
             b = wp + wu * s_held * m_held * r_held * beta_held;
             if (b * h > 1e-9 || b * h < -1e-9)
                 v = a / b + (v - a / b) * $exp(-b * h);
             else
                 v = v + (a - b * v) * h;
-            if (v > vsat) v = vsat;
-            if (v < -vsat) v = -vsat;
         end
         t_last = $realtime;
         m_gates = chopping();
         m_held = m_gates;
-        s_held = steering();
+        s_now = steering();
         if (range_64 === 1'b0) begin
             beta_held = beta8[code_of(trim8)];
             r_held = r8;
+            vres_held = vres8;
+            kick_off = kick_off8;
+            kick_on = kick_on8;
         end else begin
             beta_held = beta64[code_of(trim64)];
             r_held = r64;
+            vres_held = vres64;
+            kick_off = kick_off64;
+            kick_on = kick_on64;
         end
+        if (s_now != s_held) begin
+            v = v + kick_off * s_held + kick_on * s_now;
+            s_held = s_now;
+        end
+        if (v > vsat) v = vsat;
+        if (v < -vsat) v = -vsat;
         vin_held = vin;
         vout = v;
     endtask
@@ -311,6 +345,7 @@ module violet_chop_model #(
         v = 0.0;
         t_last = $realtime;
         m_gates = 1.0;
+        s_held = steering();
         ready = 1;
         advance();
         if (step_ns > 0.0)

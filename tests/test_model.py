@@ -105,6 +105,31 @@ class Divider(unittest.TestCase):
                 with self.assertRaises(measure.MeasureError):
                     model.divider_betas(path)
 
+    def test_uneven_step_fails(self):
+        # beta8 at code 0 ten steps low, as the sweep at reltol 1e-3 gave it, or at code 31
+        for code in (0, 31):
+            rows = write_divider(os.devnull)
+            rows = [[*row[:4], row[4] - 10 * 0.0005 / 8 * row[3]] if row[0] == 0 and row[1] == code else row
+                    for row in rows]
+            with self.subTest(code), tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "divider.txt")
+                write_divider(path, rows)
+                with self.assertRaises(measure.MeasureError):
+                    model.divider_betas(path)
+
+    def test_step_spread(self):
+        even = {code: 1 - 0.001 * code for code in range(32)}
+        self.assertAlmostEqual(model.step_spread(even), 0, delta=1e-9)
+        for code in (0, 31):
+            with self.subTest(code):
+                uneven = dict(even)
+                uneven[code] += 0.00002 if code == 0 else -0.00002
+                self.assertAlmostEqual(model.step_spread(uneven), 0.02, delta=1e-6)
+        with self.assertRaises(measure.MeasureError):
+            model.step_spread({0: 1.0, 1: 1.0, 2: 1.0})
+        with self.assertRaises(measure.MeasureError):
+            model.step_spread({0: 1.0})
+
     def test_garbled_and_missing_tables_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "divider.txt")
@@ -261,6 +286,166 @@ class LowFrequencyNoise(unittest.TestCase):
             model.diff_pct(64, 0)
 
 
+# HELD PHASES
+
+def write_held(folder, out, gain, start=None):
+    with open(os.path.join(folder, "held_op.txt"), "w") as handle:
+        handle.write(f"out = {out:.12e}\n")
+    start = out if start is None else start
+    with open(os.path.join(folder, "held_step.txt"), "w") as handle:
+        handle.write("v-sweep out\n")
+        handle.write(f"0.000000000000e+00 {start:.12e}\n")
+        handle.write(f"2.000000000000e-03 {start + gain * 2e-3:.12e}\n")
+
+
+class HeldPhases(unittest.TestCase):
+    def test_output_and_gain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_held(folder, 3.2e-4, 64.005)
+            out, gain = model.held_output(folder)
+        self.assertAlmostEqual(out, 3.2e-4, delta=1e-15)
+        self.assertAlmostEqual(gain, 64.005, delta=1e-6)
+
+    def test_offsets_in_both_orders(self):
+        # phase A at 64 * (5 uV + 1 mV), phase B at 64 * (5 uV - 1 mV)
+        vos, static = model.chop_offsets(64 * 1.005e-3, 64 * -0.995e-3, 64)
+        self.assertAlmostEqual(vos, 1e-3, delta=1e-12)
+        self.assertAlmostEqual(static, 5e-6, delta=1e-12)
+        vos, static = model.chop_offsets(64 * -0.995e-3, 64 * 1.005e-3, 64)
+        self.assertAlmostEqual(vos, -1e-3, delta=1e-12)
+        self.assertAlmostEqual(static, 5e-6, delta=1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model.chop_offsets(1e-3, 0, 0)
+
+    def test_broken_runs_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_held(folder, 3.2e-4, 64.0, start=3.3e-4)
+            with self.assertRaises(measure.MeasureError):
+                model.held_output(folder)
+            write_held(folder, 3.2e-4, 64.0)
+            os.remove(os.path.join(folder, "held_step.txt"))
+            with self.assertRaises(measure.MeasureError):
+                model.held_output(folder)
+            shutil.copy(os.path.join(HERE, "cases", "settings_garbled.txt"), os.path.join(folder, "held_op.txt"))
+            write_held(folder, 3.2e-4, 64.0)
+            with open(os.path.join(folder, "held_op.txt"), "w") as handle:
+                handle.write("out = three\n")
+            with self.assertRaises(measure.MeasureError):
+                model.held_output(folder)
+
+    def test_model_held_gains(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "held.txt")
+            with open(path, "w") as handle:
+                handle.write("code gain64 gain8\n0 63.5 7.94\n16 64.0 8.0\n31 64.5 8.06\n")
+            gains = model.model_held_gains(path)
+            self.assertEqual(sorted(gains), [0, 16, 31])
+            self.assertAlmostEqual(gains[31]["64"], 64.5, delta=1e-12)
+            self.assertAlmostEqual(gains[0]["8"], 7.94, delta=1e-12)
+            with open(path, "w") as handle:
+                handle.write("code gain64 gain8\n0 63.5 7.94\n0 64.0 8.0\n31 64.5 8.06\n")
+            with self.assertRaises(measure.MeasureError):
+                model.model_held_gains(path)
+
+
+# CHOPPED WAVEFORMS
+
+PERIOD = 32 / 1.2288e6
+HALF_CYCLE = PERIOD / 64
+
+
+def synthetic_chop(kick_off=3.6e-4, kick_on=-3e-4, square=0.0, tau=1.5e-6, periods=3.0, step=0.0, offset=0.0):
+    """(time, out, steering, settings) of a chopped run: steering +1 for 29 half-cycles, a dump of 3, -1 for 29,
+    a dump of 3, starting 24 half-cycles in, so that the period before the step holds two whole dumps; kicks as the model has them, a square wave of +-square/2 and a first-order settling after each
+    phase change. A step of step V starts at 1.5 periods and settles with tau."""
+    dt = HALF_CYCLE / 20
+    count = int(periods * PERIOD / dt) + 3
+    time, out, steering = [], [], []
+    level, sign, target = 0.0, 1, 0.0
+    step_time = 1.5 * PERIOD
+    for n in range(count):
+        t = n * dt
+        slot = (int(round(t / HALF_CYCLE, 9)) + 24) % 64
+        now = 1 if slot < 29 else 0 if slot < 32 else -1 if slot < 61 else 0
+        if now != sign:
+            level += kick_off * sign + kick_on * now
+            sign = now
+        goal = offset + sign * square / 2 + (step if t >= step_time else 0.0)
+        if sign != 0:
+            target = goal
+            level = target + (level - target) * math.exp(-dt / tau)
+        time.append(t)
+        out.append(level)
+        steering.append(float(sign))
+    given = {"step_time": step_time, "end_time": step_time + 1.0 * PERIOD if periods < 3 else step_time + 1.5 * PERIOD,
+             "period": PERIOD}
+    return time, out, steering, given
+
+
+class ChoppedFigures(unittest.TestCase):
+    def test_kicks(self):
+        for kick_off, kick_on in ((3.6e-4, -3e-4), (-3e-4, 3.6e-4)):
+            with self.subTest(kick_off=kick_off):
+                time, out, steering, given = synthetic_chop(kick_off, kick_on)
+                found_off, found_on = model.kicks(time, out, steering, *model.before_window(given))
+                self.assertAlmostEqual(found_off / kick_off, 1, delta=0.01)
+                self.assertAlmostEqual(found_on / kick_on, 1, delta=0.05)
+
+    def test_too_few_dumps_fail(self):
+        time, out, steering, given = synthetic_chop()
+        with self.assertRaises(measure.MeasureError):
+            model.kicks(time, out, steering, 0, 0.3 * PERIOD)
+
+    def test_square_wave_in_both_orders(self):
+        for square in (1e-3, -1e-3):
+            with self.subTest(square):
+                time, out, steering, given = synthetic_chop(square=square)
+                found = model.square_wave(time, out, steering, *model.chopping_window(given))
+                self.assertAlmostEqual(found, abs(square), delta=2e-5)
+
+    def test_ripple_and_offset(self):
+        time, out, steering, given = synthetic_chop(kick_off=0, kick_on=0, square=2e-3, offset=1e-4)
+        self.assertAlmostEqual(model.ripple(time, out, given), 2e-3, delta=1e-5)
+        self.assertAlmostEqual(model.chop_offset(time, out, given, 64) * 64 / 1e-4, 1, delta=0.02)
+        with self.assertRaises(measure.MeasureError):
+            model.chop_offset(time, out, given, 0)
+
+    def test_settling(self):
+        # first order: the step is within 0.1% after tau * ln(1000), plus any dump that holds it
+        for tau in (1e-6, 1.5e-6):
+            with self.subTest(tau):
+                time, out, steering, given = synthetic_chop(square=1e-3, tau=tau, step=0.128)
+                expected = tau * math.log(1000)
+                settled = model.settle_time(time, out, given)
+                self.assertGreater(settled, expected - 0.05e-6)
+                self.assertLess(settled, expected + 3 * HALF_CYCLE + 0.05e-6)
+
+    def test_no_step_fails(self):
+        time, out, steering, given = synthetic_chop()
+        with self.assertRaises(measure.MeasureError):
+            model.settle_time(time, out, given)
+
+    def test_chopped_files(self):
+        with tempfile.TemporaryDirectory() as folder:
+            time, out, steering, given = synthetic_chop(step=0.128)
+            with open(os.path.join(folder, "chopped.txt"), "w") as handle:
+                handle.write("time out steering\n")
+                for row in zip(time, out, steering):
+                    handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+            with open(os.path.join(folder, "settings.txt"), "w") as handle:
+                handle.write("".join(f"{name} = {value:.11e}\n" for name, value in given.items()))
+            table, found = model.chopped_wave(folder)
+            self.assertAlmostEqual(model.step_gain(table["time"], table["out"], found) / 64, 1, delta=1e-4)
+            with open(os.path.join(folder, "settings.txt"), "w") as handle:
+                handle.write("step_time = 1e-5\n")
+            table, found = model.chopped_wave(folder)
+            with self.assertRaises(measure.MeasureError):
+                model.step_gain(table["time"], table["out"], found)
+            os.remove(os.path.join(folder, "chopped.txt"))
+            with self.assertRaises(measure.MeasureError):
+                model.chopped_wave(folder)
+
+
 # SEQUENCER IN THE TRANSISTOR RUN
 
 class Sequencer(unittest.TestCase):
@@ -293,6 +478,12 @@ MODEL_TEXT = """module m #(
     parameter real    R64       = 1.0,
     parameter real    R8        = 1.0,
     parameter real    VOS       = 0.0,
+    parameter real    VRES64    = 0.0,
+    parameter real    VRES8     = 0.0,
+    parameter real    KICK_OFF64 = 0.0,
+    parameter real    KICK_ON64  = 0.0,
+    parameter real    KICK_OFF8  = 0.0,
+    parameter real    KICK_ON8   = 0.0,
     parameter real    EN_WHITE  = 20e-9,
     parameter real    F_CORNER  = 1e3,
     parameter real    FLICKER_SLOPE = 1.0,
@@ -308,7 +499,8 @@ endmodule
 
 
 def fit_values():
-    fit = {"a0": 2.62e6, "fp": 2.2, "r64": 0.9999, "r8": 0.9998, "vos": 4e-7, "en_white": 1.88e-8,
+    fit = {"a0": 2.62e6, "fp": 2.2, "r64": 0.9999, "r8": 0.9998, "vos": 4e-7, "vres64": 1.5e-6, "vres8": -2e-6,
+           "kick_off64": 3.6e-4, "kick_on64": -3e-4, "kick_off8": 3.5e-4, "kick_on8": -2e-4, "en_white": 1.88e-8,
            "f_corner": 8760.0, "flicker_slope": 1.14}
     for name in ("64", "8"):
         for code in range(32):
@@ -321,6 +513,8 @@ class Defaults(unittest.TestCase):
         text = commit_model_fit.with_fit(MODEL_TEXT, fit_values())
         self.assertIn("parameter real    A0        = 2620000,        // DC gain", text)
         self.assertIn("parameter real    FLICKER_SLOPE = 1.14,", text)
+        self.assertIn("parameter real    KICK_ON64  = -0.0003,", text)
+        self.assertIn("parameter real    VRES8     = -2e-06,", text)
         self.assertIn("parameter real    FLICKER_LOW_HZ = 1e-3", text)
         self.assertIn("        beta64[16] = 0.015625;", text)
         self.assertIn("        beta8[31] = 0.1240625;", text)
@@ -340,6 +534,12 @@ class Defaults(unittest.TestCase):
 
 # THE MODEL IN ICARUS
 
+def quiet(**given):
+    """Plusargs that zero the offset left by chopping and the kicks, but for those given."""
+    terms = {name: 0 for name in ("vres64", "vres8", "kick_off64", "kick_on64", "kick_off8", "kick_on8")}
+    return [f"+{name}={value}" for name, value in {**terms, **given}.items()]
+
+
 @unittest.skipUnless(shutil.which("iverilog"), "needs Icarus Verilog")
 class ModelRuns(unittest.TestCase):
     """The step top of the model bench with the real sequencer, against the model's own equations."""
@@ -356,7 +556,7 @@ class ModelRuns(unittest.TestCase):
         a0, r64, r8, beta64, beta8 = 2e6, 1.001, 0.999, 1 / 64.5, 1 / 7.9
         with tempfile.TemporaryDirectory() as folder:
             gains, levels = self.step(folder, f"+a0={a0}", "+fp=3", f"+r64={r64}", f"+r8={r8}",
-                                      f"+beta64_16={beta64}", f"+beta8_16={beta8}", "+vos=5e-6")
+                                      f"+beta64_16={beta64}", f"+beta8_16={beta8}", "+vos=5e-6", *quiet())
             table = measure.read_table(os.path.join(folder, "chopped.txt"))
             given = measure.settings(os.path.join(folder, "settings.txt"))
         steering = 11.393 / 13.0208      # the steering share of each half period
@@ -370,6 +570,40 @@ class ModelRuns(unittest.TestCase):
             ripple = measure.peak_to_peak(time, output, given["step_time"] - given["period"], given["step_time"])
             self.assertLess(abs(before), 0.02 * 5e-6 / (ratio * beta))
             self.assertGreater(ripple, 10 * abs(before))
+
+    def test_kicks_and_offset_left_by_chopping(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.step(folder, "+vos=0", *quiet(kick_off64=1e-3))
+            table, given = model.chopped_wave(folder)
+            time = table["time"]
+            # each dump holds +-1 mV, so the ripple is 2 mV and averages out
+            self.assertAlmostEqual(model.ripple(time, table["out64"], given), 2e-3, delta=2e-5)
+            self.assertLess(abs(measure.average(time, table["out64"], *model.before_window(given))), 2e-5)
+            self.assertLess(model.ripple(time, table["out8"], given), 1e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            self.step(folder, "+vos=0", *quiet(vres64=5e-6, vres8=-5e-6))
+            table, given = model.chopped_wave(folder)
+            for name, offset in (("64", 5e-6), ("8", -5e-6)):
+                gain = model.step_gain(table["time"], table[f"out{name}"], given)
+                found = model.chop_offset(table["time"], table[f"out{name}"], given, gain)
+                self.assertAlmostEqual(found / offset, 1, delta=0.01)
+
+    def test_held_top_is_the_held_equation(self):
+        a0, r64, r8 = 2e6, 1.001, 0.999
+        betas = {"64": {0: 1 / 63, 16: 1 / 64, 31: 1 / 65}, "8": {0: 1 / 7.9, 16: 1 / 8, 31: 1 / 8.1}}
+        words = [f"+beta{name}_{code}={beta}" for name, table in betas.items() for code, beta in table.items()]
+        sources = [os.path.join(ROOT, path) for path in
+                   ("benches/model_bench.sv", "model/violet_chop_model.sv", "rtl/chop_sequencer.sv")]
+        with tempfile.TemporaryDirectory() as folder:
+            subprocess.run(["iverilog", "-g2012", "-s", "model_held", "-o", "bench.vvp", *sources], cwd=folder,
+                           check=True, capture_output=True)
+            subprocess.run(["vvp", "-n", "bench.vvp", "+noise=0", f"+a0={a0}", f"+r64={r64}", f"+r8={r8}",
+                            "+vres64=1e-4", *words], cwd=folder, check=True, capture_output=True)
+            gains = model.model_held_gains(os.path.join(folder, "held.txt"))
+        for name, ratio in (("64", r64), ("8", r8)):
+            for code, beta in betas[name].items():
+                expected = 1 / (ratio * beta) / (1 + 1 / (a0 * ratio * beta))
+                self.assertAlmostEqual(gains[code][name] / expected, 1, delta=1e-9)
 
     def test_trim_code_picks_its_divider_ratio(self):
         with tempfile.TemporaryDirectory() as folder:

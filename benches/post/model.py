@@ -1,14 +1,21 @@
-"""The model bench's fit to block runs, and its figures: gain against the transistors, and low-frequency noise."""
+"""The model bench's fit to block runs, and its figures: gain, settling and ripple against the transistors,
+and low-frequency noise."""
 
 import cmath
 import math
 import os
+import statistics
 
 import measure
 from loop_gain import loop
 
 CODES = 32
 RANGES = {"64": 64, "8": 8}
+BRIDGE_STEP = 2e-3
+STEP_SPREAD = 0.01      # largest step of a divider table off the median step, as a fraction of it
+SETTLE_BAND = 1e-3      # settling band, a fraction of the step
+EDGE_LEAD = 50e-9       # before an edge, where the output is read as undisturbed
+KICK_SPAN = 200e-9      # after steering resumes, where the largest deviation is the kick
 
 
 # DIVIDER
@@ -39,7 +46,23 @@ def divider_betas(path):
             if abs(out1 - out0) < 1e-6:
                 raise measure.MeasureError(f"{path}: gain {name} code {code} has no output step")
             betas[name][code] = (fb1 - fb0) / (out1 - out0)
+        spread = step_spread(betas[name])
+        if spread > STEP_SPREAD:
+            raise measure.MeasureError(f"{path}: a step of the gain-{name} table is {100 * spread:.3g}% off the median "
+                                       f"step, over {100 * STEP_SPREAD:g}%")
     return betas
+
+
+def step_spread(table):
+    """Largest |step / median step - 1| of a table {code: value} over its codes in order."""
+    codes = sorted(table)
+    steps = [table[later] - table[earlier] for earlier, later in zip(codes, codes[1:])]
+    if len(steps) < 2:
+        raise measure.MeasureError(f"a table of {len(codes)} codes has no steps to compare")
+    median = statistics.median(steps)
+    if median == 0:
+        raise measure.MeasureError("the table's median step is zero")
+    return max(abs(step / median - 1) for step in steps)
 
 
 # OPEN LOOP
@@ -191,9 +214,158 @@ def lf_noise(path, window, gain, seconds, low=0.1, high=10.0, skip=2):
     return band_peak_to_peak(values, window, low, high)
 
 
+# HELD OUTPUTS
+
+def held_output(folder):
+    """(output without signal, gain) of a held run of benches/model_held.sp."""
+    out = measure.settings(os.path.join(folder, "held_op.txt"))["out"]
+    table = measure.read_table(os.path.join(folder, "held_step.txt"))
+    sweep, wave = next(iter(table.values())), measure.column(table, "out")
+    if len(wave) != 2 or abs(sweep[1] - sweep[0] - BRIDGE_STEP) > 1e-9:
+        raise measure.MeasureError(f"{folder}: held_step.txt is not the two points of a {BRIDGE_STEP:g} V step")
+    if abs(wave[0] - out) > 1e-6:
+        raise measure.MeasureError(f"{folder}: the step starts {1e6 * (wave[0] - out):.3g} uV away from the operating point")
+    return out, (wave[1] - wave[0]) / BRIDGE_STEP
+
+
+def chop_offsets(phase_a, phase_b, gain):
+    """(first-stage offset, offset left by chopping), input-referred, from the outputs held in each phase.
+
+    Chopping turns the half-difference into a square wave and keeps the mean.
+    """
+    if gain == 0:
+        raise measure.MeasureError("a held gain of zero refers no offset to the input")
+    return (phase_a - phase_b) / (2 * gain), (phase_a + phase_b) / (2 * gain)
+
+
+def model_held_gains(path):
+    """{code: {range: gain}} of the model held in phase A (the model_held top)."""
+    table = measure.read_table(path)
+    gains = {}
+    for row, code in enumerate(measure.column(table, "code")):
+        if code != round(code) or not 0 <= code < CODES or round(code) in gains:
+            raise measure.MeasureError(f"{path}: row {row + 1} has code {code:g}")
+        gains[round(code)] = {name: measure.column(table, f"gain{name}")[row] for name in RANGES}
+    return gains
+
+
+# CHOPPED RUNS
+
+def chopped_wave(folder):
+    """(table, settings) of a chopped step run, the transistors' or the model's."""
+    given = measure.settings(os.path.join(folder, "settings.txt"))
+    table = measure.read_table(os.path.join(folder, "chopped.txt"))
+    time = measure.column(table, "time")
+    if time[0] != 0:
+        raise measure.MeasureError(f"{folder}: the run starts at {time[0]:.6g} s, not at its operating point")
+    return table, given
+
+
+def step_gain(time, wave, given):
+    before, after = measure.step_levels(time, wave, given["step_time"], given["end_time"], given["period"])
+    return (after - before) / BRIDGE_STEP
+
+
+def before_window(given):
+    """The chop period before the step, inputs balanced."""
+    return given["step_time"] - given["period"], given["step_time"]
+
+
+def ripple(time, wave, given):
+    """Peak to peak of the output over the chop period before the step."""
+    return measure.peak_to_peak(time, wave, *before_window(given))
+
+
+def chop_offset(time, wave, given, gain):
+    """Input-referred chop-period average of the output before the step."""
+    if gain == 0:
+        raise measure.MeasureError("a gain of zero refers no offset to the input")
+    return measure.average(time, wave, *before_window(given)) / gain
+
+
+def steering_edges(time, steering, start, stop):
+    """[(time, sign before, sign after)] where the steering line crosses half its swing, from start to stop."""
+    signs = [1 if value > 0.5 else -1 if value < -0.5 else 0 for value in steering]
+    edges = []
+    for k in range(1, len(time)):
+        if signs[k] != signs[k - 1] and start < time[k] < stop:
+            edges.append((time[k], signs[k - 1], signs[k]))
+    return edges
+
+
+def dumps(time, steering, start, stop):
+    """[(time steering opens, sign before, time it closes, sign after)] of the dumps wholly from start to stop."""
+    edges = steering_edges(time, steering, start, stop)
+    found = []
+    for (opened, before, off), (closed, _, after) in zip(edges, edges[1:]):
+        if before != 0 and off == 0 and after != 0:
+            found.append((opened, before, closed, after))
+    return found
+
+
+def kicks(time, wave, steering, start, stop):
+    """(KICK_OFF, KICK_ON) of the model from the dumps of a chopped run without signal, from start to stop.
+
+    The output is read EDGE_LEAD before steering opens and again before it
+    closes: the dump holds the kick of the opening. The kick of the closing is
+    the largest deviation in the KICK_SPAN after it, from the level held. Each
+    is taken times the sign of the phase that ends or starts, and averaged.
+    """
+    found = dumps(time, steering, start, stop)
+    if len(found) < 2:
+        raise measure.MeasureError(f"{len(found)} dumps from {start:.6g} to {stop:.6g} s, too few for the kicks")
+    offs, ons = [], []
+    for opened, before, closed, after in found:
+        held = measure._value_at(time, wave, closed - EDGE_LEAD)
+        offs.append(before * (held - measure._value_at(time, wave, opened - EDGE_LEAD)))
+        _, span = measure._window(time, wave, closed, closed + KICK_SPAN)
+        largest = max(span, key=lambda value: abs(value - held))
+        ons.append(after * (largest - held))
+    return sum(offs) / len(offs), sum(ons) / len(ons)
+
+
+def square_wave(time, wave, steering, start, stop):
+    """Peak to peak of the square-wave part of a ripple: the output's mean over the second half of each whole
+    steering interval from start to stop, phase A's less phase B's."""
+    edges = steering_edges(time, steering, start, stop)
+    means = {1: [], -1: []}
+    for (began, _, sign), (ended, _, _) in zip(edges, edges[1:]):
+        if sign != 0:
+            means[sign].append(measure.average(time, wave, (began + ended) / 2, ended))
+    if not means[1] or not means[-1]:
+        raise measure.MeasureError(f"no whole steering interval of both phases from {start:.6g} to {stop:.6g} s")
+    return abs(sum(means[1]) / len(means[1]) - sum(means[-1]) / len(means[-1]))
+
+
+def chopping_window(given):
+    """From a quarter period after chopping starts to the step: a whole interval of each phase."""
+    return given["step_time"] - 1.5 * given["period"], given["step_time"]
+
+
+def settle_time(time, wave, given, band=SETTLE_BAND):
+    """Time from the step to the last sample further than band times the step from its final value.
+
+    The ripple repeats every chop period, so the output one, or two, periods
+    earlier is taken off first: what remains is the step response. The step is
+    the difference of the chop-period averages before and after it.
+    """
+    step_time, end, period = given["step_time"], given["end_time"], given["period"]
+    before, after = measure.step_levels(time, wave, step_time, end, period)
+    final = after - before
+    if abs(final) <= ripple(time, wave, given):
+        raise measure.MeasureError(f"the output steps by {1e3 * final:.3g} mV, within its own ripple")
+    last = step_time
+    for t, value in zip(time, wave):
+        if step_time < t <= end:
+            earlier = t - period * math.ceil((t - step_time) / period)
+            if abs(value - measure._value_at(time, wave, earlier) - final) > band * abs(final):
+                last = t
+    return last - step_time
+
+
 # COMPARISON
 
 def diff_pct(model, transistors):
     if transistors == 0:
-        raise measure.MeasureError("the transistor gain is zero")
+        raise measure.MeasureError("the transistor figure is zero")
     return 100 * (model / transistors - 1)
