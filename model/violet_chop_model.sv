@@ -54,22 +54,22 @@
 
 module violet_chop_model #(
     // OPEN LOOP: from the bridge input to the output, held in phase A
-    parameter real    A0        = 2622057.95,     // DC gain, V/V
-    parameter real    FP        = 2.2204869,      // dominant pole, Hz
+    parameter real    A0        = 2622057.94,     // DC gain, V/V
+    parameter real    FP        = 2.22048618,     // dominant pole, Hz
     // GM RATIO: feedback pair over bridge pair, in each range
     parameter real    R64       = 0.99990381,
-    parameter real    R8        = 0.999903808,
+    parameter real    R8        = 0.999903809,
     // OFFSET AND NOISE, referred to the bridge input
-    parameter real    VOS       = 4.19997409e-07, // first-stage offset, V
-    parameter real    VRES64    = 0.0,            // offset left by chopping, gain 64, V
-    parameter real    VRES8     = 0.0,            // the same at gain 8, V
+    parameter real    VOS       = 3.65704796e-12, // first-stage offset, V
+    parameter real    VRES64    = 1.57661319e-06, // offset left by chopping, gain 64, V
+    parameter real    VRES8     = 6.59559306e-06, // the same at gain 8, V
     // STEERING KICKS: at the output, times the sign of the phase that ends or starts
-    parameter real    KICK_OFF64 = 0.0,           // steering opens, gain 64, V
-    parameter real    KICK_ON64  = 0.0,           // steering closes, gain 64, V
-    parameter real    KICK_OFF8  = 0.0,           // the same at gain 8, V
-    parameter real    KICK_ON8   = 0.0,
+    parameter real    KICK_OFF64 = 0.000372296289, // steering opens, gain 64, V
+    parameter real    KICK_ON64  = -0.000319438658, // steering closes, gain 64, V
+    parameter real    KICK_OFF8  = 0.000372339277, // the same at gain 8, V
+    parameter real    KICK_ON8   = 1.34579632e-05,
     parameter real    EN_WHITE  = 1.88037973e-08, // V/rtHz
-    parameter real    F_CORNER  = 8758.88315,     // flicker corner, Hz
+    parameter real    F_CORNER  = 8758.88314,     // flicker corner, Hz
     parameter real    FLICKER_SLOPE = 1.14,       // flicker density falls as 1 / f^FLICKER_SLOPE
     parameter real    FLICKER_LOW_HZ  = 1e-3,
     parameter real    FLICKER_HIGH_HZ = 1e7,
@@ -122,7 +122,7 @@ module violet_chop_model #(
     // above by tools/commit_model_fit.py from the model bench's log (make model-defaults).
     task automatic set_betas_tt;
         // BETAS TT BEGIN
-        beta64[0] = 0.0157499344;
+        beta64[0] = 0.0157499339;
         beta64[1] = 0.0157421229;
         beta64[2] = 0.015734312;
         beta64[3] = 0.015726501;
@@ -154,7 +154,7 @@ module violet_chop_model #(
         beta64[29] = 0.0155234154;
         beta64[30] = 0.0155156044;
         beta64[31] = 0.0155077935;
-        beta8[0] = 0.125369581;
+        beta8[0] = 0.125999367;
         beta8[1] = 0.125936864;
         beta8[2] = 0.125874357;
         beta8[3] = 0.125811849;
@@ -162,11 +162,11 @@ module violet_chop_model #(
         beta8[5] = 0.125686834;
         beta8[6] = 0.125624326;
         beta8[7] = 0.125561819;
-        beta8[8] = 0.125499311;
+        beta8[8] = 0.125499312;
         beta8[9] = 0.125436804;
         beta8[10] = 0.125374296;
         beta8[11] = 0.125311789;
-        beta8[12] = 0.125249282;
+        beta8[12] = 0.125249281;
         beta8[13] = 0.125186774;
         beta8[14] = 0.125124267;
         beta8[15] = 0.125061759;
