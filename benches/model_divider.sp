@@ -49,11 +49,14 @@ xdivider outp outn fbp fbn cm rng rng_b c64_4 c64_4b c64_3 c64_3b c64_2 c64_2b c
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Each ratio is the difference of two points 2 mV apart, against nodes near
-* 1.65 V. At the sign-off's reltol of 1e-3 the first point after the change
-* of range stopped 10 uV short, and beta8 at code 0 read ten steps low. At
-* 1e-6 every step of both tables is within 0.01% of the others.
-option reltol=1e-6
+* Neighbouring codes differ by about 1 uV at fb, against nodes near 1.65 V.
+* The first point after the change of range starts far from its solution and
+* stops anywhere inside the convergence tolerance, while the others start next
+* to theirs. At the sign-off's reltol of 1e-3 beta8 at code 0 read ten steps
+* low, and at 1e-6 with the default vntol of 1 uV still 0.3 to 1.3 steps at
+* the fast corners. These tolerances bound the error at 2 nV, and every step of
+* both tables then lies within 0.15% of the median step at all five corners.
+option reltol=1e-9 vntol=1e-12
 dc vindex 0 127 1
 let is64 = v(is64)
 let code = v(code)
