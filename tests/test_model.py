@@ -326,7 +326,6 @@ class HeldPhases(unittest.TestCase):
             os.remove(os.path.join(folder, "held_step.txt"))
             with self.assertRaises(measure.MeasureError):
                 model.held_output(folder)
-            shutil.copy(os.path.join(HERE, "cases", "settings_garbled.txt"), os.path.join(folder, "held_op.txt"))
             write_held(folder, 3.2e-4, 64.0)
             with open(os.path.join(folder, "held_op.txt"), "w") as handle:
                 handle.write("out = three\n")
