@@ -5,7 +5,7 @@
 // the Miller capacitors of the second stage, and the divider feeds a share of
 // the output back to the second input pair:
 //
-//     x      = s * ( m * (vin - r * beta * vout) + vos + n )
+//     x      = s * ( m * (vin + vres - r * beta * vout) + vos + n )
 //     dvout  = (wu * x - wp * vout) dt,        wu = A0 * wp,  wp = 2 pi FP
 //
 //     m      input and feedback chopper: +1 in chop_a, -1 in chop_b; while
@@ -14,18 +14,27 @@
 //            (dump, or between phases: no current reaches the outputs)
 //     beta   divider ratio of the selected range at its trim code
 //     r      gm of the feedback pair over gm of the bridge pair
+//     vres   offset that chopping leaves, referred to the bridge input
 //     vos    first-stage offset, referred to the bridge input
 //     n      first-stage input noise: white plus flicker
 //
 // Held in phase A (s = m = 1) the closed-loop gain is
 // 1 / (r * beta) / (1 + 1 / (A0 * r * beta)). Chopped, vos and the flicker
 // noise enter through s alone, so the output chopper moves them to the chop
-// frequency: vos becomes a triangular ripple of slope wu * vos, and the
-// chop-period average keeps only the signal.
+// frequency. The loop crosses over well above the chop frequency, so the
+// output settles within each phase and vos becomes a square wave of
+// 2 * vos * gain peak to peak, while the chop-period average keeps the signal
+// and vres.
+//
+// The steering switches kick the output when they open and when they close:
+// by KICK_OFF times the sign of the phase that ends and by KICK_ON times the
+// sign of the phase that starts. A kick at the start of a dump is held until
+// steering resumes, and the loop then takes both out. At tt without mismatch
+// these kicks make most of the ripple.
 //
 // Between two events every coefficient is constant, so the model steps the
 // equation exactly: vout(t + h) = vx + (vout(t) - vx) * exp(-b * h), with
-// b = wp + wu * s * m * r * beta and vx = wu * s * (m * vin + vos + n) / b.
+// b = wp + wu * s * m * r * beta and vx = wu * s * (m * (vin + vres) + vos + n) / b.
 // Events are any change of an input and, every STEP_NS, a tick that only
 // refreshes vout.
 //
@@ -45,15 +54,22 @@
 
 module violet_chop_model #(
     // OPEN LOOP: from the bridge input to the output, held in phase A
-    parameter real    A0        = 2622057.95,     // DC gain, V/V
-    parameter real    FP        = 2.2204869,      // dominant pole, Hz
+    parameter real    A0        = 2622057.94,     // DC gain, V/V
+    parameter real    FP        = 2.22048618,     // dominant pole, Hz
     // GM RATIO: feedback pair over bridge pair, in each range
     parameter real    R64       = 0.99990381,
-    parameter real    R8        = 0.999903808,
+    parameter real    R8        = 0.999903809,
     // OFFSET AND NOISE, referred to the bridge input
-    parameter real    VOS       = 4.19997409e-07, // first-stage offset, V
+    parameter real    VOS       = 3.65704796e-12, // first-stage offset, V
+    parameter real    VRES64    = 1.57661319e-06, // offset left by chopping, gain 64, V
+    parameter real    VRES8     = 6.59559306e-06, // the same at gain 8, V
+    // STEERING KICKS: at the output, times the sign of the phase that ends or starts
+    parameter real    KICK_OFF64 = 0.000372296289, // steering opens, gain 64, V
+    parameter real    KICK_ON64  = -0.000319438658, // steering closes, gain 64, V
+    parameter real    KICK_OFF8  = 0.000372339277, // the same at gain 8, V
+    parameter real    KICK_ON8   = 1.34579632e-05,
     parameter real    EN_WHITE  = 1.88037973e-08, // V/rtHz
-    parameter real    F_CORNER  = 8758.88315,     // flicker corner, Hz
+    parameter real    F_CORNER  = 8758.88314,     // flicker corner, Hz
     parameter real    FLICKER_SLOPE = 1.14,       // flicker density falls as 1 / f^FLICKER_SLOPE
     parameter real    FLICKER_LOW_HZ  = 1e-3,
     parameter real    FLICKER_HIGH_HZ = 1e7,
@@ -81,7 +97,8 @@ module violet_chop_model #(
     real beta8  [0:CODES-1];
 
     // PARAMETERS IN FORCE
-    real a0, fp, r64, r8, vos, en_white, f_corner, slope, step_ns, vsat;
+    real a0, fp, r64, r8, vos, vres64, vres8, kick_off64, kick_on64, kick_off8, kick_on8;
+    real en_white, f_corner, slope, step_ns, vsat;
     integer seed, noise_on;
     bit ready = 0;
 
@@ -97,7 +114,7 @@ module violet_chop_model #(
     real    v;                  // the output
     realtime t_last;            // time of the last event, ns
     real    s_held, m_held;     // choppers over the interval now running
-    real    beta_held, r_held, vin_held;
+    real    beta_held, r_held, vin_held, vres_held;
     real    m_gates;            // input chopper state the pair gates hold
 
     // FIT AT TT
@@ -105,22 +122,22 @@ module violet_chop_model #(
     // above by tools/commit_model_fit.py from the model bench's log (make model-defaults).
     task automatic set_betas_tt;
         // BETAS TT BEGIN
-        beta64[0] = 0.0157499344;
+        beta64[0] = 0.0157499339;
         beta64[1] = 0.0157421229;
-        beta64[2] = 0.015734312;
-        beta64[3] = 0.015726501;
+        beta64[2] = 0.0157343119;
+        beta64[3] = 0.0157265009;
         beta64[4] = 0.01571869;
         beta64[5] = 0.015710879;
         beta64[6] = 0.015703068;
         beta64[7] = 0.015695257;
         beta64[8] = 0.015687446;
-        beta64[9] = 0.0156796351;
+        beta64[9] = 0.015679635;
         beta64[10] = 0.0156718241;
         beta64[11] = 0.0156640131;
         beta64[12] = 0.0156562021;
         beta64[13] = 0.0156483911;
         beta64[14] = 0.0156405801;
-        beta64[15] = 0.0156327692;
+        beta64[15] = 0.0156327691;
         beta64[16] = 0.0156249582;
         beta64[17] = 0.0156171472;
         beta64[18] = 0.0156093362;
@@ -136,8 +153,8 @@ module violet_chop_model #(
         beta64[28] = 0.0155312264;
         beta64[29] = 0.0155234154;
         beta64[30] = 0.0155156044;
-        beta64[31] = 0.0155077935;
-        beta8[0] = 0.125369581;
+        beta64[31] = 0.0155077934;
+        beta8[0] = 0.125999367;
         beta8[1] = 0.125936864;
         beta8[2] = 0.125874357;
         beta8[3] = 0.125811849;
@@ -149,7 +166,7 @@ module violet_chop_model #(
         beta8[9] = 0.125436804;
         beta8[10] = 0.125374296;
         beta8[11] = 0.125311789;
-        beta8[12] = 0.125249282;
+        beta8[12] = 0.125249281;
         beta8[13] = 0.125186774;
         beta8[14] = 0.125124267;
         beta8[15] = 0.125061759;
@@ -168,7 +185,7 @@ module violet_chop_model #(
         beta8[28] = 0.124249164;
         beta8[29] = 0.124186657;
         beta8[30] = 0.12412415;
-        beta8[31] = 0.124061642;
+        beta8[31] = 0.124061643;
         // BETAS TT END
     endtask
 
@@ -191,6 +208,12 @@ module violet_chop_model #(
         r64      = plusarg("r64", R64);
         r8       = plusarg("r8", R8);
         vos      = plusarg("vos", VOS);
+        vres64   = plusarg("vres64", VRES64);
+        vres8    = plusarg("vres8", VRES8);
+        kick_off64 = plusarg("kick_off64", KICK_OFF64);
+        kick_on64  = plusarg("kick_on64", KICK_ON64);
+        kick_off8  = plusarg("kick_off8", KICK_OFF8);
+        kick_on8   = plusarg("kick_on8", KICK_ON8);
         en_white = plusarg("en_white", EN_WHITE);
         f_corner = plusarg("f_corner", F_CORNER);
         slope    = plusarg("flicker_slope", FLICKER_SLOPE);
@@ -273,34 +296,45 @@ module violet_chop_model #(
 
     // STEP
     // Carries the output from the last event to now with the coefficients of
-    // that interval, then takes the inputs that hold from now on.
+    // that interval, then takes the inputs that hold from now on. A change of
+    // steering kicks the output first.
     task advance;
-        real h, wp, wu, a, b;
+        real h, wp, wu, a, b, s_now, kick_off, kick_on;
         if (!ready) return;
         h = ($realtime - t_last) * 1e-9;
         if (h > 0.0) begin
             wp = 2.0 * PI * fp;
             wu = a0 * wp;
-            a = s_held == 0.0 ? 0.0 : wu * s_held * (m_held * vin_held + vos + noise_over(h));
+            a = s_held == 0.0 ? 0.0 : wu * s_held * (m_held * (vin_held + vres_held) + vos + noise_over(h));
             b = wp + wu * s_held * m_held * r_held * beta_held;
             if (b * h > 1e-9 || b * h < -1e-9)
                 v = a / b + (v - a / b) * $exp(-b * h);
             else
                 v = v + (a - b * v) * h;
-            if (v > vsat) v = vsat;
-            if (v < -vsat) v = -vsat;
         end
         t_last = $realtime;
         m_gates = chopping();
         m_held = m_gates;
-        s_held = steering();
+        s_now = steering();
         if (range_64 === 1'b0) begin
             beta_held = beta8[code_of(trim8)];
             r_held = r8;
+            vres_held = vres8;
+            kick_off = kick_off8;
+            kick_on = kick_on8;
         end else begin
             beta_held = beta64[code_of(trim64)];
             r_held = r64;
+            vres_held = vres64;
+            kick_off = kick_off64;
+            kick_on = kick_on64;
         end
+        if (s_now != s_held) begin
+            v = v + kick_off * s_held + kick_on * s_now;
+            s_held = s_now;
+        end
+        if (v > vsat) v = vsat;
+        if (v < -vsat) v = -vsat;
         vin_held = vin;
         vout = v;
     endtask
@@ -311,6 +345,7 @@ module violet_chop_model #(
         v = 0.0;
         t_last = $realtime;
         m_gates = 1.0;
+        s_held = steering();
         ready = 1;
         advance();
         if (step_ns > 0.0)
