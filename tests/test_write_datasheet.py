@@ -74,6 +74,14 @@ class Views(unittest.TestCase):
         self.assertEqual(ci.view("setup_slack_slow"), "routed sequencer")
         self.assertEqual(ci.bench_view("loop_gain"), MIXED)
 
+    def test_model_benches(self):
+        for figure in ("model.gain64_diff_pct", "model_ripple.ripple_diff_pct"):
+            spec = {"name": "row", "figure": figure}
+            self.assertEqual(write_datasheet.describe(CONFIG, spec, "schematic", CONFIG.cells),
+                             "model against transistors (input_stage extracted, other blocks schematic)")
+        spec = {"name": "row", "figure": "offset.vos_uv"}
+        self.assertEqual(write_datasheet.describe(CONFIG, spec, "schematic", CONFIG.cells), MIXED)
+
     def test_schematic_only_row(self):
         ci = run()
         self.assertEqual(ci.view("bias_startup"), "transistors, bias schematic alone")

@@ -24,6 +24,7 @@ FIELDS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 LOGIC_VIEWS = {"sequencer": "RTL in Icarus", "flow": "routed sequencer"}
 LF_NOISE = "model.lf_noise_uvpp"
+MODEL_BENCHES = ("model", "model_ripple")
 CLOCK_HZ = 1.2288e6
 
 PINS = [
@@ -68,6 +69,10 @@ PARAMETERS = [
     Parameter("Codes picked off the committed pair", ("trim_codes_committed",), "sum over both ranges"),
     Parameter("Model against transistors, gain 64", ("model_gain_g64",), "chopped closed-loop gain, model fitted at each corner"),
     Parameter("Model against transistors, gain 8", ("model_gain_g8",), "chopped closed-loop gain, model fitted at each corner"),
+    Parameter("Model against transistors, settling", ("model_settle_g64",),
+              "gain 64, 2 mV step to 0.1%, the ripple of the period before taken off"),
+    Parameter("Model against transistors, ripple", ("model_ripple_mc",),
+              "gain 64, the model's offset from each mismatch sample's own held runs"),
     Parameter("Sequencer testbench failures", ("sequencer_bench",), "64 chop periods around the model"),
     Parameter("Unknown sequencer outputs after reset", ("sequencer_reset",), "reset at 14 points of the period"),
     Parameter("Detailed-route violations", ("flow_violations",), "stock OpenROAD flow"),
@@ -263,7 +268,7 @@ def describe(config, spec, netlist, cells):
             return LOGIC_VIEWS[bench]
         raise DatasheetError(f"bench {bench} holds none of the library's cells, and it has no view of its own")
     text = circuit(config, netlist, cells)
-    return f"model against transistors ({text})" if bench == "model" else f"transistors, {text}"
+    return f"model against transistors ({text})" if bench in MODEL_BENCHES else f"transistors, {text}"
 
 
 class Run:
