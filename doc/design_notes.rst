@@ -76,6 +76,16 @@ Trim
 - At slow_cold the cold operating point failed for several samples in both decks. In a first hold pass with the chopped deck alone, seeds 6, 8 and 10 failed of the thirteen that ran. With the held deck run first, seeds 1, 2, 4, 5 and 6 failed among the first six, in the held deck itself, with singular-matrix warnings at the source of the vbn master's cascode (MN3C) in the bias block. A hold run therefore starts cold and runs the held deck only when the chopped run fails, and then tries again from the held operating point. The cause in the bias block is not found yet, and every run that still fails is listed in the mismatch trim record.
 - With the after window starting half a chop period after the bridge step, the gain at 64 read 0.005% low against a window one period later: a tail of a few microvolts had not settled. The chopped trim run keeps one whole period between the step and the after window, as closed_loop does. The chop-start transient settles within a quarter period, so the before window starts half a period after the release.
 
+Model
+-----
+
+- The gain-8 divider table's code 0 lay ten steps off the even step of codes 1 to 31 (0.5% of the ratio). Neighbouring codes differ by about 1 uV at the fb taps, on nodes near 1.65 V, and the first point after the change of range starts far from its solution and stops anywhere inside the tolerance. At reltol 1e-6 with the default vntol of 1 uV it was still 0.3 to 1.3 steps off at the fast corners. The divider deck now runs at reltol 1e-9 and vntol 1e-12, and the fit fails on a table whose steps stray by more than 1% from their median step. The worst step now lies within 0.007% of the median at every corner but slow_hot at gain 8 (0.14%).
+- The model's first-stage offset was the static offset, half the sum of the outputs held in phase A and in phase B. Chopping does not turn that part into ripple, so the model's 54 uVpp of ripple at tt was wrong in kind. The transistors' nominal ripple is the steering glitch at each dump: at tt the means over the settled half of each phase differ by 0.006 mV, while each dump starts with a kick of +0.37 mV times the sign of the phase that ends, and closing adds -0.32 mV times the new sign. The model now takes its offset from half the difference of the two held phases, its chop-period offset and the two kicks of each range from the chopped runs before the step, and gives 1.38 mVpp at gain 64 against the transistors' 1.53. At gain 8 it gives 0.75 against 1.35 mVpp, because the transistors ring after each kick and the model has no term for that.
+- The model's settling read 48 us at gain 8. Its samples were as old as its last 20 ns tick, and that age differed from the sample one period earlier, which left 30 uV spikes at each kick once the ripple was taken off. The step run now ticks every 1 ns and takes 2048 samples a period, midway between grid points.
+- The chopped model deck stopped on "RHS invalid": a ``.param`` (vddd) was used in a ``let`` of the control section. It now comes through a ``.csparam``.
+- The square-wave part of the transistors' ripple read 0.29 mV at tt from intervals cut at the window's edge, whose tails had not settled. It is taken over whole steering intervals in the 1.5 periods before the step.
+- The held model gains came out with noise in them, because the model's noise is on by default. Its held runs pass ``+noise=0``.
+
 Sequencer testbench
 -------------------
 

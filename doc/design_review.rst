@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the requirements and the plan, a second review of the plan added three cases, and a review of the first cut added one more. Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists, in ``signoff run`` or in the make target named; "later" means it waits for a part listed in ``signoff/pending``.
+The plan was reviewed before design by reviewers who saw only the requirements and the plan, a second review of the plan added three cases, a review of the first cut added one more, and a review of the landed amplifier added the two on the model and the datasheet (14 and 15). Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists, in ``signoff run`` or in the make target named; "later" means it waits for a part listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,13 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - serious
      - The tail is split into a sense unit and three reference units at the sinks' density, with the 187 kOhm degeneration between the two source nodes, so no DC current flows in it at balance. The tails keep 0.48 V there, and the common-mode margin and lock-up recovery are unchanged.
      - Now: the headroom row at every corner, and make crossings (record Crossings) at the six crossings.
+   * - 14
+     - The model's gain-8 divider table is 0.5% off the even step at code 0, because each ratio is the difference of two DC points 2 mV apart at reltol 1e-3. The model's ripple is about 28 times smaller than the transistors', its chop-period offset is zero by construction, and nothing compares either.
+     - serious
+     - The divider sweep runs at reltol 1e-9 and vntol 1e-12, and the fit fails on a table whose steps stray by more than 1% from their median. The model's first-stage offset comes from the two held phases, and its chop-period offset and steering kicks from the chopped runs of each range. Model and transistors are compared held at codes 0, 16 and 31 of both ranges, and on two figures that the fit does not use: the settling after the step, and the ripple of mismatch samples 1 and 2 with the model's offset fitted to each sample's own held runs.
+     - Now: the model bench at every corner (project row model_settle_g64 and the printed held-code differences), and the project row model_ripple_mc on the bench model_ripple.
+   * - 15
+     - The datasheet's View column is fixed text, also on the bias-alone bench, the flow's slack rows are placed at tt, the 0.1 to 10 Hz noise is not labelled as a model estimate from one seeded record, and there is no production trim procedure.
+     - moderate
+     - The view of each figure comes from its runs' netlist column and the cells of its bench, and the datasheet stops when either is missing. Slack rows name the Liberty corners, the noise row its seed and record, and the datasheet gives the trim procedure with its reach and the codes that the mismatch run needed.
+     - Now: make datasheet, and the datasheet writer's tests, one of them on a schematic-only row.
