@@ -51,7 +51,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit 2da68e8, `bash .ci/run` on a clean clone with an empty HOME, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (27 of 27 spec items, 3 of 3 faults) and SIGNOFF OPEN on the drawn core, with only its two items of signoff/pending open. Every figure of the table equals that of the CI run of commit 631cadc to the digits shown, except the model rows at slow_cold. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit d212478, `bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (29 of 29 spec items, 3 of 3 faults) and SIGNOFF OPEN on the drawn core, with only core_offset of signoff/pending open. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log and command.log files. The deck settings of that commit (design notes, Simulation) moved the figures of the CI run of commit 2da68e8 by at most 0.1 uV of offset, 0.04 mVpp of nominal ripple and 0.001% of gain. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -64,14 +64,14 @@ The figures below come from the CI run of commit 2da68e8, `bash .ci/run` on a cl
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.005 | 64.009 | 64.011 | 63.996 | 64.001 | closed_loop |
-| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.013 | +0.018 | -0.006 | +0.001 | closed_loop |
-| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.010 | +0.015 | +0.018 | +0.003 | +0.007 | closed_loop |
+| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.013 | +0.018 | -0.005 | +0.001 | closed_loop |
+| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.010 | +0.015 | +0.017 | +0.002 | +0.006 | closed_loop |
 | Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 32.5 | 32.5 | 32.5 | 29.3 | 29.3 | closed_loop |
 | Supply current on vdda (uA) | at most 500 at tt | 217.4 | 169.7 | 219.4 | 256.8 | 286.0 | closed_loop |
-| Residual input offset, gain 64 (uV) | -20 to 20 | 1.52 | 0.96 | 1.33 | 1.43 | 1.55 | offset |
-| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.85 to 3.22 | | | | | offset |
-| Chop ripple, gain 64 (mVpp) | | 1.49 | 1.30 | 1.48 | 1.56 | 1.80 | offset |
-| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 5.0 to 309.8, 8 above | | | | | offset |
+| Residual input offset, gain 64 (uV) | -20 to 20 | 1.58 | 0.96 | 1.34 | 1.48 | 1.55 | offset |
+| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.94 to 3.27 | | | | | offset |
+| Chop ripple, gain 64 (mVpp) | | 1.53 | 1.29 | 1.48 | 1.58 | 1.81 | offset |
+| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 5.1 to 309.9, 8 above | | | | | offset |
 | Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 15.8 | 20.9 | noise |
 | The same with the bridge's 2 kOhm (nV/rtHz) | | 20.7 | 19.8 | 25.0 | 16.7 | 21.9 | noise |
 | Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.5 | 74.7 | 74.7 | 69.2 | 69.7 | loop_gain |
@@ -82,11 +82,14 @@ The figures below come from the CI run of commit 2da68e8, `bash .ci/run` on a cl
 | Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
 | Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.5 | 20.2 | 10.4 | 12.4 | lockup |
 | Largest load per output for 55 deg at gain 8 (pF) | | 30.0 | 34.8 | 35.4 | 23.5 | 24.9 | loop_gain |
-| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0002 | -0.0002 | +0.0000 | -0.0005 | -0.0000 | model |
-| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0002 | -0.0000 | -0.0005 | -0.0003 | model |
-| 0.1 to 10 Hz input noise, gain 64, model, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.33 | 0.42 | model |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0003 | -0.0002 | +0.0001 | -0.0007 | +0.0001 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0000 | +0.0005 | +0.0003 | +0.0001 | model |
+| Model against transistors, held gain at codes 0, 16 and 31, both ranges, largest (%) | | 0.00001 | 0.00002 | 0.00005 | 0.00001 | 0.00003 | model |
+| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | +0.72 | +0.69 | +0.74 | +0.88 | +1.48 | model |
+| Model against transistors, ripple of mismatch samples 1 and 2, gain 64 (%) | -5 to 5 (project row) | +0.08, +0.12 | | | | | model_ripple |
+| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.33 | 0.42 | model |
 
-The model rows compare the model, fitted at each corner, with the transistors' chopped closed loop at that corner. The logic rows have no corners:
+The model rows compare the model, fitted at each corner, with the transistors at that corner: chopped closed loops at the committed codes, and the held amplifier at codes 0, 16 and 31. The ripple row fits the model's first-stage offset to each mismatch sample's own held runs, at tt. The logic rows have no corners:
 
 | Figure | Limit | Value | Bench |
 |---|---|---|---|
@@ -98,17 +101,17 @@ The model rows compare the model, fitted at each corner, with the transistors' c
 
 On the extracted core the nominal chop ripple rose from about 0.5 mVpp on the schematic to 1.3 to 1.8 mVpp, and the mismatch ripple's greatest sample from 219 to 310 mVpp. The residual offset stays under 3.3 uV everywhere.
 
-The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extraction and its layout fault in the same run. Its phase-margin row on the extracted core gave 72.55 deg at tt, 74.73 at slow_cold, 74.75 at slow_hot and 69.19 at fast_cold. At fast_hot its locked corner sets no logic supply, so loop_gain stops on an undefined parameter there; phase_margin above gives the same extracted core's 69.7 deg at fast_hot. Both items stand open in signoff/pending with their reasons.
+The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extraction and its layout fault in the same run. Its one row, core_offset, needs a bench of input_stage alone, chopped with its outputs held, which is not built yet, so the row stands open in signoff/pending. The whole loop's offset and phase margin with the core extracted are the offset, offset_mc and phase_margin rows above.
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of the same commit.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of commit d212478, which picked the same codes.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
 | Codes picked, gain 64 / gain 8 | as committed (project row) | 16 / 16 | trim |
-| Residual gain error at the picked codes, gain 64 / gain 8 (%) | -0.05 to 0.05 (project rows) | +0.0073 / +0.0101 | trim |
-| Chopped gain error at code 16, gain 64 / gain 8 (%) | | +0.0073 / +0.0101 | trim |
+| Residual gain error at the picked codes, gain 64 / gain 8 (%) | -0.05 to 0.05 (project rows) | +0.0072 / +0.0093 | trim |
+| Chopped gain error at code 16, gain 64 / gain 8 (%) | | +0.0072 / +0.0093 | trim |
 | Held-phase gain error at code 16, gain 64 / gain 8 (%) | | +0.0074 / +0.0099 | trim |
 | Gain change per code, mean of codes 0 to 31, gain 64 / gain 8 (%) | | 0.0500 / 0.0500 | trim |
 
@@ -129,23 +132,33 @@ The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script
 
 doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, KLayout's Python module) from the generated layout.
 
-Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage and its phase-margin row on loop_gain with the extracted core; the other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
+Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage, and its one row, core_offset, on a bench of input_stage alone, which is not built yet (signoff/pending). The other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
 
 ## The model
 
-model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a ripple and moves the flicker noise up to the chop frequency. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
+model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a settled square wave of ripple and moves the flicker noise up to the chop frequency. The offset that chopping leaves (the chop-period average) enters after the output chopper, and each steering edge kicks the output by a fitted step, which is most of the nominal ripple. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
 
-The bench `model` (benches/run_model.py) fits the model at its corner to block runs of the transistors:
+The bench `model` (benches/run_model.py) fits the model at its corner to runs of the transistors:
 
-| Block run | Deck | Parameters |
+| Run | Deck | Parameters |
 |---|---|---|
-| the divider alone, DC, every code of both ranges, its select lines driven directly | benches/model_divider.sp | divider ratio at each code |
-| the amplifier held in phase A at gain 64 and at gain 8, operating point and open-loop AC | benches/model_open_loop.sp | open-loop gain and its pole, gm ratio of each range, first-stage offset |
+| the divider alone, DC, every code of both ranges, its select lines driven directly, at reltol 1e-9 | benches/model_divider.sp | divider ratio at each code; a table whose steps stray by more than 1% from their median fails |
+| the amplifier held in phase A at gain 64 and at gain 8, operating point and open-loop AC | benches/model_open_loop.sp | open-loop gain and its pole, gm ratio of each range |
+| the amplifier held in phase A and in phase B at gain 64, without signal | benches/model_held.sp | first-stage offset, half the difference of the two outputs |
 | .noise held in phase A at gain 64, 0.1 Hz to 1 MHz | benches/model_noise.sp | white density, flicker corner and slope |
+| the chopped closed loop of each range at the committed codes, one deck a range, the period before the 2 mV step | benches/model_chopped.sp | chop-period offset and the steering kicks of each range |
 
-Then it runs the model in Icarus with the real sequencer and a 2 mV bridge step in both ranges (benches/model_bench.sv), and the transistors' chopped closed loop of the trim bench (benches/trim_chopped.sp) at the committed codes, and compares the gains from chop-period averages before and after the step. A 10 s seeded run of the model at gain 64 gives the 0.1 to 10 Hz noise, band-limited and referred to the input. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
+The fit runs beside the two chopped decks (command_bench.side_by_side). Then the model runs in Icarus with the real sequencer and the 2 mV bridge step in both ranges (benches/model_bench.sv) and is compared with the transistors on:
 
-Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit 2da68e8 model_gain_g64 read -0.200% at tt, -0.1995% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.201% at fast_hot, so signoff counts the fault as caught. In the CI run of commit 631cadc the faulted circuit's held gain-8 operating point had failed at slow_cold; the held runs now start from the operating point of a power-up (design notes, Simulation). The gain-error row, with its bar of 0.3%, lets the slip through.
+- the chopped gain at the committed codes, from chop-period averages before and after the step (the locked rows model_gain_g64 and model_gain_g8);
+- the gain held in phase A at codes 0, 16 and 31 of both ranges, against the trim bench's held sweep (benches/trim_held.sp), which reaches the divider table at both ends of each range;
+- the time from the step to the last point outside 0.1% of it, with the ripple of the period before taken off (project row model_settle_g64, within one closed-loop time constant at gain 64). The fit does not use the step's settling.
+
+The bench `model_ripple` (`run_model.py --ripple`) compares the gain-64 ripple of mismatch samples 1 and 2 at tt, with the model's first-stage offset fitted to that sample's own held runs and its other parameters the fit at tt (project row model_ripple_mc, within 5%, the share that the whole steering glitch of 1.53 mVpp would be of sample 1's 42 mVpp). The transistors' nominal ripple is that glitch: at tt the means over the settled half of each phase differ by 0.006 mV, while each dump starts with a kick of about 0.37 mV. The model gives 1.38 mVpp against 1.53 mVpp at gain 64. At gain 8 it gives 0.75 against 1.35 mVpp, because the transistors ring after each kick and the model has no term for that.
+
+A 10 s run of the model at gain 64 with seed 1 gives the 0.1 to 10 Hz noise, band-limited and referred to the input, a model estimate from one record. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time, and skips the phase edges that leave the steering off. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
+
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit d212478 model_gain_g64 read -0.200% at tt, -0.1995% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.200% at fast_hot, so signoff counts the fault as caught. The gain-error row, with its bar of 0.3%, lets the slip through.
 
 ## The sequencer
 
@@ -162,7 +175,7 @@ flow/ puts the sequencer through the kit's stock OpenROAD flow (flow/config.mk, 
 Two commands, from a clone:
 
 ```
-make typ     # the whole amplifier at typical in both ranges (closed_loop at tt)
+make typ     # the whole amplifier at typical in both ranges (closed_loop at tt, about 2 min)
 make test    # the project's tests, then signoff run on each configuration in signoff/
 ```
 
@@ -192,24 +205,29 @@ The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_R
 
 ## Run times
 
-Wall time of each run at tt in the CI runs of commit 7ab5621 (the analog benches) and commit 631cadc (model, sequencer and flow; the model's own CPU time), where `signoff run` kept eight runs going on the eight cores, so each is close to its CPU time on one core:
+The CI run of commit d212478 (`bash .ci/run` on a clean clone with an empty HOME, an otherwise idle machine with 8 cores) took 1489 s (24.8 min) of wall time and 158 min of CPU. Netlists, layout and the 135 unit tests took under a minute, the spec of violet_chop 1054 s, its faults 402 s and the drawn core's configuration 35 s. `signoff run` keeps eight runs going, and the command benches run their own decks side by side, so early in the spec step the load average rose above 20 on the 8 cores.
 
-| Bench | What runs | Time at tt |
-|---|---|---|
-| closed_loop | three whole amplifiers side by side for 170 us of transient, with ngspice's own sparse solver (`make typ`) | 23.4 min |
-| offset | one whole amplifier, 107 us of transient, for each of 21 runs at tt | 2.7 to 3.1 min a run |
-| noise | one operating point and two .noise sweeps | 18 s |
-| loop_gain | an operating point and four AC sweeps | 1.8 min |
-| lockup | an operating point and 160 us held in phase A | 1.1 min |
-| trim | an operating point and a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us for each pair of codes tried; one pair at tt | 6.2 min |
-| model | block runs (divider DC, two held operating points and AC sweeps, .noise, each after a power-up run of its circuit), the model in Icarus, the trim bench's chopped transistor run and 10 s of model noise | 12.2 min CPU (13.2 at slow_cold) in the CI run of commit 2da68e8 |
-| sequencer | the testbench and the reset test in Icarus | about 3 s |
-| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1.6 min wall, 1.8 min CPU |
-| make mc-trim | pick step: 20 trim benches at tt (41 min wall); hold step: 80 chopped runs at four corners (107 min wall), both on 4 cores | 527 min in all |
-| make crossings | six benches at six crossings, two runs at a time on each of four crossings at once, on 8 cores | about 45 min wall |
-| CI, `bash .ci/run` | netlists, layout, tests and `signoff run` on both configurations, wall time on 8 cores | 34 min (2041 s) on commit 7ab5621; about 74 min on commit 631cadc; 86 min (5158 s) on commit 2da68e8, of which the spec took 41 min, the faults 39 min (the model fault reruns the model bench at five corners, two at a time) and the drawn core 5 min |
+Minutes of each bench in that run, written by tools/run_times.py from build/signoff/violet_chop. A command bench prints its own CPU time. For a deck bench the table gives the wall time of each run, which counts the time that the run waited for a shared core.
 
-closed_loop runs without KLU, because KLU's operating point of the unpowered start-up amplifier failed at a crossing (design notes, Simulation). That doubled its time. Its fast_cold run took 24.2 min. CI's wall time is over the 30-minute aim: closed_loop, the model bench and the model fault's reruns set it.
+| Bench | What runs | Runs | Minutes, all runs | Longest run (min) | Time |
+|---|---|---|---|---|---|
+| closed_loop | three decks side by side, each one amplifier with its own sequencer: gain 64 and gain 8 from the operating point over 3.6 chop periods (94 us), start-up over the 10 us ramp and 160 us | 5 | 31.0 | 8.0 | CPU |
+| offset | one amplifier from the operating point over 4.1 chop periods (107 us) | 25 | 45.5 | 3.0 | wall |
+| noise | one operating point and two .noise sweeps | 5 | 3.3 | 0.8 | wall |
+| loop_gain | the operating point alone, then the deck from its nodesets: one operating point and sixteen AC sweeps | 5 | 3.9 | 0.9 | CPU |
+| bias_startup | the bias alone, two ramps | 10 | 1.0 | 0.3 | wall |
+| lockup | an operating point and 160 us held in phase A | 5 | 8.9 | 2.9 | wall |
+| trim | a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us (one pair of codes at tt) | 1 | 3.4 | 3.4 | CPU |
+| model | divider, held runs and .noise beside one chopped deck a range, then the model in Icarus and 10 s of model noise | 5 | 32.4 | 10.9 | CPU |
+| model_ripple | held and chopped gain-64 runs of one mismatch sample, then the model | 2 | 3.3 | 1.7 | CPU |
+| sequencer | the testbench and the reset test in Icarus | 1 | 0.1 | 0.1 | wall |
+| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1 | 1.5 | 1.5 | CPU |
+| faults: trim64_bit2_inverted | the model bench again at five corners, two at a time | 5 | 32.4 | 10.6 | CPU |
+| faults: bias_startup_sense | bias_startup again at five corners | 10 | 0.8 | 0.1 | wall |
+
+Two items set the wall time. In the spec step the trim bench, the last long run that signoff starts, began 14 min in and took 3.5 min. In the faults step the model bench ran three times in a row, two corners at a time, and its slow_cold run is the longest, because there gmin and source stepping fail in three of its decks before their power-up. `make typ` runs closed_loop at tt alone: 2 min of wall time and 4.1 min of CPU on an idle machine.
+
+Records outside CI, from earlier commits with the slower deck settings: `make mc-trim` took 527 min of CPU (pick step 41 min and hold step 107 min of wall time on 4 cores), and `make crossings` about 45 min of wall time on 8 cores.
 
 ## Documents
 

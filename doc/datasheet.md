@@ -4,7 +4,7 @@
 
 violet-chop is a chopper-stabilized instrumentation amplifier for resistive bridges on IHP SG13G2, with gains of 64 and 8, a 5-bit gain trim in each range and a residual input offset of at most 20 uV untrimmed. The analog part runs on sg13_hv devices from 3.0 to 3.6 V, and its chop sequencer is sg13g2_stdcell logic on 1.2 V. The first stage is a chopped differential-difference folded cascode whose output chopper steers current inside the cascode, and a Miller second stage with resistive common-mode sense drives the outputs.
 
-Every figure below comes from the CI run of commit 2da68e8, unless it names the gain-8 offset run of make datasheet on commit 2da68e8. In those runs the input stage is its extracted layout and every other block is its schematic with estimated wire loads; signoff labels such a netlist as a schematic. Model figures come from the real-number model, and the sequencer's from its RTL.
+Every figure below comes from the CI run of commit d212478, unless it names the gain-8 offset run of make datasheet or a record. The View column and the caption of each curve give what that run simulated for the figure, as the run recorded it. signoff labels a netlist with some blocks extracted and the others schematic as a schematic, and the schematic blocks carry estimated wire loads.
 
 ## Pins
 
@@ -25,80 +25,134 @@ The sequencer's inputs are clk (1.2288 MHz, a chop rate of 38.4 kHz) and rst_n.
 
 ## Characteristics
 
-| Figure | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| transistors: the 2 mV bridge step through 2 kOhm, gain-64 range, chop-period averages, trim codes as committed; within 1% of 64 | 63.36 to 64.64 V/V | 64.0046 V/V | tt | transistors, input stage extracted | met |
-| transistors: the same run at every corner, within 2% of 64 | 62.72 to 65.28 V/V | 64.0113 V/V | slow_hot | transistors, input stage extracted | met |
-| transistors: residual input offset before trim, gain 64, averaged over whole chop periods | -20 to 20 uV | 1.55456 uV | fast_hot | transistors, input stage extracted | met |
-| transistors: residual input offset before trim over the fixed-seed mismatch run, every sample | -20 to 20 uV | 3.21577 uV | tt sample 17 | transistors, input stage extracted | met |
-| estimate from .noise of the unchopped amplifier near 38.4 kHz, gain 64, input-referred; ngspice has no periodic noise analysis | at most 30 nV/rtHz | 24.2144 nV/rtHz | slow_hot | transistors, input stage extracted | met |
-| transistors: gain error at gain 64, trim codes picked at typical 27 C and held at every corner | -0.3 to 0.3 % | 0.0176875 % | slow_hot | transistors, input stage extracted | met |
-| transistors: gain error at gain 8, trim codes picked at typical 27 C and held at every corner | -0.3 to 0.3 % | 0.0176709 % | slow_hot | transistors, input stage extracted | met |
-| transistors: differential loop at gain 8, 10 pF on each output, chopper held in a phase; schematic, and the extracted core once drawn | at least 55 deg | 69.1872 deg | fast_cold | transistors, input stage extracted | met |
-| transistors: common-mode feedback loop, same load | at least 45 deg | 65.7928 deg | fast_hot | transistors, input stage extracted | met |
-| transistors: after a 10 us supply ramp, the chop-period average of the gain-64 output is within 1% of final | at most 150 us | 32.5212 us | tt | transistors, input stage extracted | met |
-| transistors: the self-biased reference is within 2% of its final current after the supply ramp ends, for a fast and a slow ramp | at most 20 us | 0.15 us | slow_cold ramp=10u | transistors, input stage extracted | met |
-| transistors: 3.3 V supply, averaged over whole chop periods of a transient | at most 500 uA | 217.368 uA | tt | transistors, input stage extracted | met |
-| model against transistors: closed-loop gain at gain 64 | -0.1 to 0.1 % | -0.000485375 % | fast_cold | model against transistors | met |
-| model against transistors: closed-loop gain at gain 8 | -0.1 to 0.1 % | -0.00048327 % | fast_cold | model against transistors | met |
-| transistors: chop ripple at the output, gain 64, over the mismatch run | at most 100 mVpp | 309.838 mVpp | tt sample 11 | transistors, input stage extracted | unmet (stretch) |
-| model: 0.1 to 10 Hz input-referred noise | at most 0.7 uVpp | 0.483823 uVpp | slow_hot | model | met (stretch) |
-| phase order and non-overlap around the model | at most 0 | 0 | tt | RTL in Icarus | met |
-| outputs after reset that are unknown | at most 0 | 0 | tt | RTL in Icarus | met |
-| the sequencer routed by the kit's stock OpenROAD flow | at most 0 | 0 | tt | routed sequencer | met |
-| setup slack slow | at least 0 ns | 243.163 ns | tt | routed sequencer | met |
-| hold slack slow | at least 0 ns | 0.4392 ns | tt | routed sequencer | met |
-| setup slack fast | at least 0 ns | 243.731 ns | tt | routed sequencer | met |
-| hold slack fast | at least 0 ns | 0.1855 ns | tt | routed sequencer | met |
-| transistors: from both outputs at vdda with the first-stage outputs low, the outputs return within 1% (differential) and 20 mV (common mode) of the operating point; gain 64, held in phase A | at most 150 us | 20.2115 us | slow_hot | transistors, input stage extracted | met |
-| transistors: smallest Vds - Vdsat of the current sources and conducting cascodes, held in phase A | at least 100 mV | 113.65 mV | fast_hot | transistors, input stage extracted | met |
-| transistors: differential open-loop gain at 0.01 Hz, the gain budget's floor | at least 94 dB | 122.492 dB | fast_cold | transistors, input stage extracted | met |
-| transistors: chopped gain error at gain 64 at the picked code; the best code leaves half a 0.05% step, and the bound of one step allows for unequal steps | -0.05 to 0.05 % | 0.0072862 % | tt | transistors, input stage extracted | met |
-| transistors: chopped gain error at gain 8 at the picked code; the best code leaves half a 0.05% step, and the bound of one step allows for unequal steps | -0.05 to 0.05 % | 0.0100654 % | tt | transistors, input stage extracted | met |
-| sum over both ranges of the distance between the codes that the trim search picks and those committed in the fixture, which make trim writes | at most 0 | 0 | tt | transistors, input stage extracted | met |
+Typ is the figure at tt, 3.3 V and 27 C. Min and max span the corners and mismatch samples that the conditions name, and a row run at one point has only its typ. The logic rows give their one figure on the side that their limit bounds. The footnotes give each sign-off row's own wording.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A at 38.4 kHz.
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, gain 64[^1][^2] | 2 mV bridge step through 2 kOhm, committed trim codes, over 5 corners | 63.9965 | 64.0048 | 64.0113 | V/V | 63.36 to 64.64 at tt, 62.72 to 65.28 | transistors, input_stage extracted, other blocks schematic |
+| Gain error, gain 64[^3] | trim codes picked at tt and held, over 5 corners | -0.005478 | 0.007461 | 0.01765 | % | -0.3 to 0.3 | transistors, input_stage extracted, other blocks schematic |
+| Gain error, gain 8[^4] | trim codes picked at tt and held, over 5 corners | 0.001929 | 0.01005 | 0.01716 | % | -0.3 to 0.3 | transistors, input_stage extracted, other blocks schematic |
+| Residual input offset, gain 64[^5][^6] | untrimmed, inputs balanced, over 5 corners and 20 mismatch samples at tt | 0.9421 | 1.576 | 3.273 | uV | -20 to 20 | transistors, input_stage extracted, other blocks schematic |
+| Chop ripple at the output, gain 64[^7] | inputs balanced, over 20 mismatch samples at tt | 5.053 |  | 309.9 | mVpp | at most 100, stretch | transistors, input_stage extracted, other blocks schematic |
+| Input noise density, gain 64[^8] | estimate, .noise held in phase A at 38.4 kHz, over 5 corners | 15.84 | 19.92 | 24.21 | nV/rtHz | at most 30 | transistors, input_stage extracted, other blocks schematic |
+| Input noise, 0.1 to 10 Hz, gain 64[^9] | peak to peak, model estimate from one 10 s record, seed 1, over 5 corners | 0.3329 | 0.4007 | 0.4838 | uVpp | at most 0.7, stretch | model alone |
+| Supply current[^10] | vdda 3.3 V, whole chop periods, tt only |  | 217.4 |  | uA | at most 500 | transistors, input_stage extracted, other blocks schematic |
+| Start-up time, gain 64[^11] | 10 us supply ramp, output to 1% of final, over 5 corners | 29.27 | 32.52 | 32.52 | us | at most 150 | transistors, input_stage extracted, other blocks schematic |
+| Bias start-up time[^12] | reference current to 2% of final, after a 10 us supply ramp, over 5 corners | 0 | 0.07 | 0.15 | us | at most 20 | transistors, bias schematic alone |
+| Bias start-up time[^12] | reference current to 2% of final, after a 1 ms supply ramp, over 5 corners | 0 | 0 | 0 | us | at most 20 | transistors, bias schematic alone |
+| Phase margin[^13] | gain 8, 10 pF on each output, over 5 corners | 69.19 | 72.55 | 74.75 | deg | at least 55 | transistors, input_stage extracted, other blocks schematic |
+| Common-mode phase margin[^14] | gain 8, 10 pF on each output, over 5 corners | 65.79 | 68.9 | 71.34 | deg | at least 45 | transistors, input_stage extracted, other blocks schematic |
+| Open-loop gain[^15] | differential, 0.01 Hz, over 5 corners | 122.5 | 128.4 | 129.3 | dB | at least 94 | transistors, input_stage extracted, other blocks schematic |
+| Headroom of current sources and cascodes[^16] | smallest Vds - Vdsat, held in phase A, over 5 corners | 113.7 | 153.7 | 181.7 | mV | at least 100 | transistors, input_stage extracted, other blocks schematic |
+| Recovery from both outputs at vdda[^17] | gain 64, to 1% and 20 mV, over 5 corners | 10.36 | 14.27 | 20.21 | us | at most 150 | transistors, input_stage extracted, other blocks schematic |
+| Trim residual, gain 64[^18] | chopped, at the code picked, tt only |  | 0.007209 |  | % | -0.05 to 0.05 | transistors, input_stage extracted, other blocks schematic |
+| Trim residual, gain 8[^19] | chopped, at the code picked, tt only |  | 0.009252 |  | % | -0.05 to 0.05 | transistors, input_stage extracted, other blocks schematic |
+| Codes picked off the committed pair[^20] | sum over both ranges, tt only |  | 0 |  |  | at most 0 | transistors, input_stage extracted, other blocks schematic |
+| Model against transistors, gain 64[^21] | chopped closed-loop gain, model fitted at each corner, over 5 corners | -0.0006562 | -0.0003425 | 0.00007311 | % | -0.1 to 0.1 | model against transistors (input_stage extracted, other blocks schematic) |
+| Model against transistors, gain 8[^22] | chopped closed-loop gain, model fitted at each corner, over 5 corners | -0.0002701 | -0.0002701 | 0.0004638 | % | -0.1 to 0.1 | model against transistors (input_stage extracted, other blocks schematic) |
+| Model against transistors, settling[^23] | gain 64, 2 mV step to 0.1%, the ripple of the period before taken off, over 5 corners | 0.6915 | 0.7207 | 1.48 | us | -2 to 2 | model against transistors (input_stage extracted, other blocks schematic) |
+| Model against transistors, ripple[^24] | gain 64, the model's offset from each mismatch sample's own held runs, over 2 mismatch samples at tt | 0.08219 |  | 0.1231 | % | -5 to 5 | model against transistors (input_stage extracted, other blocks schematic) |
+| Sequencer testbench failures[^25] | 64 chop periods around the model |  |  | 0 |  | at most 0 | RTL in Icarus |
+| Unknown sequencer outputs after reset[^26] | reset at 14 points of the period |  |  | 0 |  | at most 0 | RTL in Icarus |
+| Detailed-route violations[^27] | stock OpenROAD flow |  |  | 0 |  | at most 0 | routed sequencer |
+| Setup slack[^28] | worst path, slow Liberty corner (1.08 V, 125 C), 5% derate | 243.2 |  |  | ns | at least 0 | routed sequencer |
+| Hold slack[^29] | worst path, slow Liberty corner (1.08 V, 125 C), 5% derate | 0.4392 |  |  | ns | at least 0 | routed sequencer |
+| Setup slack[^30] | worst path, fast Liberty corner (1.32 V, -40 C), 5% derate | 243.7 |  |  | ns | at least 0 | routed sequencer |
+| Hold slack[^31] | worst path, fast Liberty corner (1.32 V, -40 C), 5% derate | 0.1855 |  |  | ns | at least 0 | routed sequencer |
+
+[^1]: Row function_typ reads "transistors: the 2 mV bridge step through 2 kOhm, gain-64 range, chop-period averages, trim codes as committed; within 1% of 64".
+[^2]: Row function reads "transistors: the same run at every corner, within 2% of 64".
+[^3]: Row gain_error_g64 reads "transistors: gain error at gain 64, trim codes picked at typical 27 C and held at every corner".
+[^4]: Row gain_error_g8 reads "transistors: gain error at gain 8, trim codes picked at typical 27 C and held at every corner".
+[^5]: Row offset reads "transistors: residual input offset before trim, gain 64, averaged over whole chop periods".
+[^6]: Row offset_mc reads "transistors: residual input offset before trim over the fixed-seed mismatch run, every sample".
+[^7]: Row ripple reads "transistors: chop ripple at the output, gain 64, over the mismatch run".
+[^8]: Row noise reads "estimate from .noise of the unchopped amplifier near 38.4 kHz, gain 64, input-referred; ngspice has no periodic noise analysis".
+[^9]: Row lf_noise reads "model: 0.1 to 10 Hz input-referred noise".
+[^10]: Row supply_current reads "transistors: 3.3 V supply, averaged over whole chop periods of a transient".
+[^11]: Row startup reads "transistors: after a 10 us supply ramp, the chop-period average of the gain-64 output is within 1% of final".
+[^12]: Row bias_startup reads "transistors: the self-biased reference is within 2% of its final current after the supply ramp ends, for a fast and a slow ramp".
+[^13]: Row phase_margin reads "transistors: differential loop at gain 8, 10 pF on each output, chopper held in a phase; schematic, and the extracted core once drawn".
+[^14]: Row cm_phase_margin reads "transistors: common-mode feedback loop, same load".
+[^15]: Row open_loop_gain reads "transistors: differential open-loop gain at 0.01 Hz, the gain budget's floor".
+[^16]: Row headroom reads "transistors: smallest Vds - Vdsat of the current sources and conducting cascodes, held in phase A".
+[^17]: Row lockup_recovery reads "transistors: from both outputs at vdda with the first-stage outputs low, the outputs return within 1% (differential) and 20 mV (common mode) of the operating point; gain 64, held in phase A".
+[^18]: Row trim_residual_g64 reads "transistors: chopped gain error at gain 64 at the picked code; the best code leaves half a 0.05% step, and the bound of one step allows for unequal steps".
+[^19]: Row trim_residual_g8 reads "transistors: chopped gain error at gain 8 at the picked code; the best code leaves half a 0.05% step, and the bound of one step allows for unequal steps".
+[^20]: Row trim_codes_committed reads "sum over both ranges of the distance between the codes that the trim search picks and those committed in the fixture, which make trim writes".
+[^21]: Row model_gain_g64 reads "model against transistors: closed-loop gain at gain 64".
+[^22]: Row model_gain_g8 reads "model against transistors: closed-loop gain at gain 8".
+[^23]: Row model_settle_g64 reads "model against transistors: time from the 2 mV bridge step to the last point outside 0.1% of the step, gain 64, the ripple of the period before taken off; bound: one closed-loop time constant at gain 64 (1.75 us at tt), the shift that the transistors' higher poles can give a single-pole model".
+[^24]: Row model_ripple_mc reads "model against transistors: chop ripple at gain 64, peak to peak over the chop period before the step, mismatch samples 1 and 2 at tt, the model's first-stage offset from each sample's own runs held in phase A and in phase B and its other parameters the fit at tt; bound: the model would miss at most the whole of the transistors' switching glitch, 1.53 mVpp at tt, which is 3.6% of the 42.1 mVpp of sample 1".
+[^25]: Row sequencer_bench reads "phase order and non-overlap around the model".
+[^26]: Row sequencer_reset reads "outputs after reset that are unknown".
+[^27]: Row flow_violations reads "the sequencer routed by the kit's stock OpenROAD flow".
+[^28]: Row setup_slack_slow reads "logic: the flow's slow corner, 5% derate".
+[^29]: Row hold_slack_slow reads "logic: the flow's slow corner, 5% derate".
+[^30]: Row setup_slack_fast reads "logic: the flow's fast corner, 5% derate".
+[^31]: Row hold_slack_fast reads "logic: the flow's fast corner, 5% derate".
+
+The noise density is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A at 38.4 kHz.
 
 ## Residual offset in both ranges
 
-Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the CI run of commit 2da68e8, gain 8 from the gain-8 offset run of make datasheet on commit 2da68e8. Over the 20 fixed-seed mismatch samples at tt the gain-64 offset lies between 0.854 and 3.22 uV.
+Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the CI run of commit d212478, gain 8 from the gain-8 offset run of make datasheet. Over the 20 fixed-seed mismatch samples at tt the gain-64 offset lies between 0.942 and 3.27 uV.
 
-| Range | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| gain 64 (uV) | 1.52 | 0.964 | 1.33 | 1.43 | 1.55 |
-| gain 8 (uV) | 6.2 | 4.12 | 5.52 | 5.84 | 6.37 |
+| Range | tt | slow_cold | slow_hot | fast_cold | fast_hot | View |
+|---|---|---|---|---|---|---|
+| gain 64 (uV) | 1.58 | 0.958 | 1.34 | 1.48 | 1.55 | transistors, input_stage extracted, other blocks schematic |
+| gain 8 (uV) | 6.59 | 5.91 | 5.7 | 6.15 | 6.58 | transistors, input_stage extracted, other blocks schematic |
 
 ## Stability and load
 
-At gain 8, the range with the most loop gain, with each output loaded to ground. The largest load keeps a 55 deg margin, interpolated between the loads run (10, 22, 47, 100, 220, 470 pF and 1 nF).
+At gain 8, the range with the most loop gain, with each output loaded to ground. The largest load keeps a 55 deg margin, interpolated between the loads run (10, 22, 47, 100, 220, 470 pF and 1 nF). View of the loop_gain runs: transistors, input_stage extracted, other blocks schematic.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | phase margin at 10 pF (deg) | 72.5 | 74.7 | 74.7 | 69.2 | 69.7 |
-| unity loop gain at 10 pF (kHz) | 691 | 585 | 535 | 1.03e+03 | 829 |
+| unity loop gain at 10 pF (kHz) | 690.8 | 584.7 | 535.4 | 1025 | 828.6 |
 | common-mode phase margin (deg) | 68.9 | 71.3 | 70.6 | 68.5 | 65.8 |
 | largest load for 55 deg (pF) | 30 | 34.8 | 35.4 | 23.5 | 24.9 |
 
 ## Trim
 
-Each range has one trimmed tap, a 32-unit interpolating string across a short segment of the feedback divider, so that a code step moves the gain by about 0.05% and code 16 is nominal. The codes are picked once, at tt and 27 C: a DC sweep of the amplifier held in phase A gives the gain at every code, and chopped closed-loop runs at the proposed codes confirm the pick. The codes are then held at every corner.
+Each range has one trimmed tap, a 32-unit interpolating string across a short segment of the feedback divider, and code 16 is nominal. The trim bench picks the codes at tt and 27 C: a DC sweep of the amplifier held in phase A gives the gain at every code, and chopped closed-loop runs at the proposed codes confirm the pick. View of the trim run at tt: transistors, input_stage extracted, other blocks schematic.
 
 | Figure | Gain 64 | Gain 8 |
 |---|---|---|
 | code picked | 16 | 16 |
-| residual gain error at that code (%) | 0.00729 | 0.0101 |
+| residual gain error at that code (%) | 0.00721 | 0.00925 |
 | gain change per code (%) | 0.05 | 0.05 |
+
+### Production trim
+
+Each part is trimmed once, at 3.3 V and 27 C with the sequencer clocked, and its codes are then held over supply and temperature. The two ranges are trimmed one after the other, each starting from code 16.
+
+1. Select the range, set its code to 16 and let the amplifier start up.
+2. With the bridge input steady, average outp - outn over one whole chop period (26.04 us, 32 clock cycles) that ends at the step.
+3. Step the bridge input by 2 mV. Wait one period and average outp - outn over the next whole chop period, which ends 2 periods after the step.
+4. The gain is the change of the two averages over 2 mV, and its error is taken against the nominal 64 or 8.
+5. A code step moves the gain by about 0.05% in both ranges, and the gain rises with the code. Move the code by the error over the step, rounded, down for a gain that reads high and up for one that reads low.
+6. Measure again at the new code, and repeat from step 2 until step 5 leaves the code where it is. The trim bench's search ends the same way, within 5 chopped runs.
+
+About code 16, codes 0 to 31 reach -0.80% to +0.75% in both ranges, so the trim covers about plus or minus 0.8% of gain error. A part whose error at code 16 lies outside that reach can't be trimmed. In the record Trim under mismatch, sections Gain 64 and Gain 8, the 20 fixed-seed mismatch samples at tt, simulated from the schematic, needed codes 10 to 20 at gain 64 and 9 to 26 at gain 8, so 9 to 26 in all, and none needed code 0 or 31.
 
 ## Curves
 
 ![Closed-loop output at gain 64 around the 2 mV step](datasheet_step.png)
 
+The gain-64 run of closed_loop at tt. View: transistors, input_stage extracted, other blocks schematic. The shaded chop periods are the averages that give the gain.
+
 ![Loop gain at gain 8](datasheet_loop_gain.png)
 
+The loop_gain run at tt. View: transistors, input_stage extracted, other blocks schematic.
+
 ![Input noise spectrum held in phase A](datasheet_noise.png)
+
+The noise run at tt. View: transistors, input_stage extracted, other blocks schematic.
 
 ![The drawn input stage](input_stage_layout.png)
 
 ## Unmet, stretch and open figures
 
-- transistors: chop ripple at the output, gain 64, over the mismatch run: 309.8 mVpp at tt sample 11, against at most 100 mVpp (stretch row).
+- Chop ripple at the output, gain 64 (ripple): 309.9 mVpp at tt sample 11, against at most 100 mVpp (stretch row).
