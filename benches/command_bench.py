@@ -50,6 +50,18 @@ def cpu_minutes():
     return (used.ru_utime + used.ru_stime) / 60
 
 
+def report(name, figures):
+    """Prints the figures that figures(Bench()) gives and the CPU time as 'name = value' lines for signoff,
+    or exits non-zero with the first error of the runs."""
+    try:
+        found = figures(Bench())
+        found["cpu_min"] = cpu_minutes()
+    except (measure.MeasureError, OSError) as error:
+        sys.exit(f"{name}: {error}")
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+
+
 class Bench:
     def __init__(self):
         try:

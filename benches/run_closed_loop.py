@@ -9,25 +9,16 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import closed_loop  # noqa: E402
-import measure  # noqa: E402
-from command_bench import Bench, cpu_minutes, side_by_side  # noqa: E402
+from command_bench import report, side_by_side  # noqa: E402
 
 
-def main():
-    try:
-        bench = Bench()
-        gain64, gain8, startup = side_by_side([
-            lambda: bench.simulate("gain64", "closed_loop_gain.sp", [".param range_bit = 1"]),
-            lambda: bench.simulate("gain8", "closed_loop_gain.sp", [".param range_bit = 0"]),
-            lambda: bench.simulate("startup", "closed_loop_startup.sp"),
-        ])
-        figures = closed_loop.figures(gain64, gain8, startup)
-        figures["cpu_min"] = cpu_minutes()
-    except (measure.MeasureError, OSError) as error:
-        sys.exit(f"closed_loop: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+def figures(bench):
+    return closed_loop.figures(*side_by_side([
+        lambda: bench.simulate("gain64", "closed_loop_gain.sp", [".param range_bit = 1"]),
+        lambda: bench.simulate("gain8", "closed_loop_gain.sp", [".param range_bit = 0"]),
+        lambda: bench.simulate("startup", "closed_loop_startup.sp"),
+    ]))
 
 
 if __name__ == "__main__":
-    main()
+    report("closed_loop", figures)

@@ -3,8 +3,7 @@
 import os
 
 import measure
-
-BRIDGE_STEP = 2e-3
+from trim import step_gain
 
 
 def gain_run(folder):
@@ -12,10 +11,10 @@ def gain_run(folder):
     given = measure.settings(os.path.join(folder, "settings.txt"))
     table = measure.read_table(os.path.join(folder, "closed_loop.txt"))
     time, output = measure.column(table, "time"), measure.column(table, "out")
-    step, end, period = given["step_time"], given["end_time"], given["period"]
-    before, after = measure.step_levels(time, output, step, end, period)
+    end, period = given["end_time"], given["period"]
+    after = measure.average(time, output, end - period, end)
     supply = measure.average(time, measure.column(table, "i(vdda)"), end - period, end)
-    return after, (after - before) / BRIDGE_STEP, -supply
+    return after, step_gain(time, output, given), -supply
 
 
 def settle(folder, final):

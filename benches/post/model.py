@@ -8,10 +8,10 @@ import statistics
 
 import measure
 from loop_gain import loop
+from trim import BRIDGE_STEP, chopped_wave, step_gain  # noqa: F401
 
 CODES = 32
 RANGES = {"64": 64, "8": 8}
-BRIDGE_STEP = 2e-3
 STEP_SPREAD = 0.01      # largest step of a divider table off the median step, as a fraction of it
 SETTLE_BAND = 1e-3      # settling band, a fraction of the step
 EDGE_LEAD = 50e-9       # before an edge, where the output is read as undisturbed
@@ -250,21 +250,6 @@ def model_held_gains(path):
 
 
 # CHOPPED RUNS
-
-def chopped_wave(folder):
-    """(table, settings) of a chopped step run, the transistors' or the model's."""
-    given = measure.settings(os.path.join(folder, "settings.txt"))
-    table = measure.read_table(os.path.join(folder, "chopped.txt"))
-    time = measure.column(table, "time")
-    if time[0] != 0:
-        raise measure.MeasureError(f"{folder}: the run starts at {time[0]:.6g} s, not at its operating point")
-    return table, given
-
-
-def step_gain(time, wave, given):
-    before, after = measure.step_levels(time, wave, given["step_time"], given["end_time"], given["period"])
-    return (after - before) / BRIDGE_STEP
-
 
 def before_window(given):
     """The chop period before the step, inputs balanced."""

@@ -69,18 +69,29 @@ def step_pct(gains, nominal):
 
 # CHOPPED RUN
 
-def chopped_run(folder):
-    """({range: gain}, {range: output at the operating point}) of a chopped run."""
+def chopped_wave(folder):
+    """(table, settings) of a chopped step run, the transistors' or the model's."""
     given = measure.settings(os.path.join(folder, "settings.txt"))
     table = measure.read_table(os.path.join(folder, "chopped.txt"))
     time = measure.column(table, "time")
     if time[0] != 0:
         raise measure.MeasureError(f"{folder}: the run starts at {time[0]:.6g} s, not at its operating point")
+    return table, given
+
+
+def step_gain(time, wave, given):
+    """Gain from the chop-period averages before and after the bridge step."""
+    before, after = measure.step_levels(time, wave, given["step_time"], given["end_time"], given["period"])
+    return (after - before) / BRIDGE_STEP
+
+
+def chopped_run(folder):
+    """({range: gain}, {range: output at the operating point}) of a chopped run."""
+    table, given = chopped_wave(folder)
     gains, levels = {}, {}
     for name in NOMINAL:
         wave = measure.column(table, f"out{name}")
-        before, after = measure.step_levels(time, wave, given["step_time"], given["end_time"], given["period"])
-        gains[name] = (after - before) / BRIDGE_STEP
+        gains[name] = step_gain(table["time"], wave, given)
         levels[name] = wave[0]
     return gains, levels
 
