@@ -6,7 +6,9 @@ violet-chop offset: residual input offset and chop ripple, inputs balanced
 
 * TIMING
 * From the operating point in phase A, chopping starts at the reset release.
-* The first two periods settle, the last two are averaged.
+* The first two periods settle, the last two are averaged. Over the mismatch
+* samples at tt the first period's average lay up to 90 uV off at the input
+* and the second up to 0.12 uV, while the third and fourth agreed to 1e-4 uV.
 .param tclk = {1 / 1.2288e6}
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
