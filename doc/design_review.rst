@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - One long whole-circuit transient per corner costs about 300 core-minutes.
      - minor
      - closed_loop runs each of its three amplifiers (gain 64, gain 8, start-up) in a deck of its own with its own sequencer, side by side, and the model bench runs its fit beside one chopped deck a range. The clock stays digital, the level shifters have single output inverters, and the chopped decks run at ngspice's analog trtol with a 200 ns largest step. Per-bench CPU times are in the README.
-     - Now: the CI wall time in the README: 25 min (1489 s) on commit d212478, after 34 min before the model, about 74 min with the model bench and its fault, and 86 min once the model's held runs started from a power-up.
+     - Now: the CI wall time in the README: 21 min (1251 s) on commit bc9a718, after 34 min before the model, about 74 min with the model bench and its fault, and 86 min once the model's held runs started from a power-up.
    * - 9
      - Sink mismatch gives 2 to 3 mV of first-stage offset and 0.3 to 1 Vpp of chop ripple.
      - minor

@@ -1,5 +1,8 @@
+import math
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -243,13 +246,24 @@ class Runs(unittest.TestCase):
         self.assertIn("at slow_cold: no figure. ngspice: Error: Transient op failed", failed[0])
 
     def test_step_trace(self):
-        folder = CASES / "run" / "spec" / "closed_loop" / "tt" / "gain64"
-        time, output, given = write_datasheet.step_trace(folder)
-        self.assertGreaterEqual(time[0], given["step_time"] - 2 * given["period"])
-        self.assertGreaterEqual(time[-1], given["end_time"])
-        self.assertAlmostEqual(output[-1], 0.1281, delta=0.002)
-        with self.assertRaises(DatasheetError):
-            write_datasheet.step_trace(CASES / "views" / "spec" / "closed_loop" / "tt" / "gain64")
+        for fixture, complete in (("run", True), ("views", False)):
+            with self.subTest(fixture), tempfile.TemporaryDirectory() as top:
+                folder = Path(top)
+                settings = CASES / fixture / "spec" / "closed_loop" / "tt" / "gain64" / "settings.txt"
+                shutil.copy(settings, folder / "settings.txt")
+                step, end = 9.114583e-05, 1.432292e-04
+                times = [end * k / 400 for k in range(401)]
+                outputs = [1e-4 + (0.128 * (1 - math.exp(-(t - step) / 2e-6)) if t > step else 0.0) for t in times]
+                (folder / "closed_loop.txt").write_text(
+                    "time out i(vdda)\n" + "".join(f"{t:.9e} {v:.9e} -2.17e-04\n" for t, v in zip(times, outputs)))
+                if not complete:
+                    with self.assertRaises(DatasheetError):
+                        write_datasheet.step_trace(folder)
+                    continue
+                time, output, given = write_datasheet.step_trace(folder)
+                self.assertGreaterEqual(time[0], given["step_time"] - 2 * given["period"])
+                self.assertGreaterEqual(time[-1], given["end_time"])
+                self.assertAlmostEqual(output[-1], 0.1281, delta=0.002)
 
     def test_whole_text(self):
         text = "\n".join(write_datasheet.text(run(), run("extra"), write_datasheet.read_pending(CASES / "pending"),

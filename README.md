@@ -51,7 +51,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit d212478, `bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (29 of 29 spec items, 3 of 3 faults) and SIGNOFF OPEN on the drawn core, with only core_offset of signoff/pending open. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log and command.log files. The deck settings of that commit (design notes, Simulation) moved the figures of the CI run of commit 2da68e8 by at most 0.1 uV of offset, 0.04 mVpp of nominal ripple and 0.001% of gain. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit bc9a718, `bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (29 of 29 spec items, 3 of 3 faults) and SIGNOFF OPEN on the drawn core, with only core_offset of signoff/pending open. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log and command.log files. The deck settings of that commit (design notes, Simulation) moved the figures of the CI run of commit 2da68e8 by at most 0.1 uV of offset, 0.04 mVpp of nominal ripple and 0.001% of gain. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extractio
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of commit d212478, which picked the same codes.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of commit bc9a718, which picked the same codes.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
@@ -158,7 +158,7 @@ The bench `model_ripple` (`run_model.py --ripple`) compares the gain-64 ripple o
 
 A 10 s run of the model at gain 64 with seed 1 gives the 0.1 to 10 Hz noise, band-limited and referred to the input, a model estimate from one record. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time, and skips the phase edges that leave the steering off. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
 
-Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit d212478 model_gain_g64 read -0.200% at tt, -0.1995% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.200% at fast_hot, so signoff counts the fault as caught. The gain-error row, with its bar of 0.3%, lets the slip through.
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit bc9a718 model_gain_g64 read -0.200% at tt, -0.1995% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.200% at fast_hot, so signoff counts the fault as caught. The gain-error row, with its bar of 0.3%, lets the slip through.
 
 ## The sequencer
 
@@ -205,29 +205,29 @@ The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_R
 
 ## Run times
 
-The CI run of commit d212478 (`bash .ci/run` on a clean clone with an empty HOME, an otherwise idle machine with 8 cores) took 1489 s (24.8 min) of wall time and 158 min of CPU. Netlists, layout and the 135 unit tests took under a minute, the spec of violet_chop 1054 s, its faults 402 s and the drawn core's configuration 35 s. `signoff run` keeps eight runs going, and the command benches run their own decks side by side, so early in the spec step the load average rose above 20 on the 8 cores.
+The CI run of commit bc9a718 (`bash .ci/run` on a clean clone with an empty HOME, an otherwise idle machine with 8 cores) took 1251 s (20.9 min) of wall time and 141 min of CPU. Netlists, layout and the 135 unit tests took under a minute, the spec of violet_chop 856 s, its faults 362 s and the drawn core's configuration under a minute. `signoff run` keeps eight runs going, and the command benches run their own decks side by side, so early in the spec step the load average rose above 20 on the 8 cores.
 
 Minutes of each bench in that run, written by tools/run_times.py from build/signoff/violet_chop. A command bench prints its own CPU time. For a deck bench the table gives the wall time of each run, which counts the time that the run waited for a shared core.
 
 | Bench | What runs | Runs | Minutes, all runs | Longest run (min) | Time |
 |---|---|---|---|---|---|
-| closed_loop | three decks side by side, each one amplifier with its own sequencer: gain 64 and gain 8 from the operating point over 3.6 chop periods (94 us), start-up over the 10 us ramp and 160 us | 5 | 31.0 | 8.0 | CPU |
-| offset | one amplifier from the operating point over 4.1 chop periods (107 us) | 25 | 45.5 | 3.0 | wall |
-| noise | one operating point and two .noise sweeps | 5 | 3.3 | 0.8 | wall |
-| loop_gain | the operating point alone, then the deck from its nodesets: one operating point and sixteen AC sweeps | 5 | 3.9 | 0.9 | CPU |
-| bias_startup | the bias alone, two ramps | 10 | 1.0 | 0.3 | wall |
-| lockup | an operating point and 160 us held in phase A | 5 | 8.9 | 2.9 | wall |
-| trim | a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us (one pair of codes at tt) | 1 | 3.4 | 3.4 | CPU |
-| model | divider, held runs and .noise beside one chopped deck a range, then the model in Icarus and 10 s of model noise | 5 | 32.4 | 10.9 | CPU |
-| model_ripple | held and chopped gain-64 runs of one mismatch sample, then the model | 2 | 3.3 | 1.7 | CPU |
+| closed_loop | three decks side by side, each one amplifier with its own sequencer: gain 64 and gain 8 from the operating point over 3.6 chop periods (94 us), start-up over the 10 us ramp and 160 us | 5 | 26.1 | 6.5 | CPU |
+| offset | one amplifier from the operating point over 4.1 chop periods (107 us) | 25 | 35.3 | 3.0 | wall |
+| noise | one operating point and two .noise sweeps | 5 | 2.4 | 0.6 | wall |
+| loop_gain | the operating point alone, then the deck from its nodesets: one operating point and sixteen AC sweeps | 5 | 3.4 | 0.8 | CPU |
+| bias_startup | the bias alone, two ramps | 10 | 0.9 | 0.3 | wall |
+| lockup | an operating point and 160 us held in phase A | 5 | 6.6 | 2.9 | wall |
+| trim | a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us (one pair of codes at tt) | 1 | 3.3 | 3.3 | CPU |
+| model | divider, held runs and .noise beside one chopped deck a range, then the model in Icarus and 10 s of model noise | 5 | 34.2 | 10.8 | CPU |
+| model_ripple | held and chopped gain-64 runs of one mismatch sample, then the model | 2 | 2.7 | 1.4 | CPU |
 | sequencer | the testbench and the reset test in Icarus | 1 | 0.1 | 0.1 | wall |
-| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1 | 1.5 | 1.5 | CPU |
-| faults: trim64_bit2_inverted | the model bench again at five corners, two at a time | 5 | 32.4 | 10.6 | CPU |
-| faults: bias_startup_sense | bias_startup again at five corners | 10 | 0.8 | 0.1 | wall |
+| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1 | 1.7 | 1.7 | CPU |
+| faults: trim64_bit2_inverted | the model bench again at five corners, two at a time | 5 | 30.0 | 10.0 | CPU |
+| faults: bias_startup_sense | bias_startup again at five corners | 10 | 0.6 | 0.1 | wall |
 
-Two items set the wall time. In the spec step the trim bench, the last long run that signoff starts, began 14 min in and took 3.5 min. In the faults step the model bench ran three times in a row, two corners at a time, and its slow_cold run is the longest, because there gmin and source stepping fail in three of its decks before their power-up. `make typ` runs closed_loop at tt alone: 2 min of wall time and 4.1 min of CPU on an idle machine.
+Two items set the wall time. The spec step ends with its two longest runs, the trim bench, which signoff starts 8 min in and which took 6 min of wall time for 3.3 min of CPU on the shared cores, and the model bench at slow_cold (6.2 min of wall time). The model bench is longest at slow_cold because there gmin and source stepping fail in three of its decks before their power-up. In the faults step the model bench runs three times in a row, two corners at a time. `make typ` runs closed_loop at tt alone: 2 min of wall time and 4.1 min of CPU on an idle machine.
 
-Records outside CI, from earlier commits with the slower deck settings: `make mc-trim` took 527 min of CPU (pick step 41 min and hold step 107 min of wall time on 4 cores), and `make crossings` about 45 min of wall time on 8 cores.
+The CI run of commit d212478, with the same benches and the trim rows after the others, took 1489 s. Records outside CI, from earlier commits with the slower deck settings: `make mc-trim` took 527 min of CPU (pick step 41 min and hold step 107 min of wall time on 4 cores), and `make crossings` about 45 min of wall time on 8 cores.
 
 ## Documents
 

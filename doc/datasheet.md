@@ -4,7 +4,7 @@
 
 violet-chop is a chopper-stabilized instrumentation amplifier for resistive bridges on IHP SG13G2, with gains of 64 and 8, a 5-bit gain trim in each range and a residual input offset of at most 20 uV untrimmed. The analog part runs on sg13_hv devices from 3.0 to 3.6 V, and its chop sequencer is sg13g2_stdcell logic on 1.2 V. The first stage is a chopped differential-difference folded cascode whose output chopper steers current inside the cascode, and a Miller second stage with resistive common-mode sense drives the outputs.
 
-Every figure below comes from the CI run of commit d212478, unless it names the gain-8 offset run of make datasheet or a record. The View column and the caption of each curve give what that run simulated for the figure, as the run recorded it. signoff labels a netlist with some blocks extracted and the others schematic as a schematic, and the schematic blocks carry estimated wire loads.
+Every figure below comes from the CI run of commit bc9a718, unless it names the gain-8 offset run of make datasheet or a record. The View column and the caption of each curve give what that run simulated for the figure, as the run recorded it. signoff labels a netlist with some blocks extracted and the others schematic as a schematic, and the schematic blocks carry estimated wire loads.
 
 ## Pins
 
@@ -96,7 +96,7 @@ The noise density is an estimate: ngspice has no periodic noise analysis, so it 
 
 ## Residual offset in both ranges
 
-Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the CI run of commit d212478, gain 8 from the gain-8 offset run of make datasheet. Over the 20 fixed-seed mismatch samples at tt the gain-64 offset lies between 0.942 and 3.27 uV.
+Input-referred, averaged over two whole chop periods with the inputs balanced. Gain 64 is from the CI run of commit bc9a718, gain 8 from the gain-8 offset run of make datasheet. Over the 20 fixed-seed mismatch samples at tt the gain-64 offset lies between 0.942 and 3.27 uV.
 
 | Range | tt | slow_cold | slow_hot | fast_cold | fast_hot | View |
 |---|---|---|---|---|---|---|
