@@ -111,7 +111,7 @@ class Bench:
         """'.nodeset' lines for every node of a template's circuit at its operating point.
 
         The circuit part of the template is solved alone. Plain Newton from the deck's own nodesets
-        fails at every corner (a floating interpolator node), so ngspice starts with gmin stepping,
+        failed at tt and at slow_cold on a floating interpolator node, so ngspice starts with gmin stepping,
         then tries source stepping, and where both fail (at slow_cold they did) ramps the supplies over
         10 us in a 40 us transient whose end is the operating point. An AC or noise analysis after that
         ramp found no gain at all, so the template's own deck starts again from these nodesets, and
