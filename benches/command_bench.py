@@ -50,16 +50,16 @@ def cpu_minutes():
     return (used.ru_utime + used.ru_stime) / 60
 
 
-def report(name, figures):
+def report(name, figures, digits=6):
     """Prints the figures that figures(Bench()) gives and the CPU time as 'name = value' lines for signoff,
     or exits non-zero with the first error of the runs."""
     try:
         found = figures(Bench())
         found["cpu_min"] = cpu_minutes()
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, OSError, ValueError) as error:
         sys.exit(f"{name}: {error}")
     for figure, value in found.items():
-        print(f"{figure} = {value:.6g}")
+        print(f"{figure} = {value:.{digits}g}")
 
 
 class Bench:

@@ -33,7 +33,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model  # noqa: E402
 import trim  # noqa: E402
-from command_bench import Bench, cpu_minutes, side_by_side  # noqa: E402
+from command_bench import report, side_by_side  # noqa: E402
 
 NOISE_SECONDS = 10.0      # the record of the 0.1 to 10 Hz noise
 NOISE_SKIP = 2            # windows of 40 chop periods left out at the start
@@ -254,14 +254,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ripple", action="store_true", help="the ripple of one mismatch sample, model and transistors")
     options = parser.parse_args()
-    try:
-        bench = Bench()
-        results = ripple_sample(bench) if options.ripple else compare(bench)
-        results["cpu_min"] = cpu_minutes()
-    except (measure.MeasureError, OSError, ValueError) as error:
-        sys.exit(f"model: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.9g}")
+    report("model", ripple_sample if options.ripple else compare, digits=9)
 
 
 if __name__ == "__main__":
