@@ -32,8 +32,18 @@ set wr_singlescale
 set wr_vecnames
 op
 let final = i(vprobe)
+* START-UP LEG AND LAW
+* The leg's current and the reference come from the end of the transient,
+* because an operating point of the same circuit can't tell a leg that stays on.
+save i(vprobe) @n.xbias.xms2.nsg13_hv_nmos[ids] @n.xbias.xmn1.nsg13_hv_nmos[ids]
++ @n.xbias.xmn2a.nsg13_hv_nmos[ids] @n.xbias.xmn2a.nsg13_hv_nmos[gm] v(xbias.ns)
 tran 100n $&tstop
-wrdata bias_startup.txt i(vprobe)
+let leg = @n.xbias.xms2.nsg13_hv_nmos[ids]
+let reference = @n.xbias.xmn1.nsg13_hv_nmos[ids]
+let unit = @n.xbias.xmn2a.nsg13_hv_nmos[ids]
+let unit_gm = @n.xbias.xmn2a.nsg13_hv_nmos[gm]
+let resistor = v(xbias.ns)
+wrdata bias_startup.txt i(vprobe) leg reference unit unit_gm resistor
 let final = op1.final
 let ramp_end = ramp
 print final ramp_end > settings.txt

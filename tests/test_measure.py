@@ -277,13 +277,37 @@ class BenchFigures(unittest.TestCase):
 
     def test_bias_startup(self):
         times = grid(110e-6, 100e-9)
-        values = [0.0 if t < 14e-6 else 7.5e-6 for t in times]
+        reference = [0.0 if t < 14e-6 else 7.5e-6 for t in times]
+        leg = [2e-6 if t < 14e-6 else (1.5e-8 if t > 105e-6 else 3e-8) for t in times]
+        unit, unit_gm = 7.5e-6 / 8, 7.5e-6 / 8 / 0.035
+        resistor = math.log(8) * 0.035
+        names = ["time", "i(vprobe)", "leg", "reference", "unit", "unit_gm", "resistor"]
+        rows = [[t, r, g, r, unit, unit_gm, resistor] for t, r, g in zip(times, reference, leg)]
         with tempfile.TemporaryDirectory() as folder:
-            write_table(os.path.join(folder, "bias_startup.txt"), ["time", "i(vprobe)"], [[t, v] for t, v in zip(times, values)])
+            write_table(os.path.join(folder, "bias_startup.txt"), names, rows)
             write_settings(os.path.join(folder, "settings.txt"), {"final": 7.5e-6, "ramp_end": 10e-6})
             found = bias_startup.figures(folder)
+            write_table(os.path.join(folder, "bias_startup.txt"), names[:3] + names[4:],
+                        [row[:3] + row[4:] for row in rows])
+            with self.assertRaises(measure.MeasureError):
+                bias_startup.figures(folder)
         self.assertAlmostEqual(found["settle_us"], 3.9, delta=0.01)
         self.assertAlmostEqual(found["final_ua"], 7.5, delta=1e-9)
+        self.assertAlmostEqual(found["leg_pct"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(found["reference_ua"], 7.5, delta=1e-9)
+        self.assertAlmostEqual(found["law_ua"], 7.5, delta=1e-6)
+
+    def test_bias_startup_leg_window(self):
+        times = grid(20e-6, 1e-6)
+        reference = [5e-6] * len(times)
+        early = [1e-6 if t < 15e-6 else 0.0 for t in times]
+        late = [0.0 if t < 15e-6 else 1e-6 for t in times]
+        self.assertEqual(bias_startup.leg_share(times, early, reference, 4e-6), 0.0)
+        self.assertAlmostEqual(bias_startup.leg_share(times, late, reference, 4e-6), 0.2)
+        with self.assertRaises(measure.MeasureError):
+            bias_startup.leg_share(times, late, [0.0] * len(times), 4e-6)
+        with self.assertRaises(measure.MeasureError):
+            bias_startup.leg_share(times, late, reference, 30e-6)
 
     def test_lockup(self):
         times = grid(160e-6, 100e-9)

@@ -84,13 +84,13 @@ C {lab_pin.sym} 540 30 0 1 {name=l47 sig_type=std_logic lab=su}
 C {lab_pin.sym} 500 0 0 0 {name=l48 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 540 -30 0 1 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 540 0 0 1 {name=l50 sig_type=std_logic lab=vdda}
-T {weak pull-up, about 1 uA} 630 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 110 0 0 {name=MS1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak pull-up, 0.6 to 1.4 uA over the corners} 630 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 110 0 0 {name=MS1 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 80 0 1 {name=l51 sig_type=std_logic lab=su}
 C {lab_pin.sym} 500 110 0 0 {name=l52 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 540 140 0 1 {name=l53 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 540 110 0 1 {name=l54 sig_type=std_logic lab=vssa}
-T {holds su low once n1 is up} 630 90 0 0 0.2 0.2 {}
+T {holds su low once n1 is up: sinks twice the reference, 11x MS3 at fast_cold} 630 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 220 0 0 {name=MS2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l55 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 500 220 0 0 {name=l56 sig_type=std_logic lab=su}
