@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "pos
 
 import bias_startup  # noqa: E402
 import closed_loop  # noqa: E402
+import core_offset  # noqa: E402
 import lockup  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
@@ -274,6 +275,26 @@ class BenchFigures(unittest.TestCase):
         self.assertAlmostEqual(found["vos_uv"], 3.0, delta=0.05)
         self.assertAlmostEqual(found["ripple_mvpp"], 450, delta=0.1)
         self.assertAlmostEqual(at_gain8["vos_uv"], 24.0, delta=0.4)
+
+    def test_core_offset(self):
+        end = 5 * PERIOD
+        times = grid(end, PERIOD / 640)
+        # 2 nA of chopped first-stage offset current on 6.5 nA of residual; the
+        # first periods carry a settling error that the window must leave out.
+        values = [6.5e-9 + square(t, -2e-9, 2e-9, PERIOD) + (1e-6 if t < 2 * PERIOD else 0.0) for t in times]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(os.path.join(folder, "core_offset.txt"), ["time", "through"], [[t, v] for t, v in zip(times, values)])
+            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD, "transconductance": 325e-6})
+            found = core_offset.figures(folder)
+            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD, "transconductance": -325e-6})
+            with self.assertRaises(measure.MeasureError):
+                core_offset.figures(folder)
+            write_settings(os.path.join(folder, "settings.txt"), {"end_time": end, "period": PERIOD})
+            with self.assertRaises(measure.MeasureError):
+                core_offset.figures(folder)
+        self.assertAlmostEqual(found["vos_uv"], 20.0, delta=0.01)
+        self.assertAlmostEqual(found["current_na"], 6.5, delta=0.002)
+        self.assertAlmostEqual(found["gm_us"], 325.0, delta=1e-9)
 
     def test_bias_startup(self):
         times = grid(110e-6, 100e-9)
