@@ -51,6 +51,21 @@ Circuit
 - At slow_cold the fixed cascodes had 100 mV above Vdsat. The steering gate level von_n is 0.1 V higher (MN5 0.45 um wide).
 - Checking the bias block's own sources and cascodes showed the cascode of the vbn master (MN3C) 36 mV above Vdsat at fast_hot, where the sink's low Vgs leaves it little room above the replica folding node. The vcn diode is wider again (MN4 1.5 um), which lowers the folding node by about 0.1 V at hot corners and leaves at least 114 mV everywhere. loop_gain now includes the bias block's sources and cascodes in its smallest margin.
 - At the crossing of slow MOS with bcs passives (85 C, 3.0 V) the CMFB tail had 80 mV above Vdsat. The low rppd raises the beta-multiplier current there, so both the tail's Vdsat and the sense devices' Vgs grow, and the shared tail also carried the 0.35 V drop of the degeneration resistors. The tail is now split into a sense unit and three reference units at the sinks' density, with one 187 kOhm resistor between the two source nodes. At balance no current flows in it, so the tails keep 0.48 V at that crossing. The common-mode margin and the lock-up recovery are unchanged (69.0 deg and 14.4 us at tt).
+- At fast_cold the bias's start-up leg stayed on in the running state. MS1 (4/1 um, gate on n1) could sink only about a fifth of the reference, less than the always-on pull-up MS3 sources on 3.6 V at -20 C, so su stayed high and MS2 added 0.66 uA (7.4% of the reference) to vbp, which raised the reference to 8.8 uA. bias_startup could not see it, because its final value is the operating point of the same circuit. MS1 is now 40/1 um and can sink twice the reference, about 11 times what MS3 sources at fast_cold. su now sits at 3 to 6 mV, and the leg carries at most 2.4e-5% of the reference at the five corners, read at the end of the transient after the supply ramp (project row bias_startup_leg). The planted fault bias_startup_sense is still caught: on a patched copy at fast_cold the reference stays off for the whole run.
+
+  The reference current against the beta multiplier's law, n UT ln 8 / R, with n UT read as Id/gm of one of the eight MN2 units and R as the rppd's own voltage over its current. Both come from ``signoff sim signoff/violet_chop.toml bias_startup --samples 0`` at each corner (bias schematic alone, last point of the transient after the 10 us ramp), before and after the change of MS1.
+
+  ==========  ==================  =================  ===========  ==========================
+  Corner      Reference before    Reference after    Law          Leg after (% of reference)
+  ==========  ==================  =================  ===========  ==========================
+  tt          7.49 uA             7.49 uA            7.47 uA      1.6e-7
+  slow_cold   5.83 uA             5.83 uA            5.79 uA      4.9e-10
+  slow_hot    7.61 uA             7.61 uA            8.06 uA      3.8e-6
+  fast_cold   8.83 uA             7.69 uA            7.12 uA      8.1e-9
+  fast_hot    9.89 uA             9.89 uA            9.87 uA      2.4e-5
+  ==========  ==================  =================  ===========  ==========================
+
+  Before the change the leg carried 7.4% of the reference at fast_cold and at most 9e-5% at the other corners. The law is a weak-inversion estimate. MN1, the 1x device, runs in moderate inversion, and its slope differs from the units' most at the cold fast and the hot slow corner, where the law is 7% off the simulated current with the leg off.
 
 Layout
 ------
