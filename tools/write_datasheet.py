@@ -59,6 +59,7 @@ PARAMETERS = [
     Parameter("Start-up time, gain 64", ("startup",), "10 us supply ramp, output to 1% of final"),
     Parameter("Bias start-up time", ("bias_startup",), "reference current to 2% of final",
               at={"ramp=10u": "after a 10 us supply ramp", "ramp=1m": "after a 1 ms supply ramp"}),
+    Parameter("Bias start-up leg in operation", ("bias_startup_leg",), "share of the reference, end of the run after a 10 us supply ramp"),
     Parameter("Phase margin", ("phase_margin",), "gain 8, 10 pF on each output"),
     Parameter("Common-mode phase margin", ("cm_phase_margin",), "gain 8, 10 pF on each output"),
     Parameter("Open-loop gain", ("open_loop_gain",), "differential, 0.01 Hz"),
