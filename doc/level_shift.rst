@@ -62,11 +62,11 @@ The phases keep the sequencer's order on its half-cycle grid (407 ns), in a chop
    * - chop_skew_ns, dump_skew_ns
      - the same for the chopper gates and the dump gates
    * - phase_skew_ns
-     - steer_b's steering time less steer_a's at the same gate, the larger of the NMOS and PMOS sides (row phase_skew_mc)
+     - steer_b's steering time less steer_a's at the same gate, the one of larger size of the NMOS and PMOS sides (row phase_skew_mc)
    * - PHASE_kick_mv, kick_mv
      - the largest move of the phase line against its edge after it has passed vddd/2, at either edge; it includes the buffer's own overshoot
 
-The offset budget allows 2 ns of driver skew, and the rows hold the duty distortion to that at the five corners and over ten mismatch samples at tt. Phase length mismatch, the term of the offset budget, is the difference between two shifters, so phase_skew_ns is held to the same bound over the mismatch run. The systematic duty distortion is the same in both steering phases and cancels in that difference.
+The residual-offset budget (violet-chop architecture, section Budgets) allows 2 ns of driver skew, and the rows hold the duty distortion to that at the five corners and over ten mismatch samples at tt. Phase length mismatch, the term of the offset budget, is the difference between two shifters, so phase_skew_ns is held to the same bound over the mismatch run. The systematic duty distortion is the same in both steering phases and cancels in that difference.
 
 Results
 -------
@@ -298,7 +298,7 @@ The CPU time that closed_loop printed rose from 4.6 to 8.0 min, but the two runs
 
 closed_loop at the ss_cold_3v6 crossing, ``signoff sim benches/crossings.toml closed_loop --corner ss_cold_3v6 --samples 0``:
 
-- With the cell before the mend, the start-up deck stopped on 'timestep too small' at 6.418 us, in the supply ramp, at the internal node of chop_a's kit buffer. The earlier runs of that crossing stopped at the steer_b phase edge at 36.42 us (design notes, Simulation).
+- With the cell before the mend, the start-up deck stopped on 'timestep too small' at 6.418 us, in the supply ramp, at the internal node of chop_a's kit buffer. The earlier runs of that crossing stopped at the steer_b phase edge at 36.42 us (Design notes, section Simulation).
 - With the mended cell the bench ran to its end: gain64 64.0056, gain8 8.0009, gain64_error_pct +0.0088, gain8_error_pct +0.0114, settle_us 29.27, idd_ua 229.99, 6.5 min of CPU.
 
 At the ss_bcs_cold crossing, where the start-up deck once stopped the same way, closed_loop with the mended cell gave gain64 64.0019, gain8 8.0008, gain64_error_pct +0.0029, gain8_error_pct +0.0097, settle_us 32.52 and idd_ua 220.37 (the record Crossings has 64.0019, +0.0030 and +0.0089 for the cell before).
