@@ -38,6 +38,7 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/input_stage.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	$(MAGIC) layout/input_stage.tcl
 	@test -s $@
 

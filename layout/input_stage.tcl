@@ -459,19 +459,39 @@ set left_vdda [expr {-$x_edge + 1.0}]
 set right_vssa [expr {$x_edge - 2.0}]
 set right_vdda [expr {$x_edge - 1.0}]
 
-foreach {net x} {inp -21.0 inn -19.0 fbp 15.0 fbn 17.0} {
-    trunk $net $x 0.0 [expr {$y_chop_p - 8.0}]
+# The chopper's signal trunks run in pairs, each pair in a lane beside its
+# group with a vssa wall on both sides, and every clock track crosses every
+# lane. Magic couples a wire to the nearest wire within 8 um on its side, so a
+# trunk over a group, or the one of a pair nearer to it, took more of a clock
+# than its partner. The fb lanes mirror the bridge lanes, which keeps fa and
+# fb 14 um from sf.
+set lanes {}
+foreach {group offset outer inner} [list -$x_group -8.8 inp inn -$x_group -21.0 ga gb \
+        $x_group 21.0 fa fb $x_group 8.8 fbn fbp] {
+    set centre [expr {$group + $offset}]
+    set step [expr {$offset > 0 ? 0.4 : -0.4}]
+    set trunk_x($outer) [expr {$centre + $step}]
+    set trunk_x($inner) [expr {$centre - $step}]
+    lappend lanes [expr {$centre - 1.2}] [expr {$centre + 1.2}]
+}
+
+foreach net {inp inn fbp fbn} {
+    trunk $net $trunk_x($net) 0.0 [expr {$y_chop_p - 8.0}]
 }
 foreach {net x end} [list ca -1.5 [gate_y SI1N top] cb -0.5 [gate_y SI1N bottom] \
         ca_b 0.5 [gate_y SI1P top] cb_b 1.5 [gate_y SI1P bottom]] {
     trunk $net $x 0.0 $end
 }
-# ga and fa run on past their gate track to the length of gb and fb, so the
-# chopper outputs carry equal wire loads for equal charge injection.
-trunk ga -17.0 [expr {$y_chop_n - 1.8}] [gate_y MPB1 bottom]
-trunk gb -17.8 [expr {$y_chop_n - 3.6}] [gate_y MPB1 bottom]
-trunk fa 19.0 [expr {$y_chop_n - 1.8}] [gate_y MFB1 bottom]
-trunk fb 18.2 [expr {$y_chop_n - 3.6}] [gate_y MFB1 bottom]
+# lane walls
+foreach x $lanes {
+    trunk vssa $x 0.0 [expr {$y_chop_p - [half_height p 20]}]
+}
+# ga and fa run on 20 um past the gate track of gb and fb, so the chopper
+# outputs carry equal wire loads for equal charge injection.
+trunk ga $trunk_x(ga) [expr {$y_chop_n - 1.8}] [expr {[gate_y MPB1 bottom] - 20.0}]
+trunk gb $trunk_x(gb) [expr {$y_chop_n - 3.6}] [gate_y MPB1 bottom]
+trunk fa $trunk_x(fa) [expr {$y_chop_n - 1.8}] [expr {[gate_y MFB1 bottom] - 20.0}]
+trunk fb $trunk_x(fb) [expr {$y_chop_n - 3.6}] [gate_y MFB1 bottom]
 trunk sb -24.5 [expr {$y_tail + 16.0}] [expr {$y_pair - 23.0}]
 trunk sf 24.5 [expr {$y_tail - 4.0}] [expr {$y_pair - 23.0}]
 trunk f1 -3.0 [expr {$y_pair + 15.0}] [expr {$y_steer_n - 3.6}]
@@ -502,18 +522,23 @@ foreach {group first last} {si SI1 SI4 sf SF1 SF4} {
         set nets {fbp fbn fa fb}
     }
     foreach net $nets dy {3.6 1.8 -1.8 -3.6} {
-        track $net [expr {$y_chop_n + $dy}] [span ${first}N ${last}N]
+        track $net [expr {$y_chop_n + $dy}] [span ${first}N ${last}N $trunk_x($net)]
     }
     foreach net $nets dy {6.3 4.3 2.3 0.3} {
-        track $net [expr {$y_chop_p + $dy}] [span ${first}P ${last}P]
-        track $net [expr {$y_chop_p + $dy - 8.0}] [span ${first}P ${last}P]
+        track $net [expr {$y_chop_p + $dy}] [span ${first}P ${last}P $trunk_x($net)]
+        track $net [expr {$y_chop_p + $dy - 8.0}] [span ${first}P ${last}P $trunk_x($net)]
     }
 }
-track ca [gate_y SI1N top] [span SI1N SF2N]
-track cb [gate_y SI1N bottom] [span SI3N SF4N]
+set clock_span [span SI1P SF4P {*}$lanes]
+track ca [gate_y SI1N top] $clock_span
+track cb [gate_y SI1N bottom] $clock_span
+# vssa between each clock and the signal tracks of the n row, as vdda is in the p row
+foreach dy {4.41 -4.41} {
+    track vssa [expr {$y_chop_n + $dy}] $clock_span
+}
 track vssa $y_chop_n [span SI1N SF4N {*}$vssa_edges]
-track ca_b [gate_y SI1P top] [span SI1P SF2P]
-track cb_b [gate_y SI1P bottom] [span SI3P SF4P]
+track ca_b [gate_y SI1P top] $clock_span
+track cb_b [gate_y SI1P bottom] $clock_span
 foreach dy {8.8 -8.8} {
     track vdda [expr {$y_chop_p + $dy}] [span SI1P SF4P {*}$vdda_edges]
 }
@@ -529,10 +554,10 @@ foreach dy {4.0 -16.0} {
     track sf [expr {$y_tail + $dy}] [span DT1 DT2]
 }
 
-track ga [gate_y MPA1 top] [span MPA1 MPA2]
-track gb [gate_y MPB1 bottom] [span MPB1 MPB2]
-track fa [gate_y MFA1 top] [span MFA1 MFA2]
-track fb [gate_y MFB1 bottom] [span MFB1 MFB2]
+track ga [gate_y MPA1 top] [span MPA1 MPA2 $trunk_x(ga)]
+track gb [gate_y MPB1 bottom] [span MPB1 MPB2 $trunk_x(gb)]
+track fa [gate_y MFA1 top] [span MFA1 MFA2 $trunk_x(fa)]
+track fb [gate_y MFB1 bottom] [span MFB1 MFB2 $trunk_x(fb)]
 foreach dy {23.0 -23.0} {
     track sb [expr {$y_pair + $dy}] [span DB1 DB2]
     track sf [expr {$y_pair + $dy}] [span DF1 DF2]
@@ -603,7 +628,10 @@ check_shorts
 puts "vias dropped: [drop_vias]"
 
 # LABELS
-foreach {net x} {inp -21.0 inn -19.0 fbp 15.0 fbn 17.0 ca -1.5 cb -0.5 ca_b 0.5 cb_b 1.5} {
+foreach net {inp inn fbp fbn} {
+    pin $net m4 $trunk_x($net) 0.0
+}
+foreach {net x} {ca -1.5 cb -0.5 ca_b 0.5 cb_b 1.5} {
     pin $net m4 $x 0.0
 }
 foreach {net x} [list vbn 7.0 o1 -1.0 o2 1.0 vcn 0.0 sa_n -2.0 sb_n 2.0 dx_n -4.0 vtop 4.0 \
