@@ -27,6 +27,9 @@ Simulation
 - At both crossings (bcs passives at 3.0 V, and wcs passives at 3.6 V) the start-up run still stops on 'timestep too small' in a phase buffer of the start-up amplifier, 6.0 to 6.5 us into the supply ramp, where the logic supply passes 0.65 V. In a 16 us trial at the first crossing, reltol=1e-4 carried the run past that point, at a CPU cost that CI can't carry at every corner. At that moment the bias is starting up, the level shifters' latches resolve, and they pull through their input gates on the buffers' outputs, which the buffers hold only weakly at 0.65 V in the slow cold corner and which had no wire capacitance in the deck. The phase lines now carry their wire loads, 10 fF each for about 100 um of route from the logic to the level shifters, in all decks that use the phase buffers. The whole closed_loop deck then ran to its end at both crossings: gain 64.002 and 64.006, settling 29.3 and 32.5 us (trial runs of the crossing decks, outside signoff; the record Crossings has the figures of make crossings).
 - In make crossings the closed_loop runs at four crossings passed signoff's 30-minute limit while other runs shared the machine (24 min at fast_cold in CI with every core busy). The bench may now run 60 min, and make crossings runs closed_loop beside the short benches with its own log. In the rerun three of them passed, but ss_cold_3v6 stopped on a time reversal of Icarus in d_cosim at 36.4 us, the hazard of a rejected step across a sequencer event that the 50 ns step limit only makes rare. It is not mended, and the crossing stays in signoff/pending.
 - Two more attempts at the ss_cold_3v6 crossing, each a closed_loop run through ``signoff sim benches/crossings.toml`` on a trial copy, after the 50 ns step limit above. First, d_cosim's output delay at 60 ns, longer than the largest step, so that d_cosim never cuts a step back to hand over an output: the run stopped at 6.41 us on 'timestep too small' in the start-up amplifier's chop_a buffer, the weak point of the ramping logic supply described above, which the later phase edge now met. Second, breakpoints on every clock edge and 1 ns before it, from a triangle source: the reversal came at the same instant as before, 36.4176 to 36.4118 us, and the run then stopped on 'timestep too small' at steer_b_raw at 36.4187 us, just after the phase edge that follows that clock edge by d_cosim's 1 ns delay. The saved timepoints jump from 5.9 ns before the clock edge to 1 ns after it, with none on the two breakpoints between, which suggests that the step that failed is the one across the phase edge and that the reversal is a trace of that failure rather than its cause. A run with the same source but its breakpoints moved past the end stopped at the same point, although the record's run, without that source, went on past 36.4 us. Neither change is kept. The crossing stays open: the phase-line drive at slow MOS, -20 C and 3.6 V does not converge at that edge with these models and options.
+- The cause was the level shifter (see Circuit). With the old cell, closed_loop at ss_cold_3v6 stopped on 'timestep too small' at 6.418 us on chop_a's buffer, and with the mended cell the same run went to its end in one attempt (record Level shifter). Its figures are in that record.
+- The level_shift bench's first run started with the input pairs' gates at 0.16 V, because both chopper phases were off at its operating point. The bench now starts at the step of its shortened period where chop_b is on.
+- The crossings record counted a bench whose summary signoff shortens ("and 10 more") as a failed run. The level_shift bench prints exactly 30 figures, and the per-gate skews are left out of its output.
 - The noise bench's new spectrum sweep stopped on 'no such vector inoise_spectrum'. A .noise sweep leaves its integrated noise as the current plot and its densities in the plot before it, while a single-point analysis makes only the density plot. The deck selects the density plot (noise2) before it writes the spectrum.
 - The datasheet's run of the offset bench at gain 8 failed its operating point at slow_cold, through gmin and source stepping and the transient operating point, with KLU reporting a singular matrix at the first unit of the gain-8 trim interpolator. The gain-64 runs of the same deck converge at every corner and mismatch sample. The datasheet of that run prints no gain-8 offset at slow_cold; the next items mend it.
 - In CI the planted trim-bit fault moved model_gain_g64 by -0.20% at four corners, but at slow_cold the faulted circuit's held gain-8 operating point in the model bench failed through gmin and source stepping and the transient operating point. signoff then sees an error, not a miss, and does not count the fault as caught. Operating points at slow_cold fail in several decks (this one, the gain-8 offset run, the trim hold runs), and the cause is not found yet, so the fault stands in signoff/pending.
@@ -67,6 +70,10 @@ Circuit
 
   Before the change the leg carried 7.4% of the reference at fast_cold and at most 9e-5% at the other corners. The law is a weak-inversion estimate. MN1, the 1x device, runs in moderate inversion, and its slope differs from the units' most at the cold fast and the hot slow corner, where the law is 7% off the simulated current with the leg off.
 
+- The level shifters' duty distortion missed the 2 ns of driver skew that the offset budget allows at slow_cold, slow_hot and three crossings (-2.0 to -2.7 ns at the steering gates). Each output rose on the fast fall of one latch node and fell on the slow rise of the other, whose only pull-ups were the weak 0.5/1.5 um loads, and the thick-oxide input inverter took 0.6 ns to pass vddd/2 at slow MOS, -20 C and 3.6 V, on the falling phase only. Each shifter's pull-down also kicked back into the phase line. The input is now two thin-oxide inverters on vddd, and the first one's gate is the only load on the phase line. Each latch node has a keeper and a pull-up in series with a diode-connected PMOS that cuts itself off near vdda, so a pull-down fights only the keeper. The duty distortion is now -0.10 to +0.25 ns at the five corners and -0.32 to +0.60 ns at the crossings (record Level shifter).
+- A first mend with these inputs and pull-ups but one output per latch node still left +0.6 to +0.87 ns. The swing drivers' on-devices are the weak side (a PMOS from von_n for the NMOS gates, and an NMOS with body effect down to von_p for the PMOS gates). Both outputs now follow latch_b, so each output turns its switches on about one latch rise ahead of turning them off.
+- The residual offset was positive in all 25 runs of a CI run (+0.85 to +3.22 uV) and did not follow the first-stage offset. Its cause is the feedback divider. Only the fbp tap is trimmed, through the interpolator and the selector tree, while fbn is a fixed tap with dummy switches. On scratch copies of the offset deck at tt with the schematic, nominal and at reltol 1e-4 (with the level shifter of that time), mirroring the input stage or the second stage left +2.17 uV unchanged and mirroring the divider gave -2.17 uV. Three runs split it. Ideal buffers on the taps gave +1.68 uV, the divider fed the outputs' difference on a fixed common mode gave +0.90 uV, and both together gave +0.42 uV, the divider's own DC offset from its off switches. So the outputs' common-mode motion at each chop edge, which reaches the two taps with different dynamics, gave about +1.27 uV, the fb chopper's charge drawn through the unequal tap impedances +0.50 uV, and leakage +0.42 uV. The error has the same sign at both edges of a period, so it averages to an offset whose sign is set by which tap is trimmed. The extraction's wiring lowered it by about 0.66 uV. With the mended level shifter, whose steering edges no longer lag by 1 to 3 ns, the offset bench at tt reads -0.12 uV (extracted core, bench settings), so the common-mode term has shrunk. The divider's terms were not split again on the new shifter, and the divider is unchanged. At the bench's reltol of 1e-3 relabelling the same circuit moved the figure by up to 0.46 uV, so the paired comparisons above ran at 1e-4.
+
 Layout
 ------
 
@@ -78,6 +85,20 @@ The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device g
 - LVS refused the schematic at first, because its estimated wire loads (CW1 to CW14) are ideal elements. They are removed, and the extraction now carries the wiring.
 - On the extracted netlist the headroom row was voided. loop_gain read Vds and Vdsat through device paths, and the extraction renumbers the devices (X0, X1, ...). loop_gain now measures copies of the input stage's sources and cascodes whose terminals follow the real nodes through unit-gain controlled sources. On the schematic the copies give the same 153.71 mV at tt as the devices themselves.
 - The first layout loaded the chopper outputs unequally. gb and fb run on to the pairs' bottom gate track, 50 um past the top track that ga and fa end on, and carried 92.4 fF against 89.9 fF. ga and fa now run to the same length, and the four nets carry 96.6 to 97.3 fF.
+- In the first drawn core the ca track ran from SI1N to SF2N and cb from SI3N to SF4N, so each clock crossed a different set of signal trunks and coupled up to twice as much to one net of a pair as to the other (ca to inp 0.68 fF, to inn 0.35 fF). Every clock track now spans both chopper groups. A vssa track lies between each n-row clock and the signal tracks, as vdda does in the p row. The signal trunks run in pairs in lanes beside the groups with a vssa wall on each side, because Magic couples a wire to its nearest neighbour within 8 um, so a trunk over a group, or the one of a pair nearer to it, took more of a clock than its partner. Three intermediate layouts failed on the way: full-span tracks alone (ca to inp 0.67 fF against inn 0.34, from the n-row ca track beside the inp and fbp tracks), trunks beside the groups without walls (cb_b to fbp 0.76 fF against fbn 0.54), and clock tracks longer than the n-row shields (cb to fb 0.42 fF against fa 0.32). The coupling of each clock to the two nets of every pair now differs by at most 0.004 fF (``tools/clock_coupling.py`` on the output of ``signoff extract``), and ga and fa run 20 um further so that the four chopper outputs carry 103.6 to 103.7 fF.
+- Lanes 2 um from sf, or at the pairs' well edge, loaded the nets of a pair unequally (fb to sf 40.0 fF against fa 38.4). The lanes are mirrored 21 um from the group centres, within 0.07 fF.
+- A Tcl error in the layout script (``copysign`` does not exist in Tcl 8.6) left the old GDS in place, and make still passed. The layout target now deletes the GDS first.
+- The kit's mismatch can't pair a schematic with its extraction. Its subcircuits draw delvto, factuo, w and l with ``agauss`` once per instance, in the order ngspice expands the deck, and the extraction splits each four-finger pair device into four, adds 12 dummies and renumbers everything, so each device takes another one's draw (sample 2 gave 2.05 mVpp of ripple on the schematic and 155.9 mVpp on the extraction). The kit's only per-instance switch, ``mm_ok``, can turn a draw off but not carry one. ``tools/named_mismatch.py`` therefore gives the hv MOS of input_stage, bias, second_stage and feedback_divider draws seeded by the seed, the cell and the schematic device name, through nominal subcircuits that take delvto and factuo as parameters. Each finger carries its parent's draw and dummies stay nominal. With every draw at zero it reproduces the nominal offset to 1e-8 uV, and named seed 1 gave 24.17 mVpp of ripple on the schematic and 24.99 on both extractions. On scratch copies of the offset deck at tt and reltol 1e-4 (level shifter of that time) the offset read:
+
+  ===========================  =========  ==============
+  Netlist                      Nominal    Named seed 1
+  ===========================  =========  ==============
+  schematic                    +2.171 uV  +1.771 uV
+  extracted, tracks before     +1.508 uV  +1.110 uV
+  extracted, tracks after      +1.501 uV  +1.091 uV
+  ===========================  =========  ==============
+
+  The tracks moved the offset by -0.007 uV nominal and -0.019 uV for the named seed. The layout's own asymmetry, half the difference between the extraction as drawn and with its input stage mirrored, was -0.05 uV before and after.
 
 Trim
 ----

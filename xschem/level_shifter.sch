@@ -132,10 +132,10 @@ C {lab_pin.sym} 200 530 0 1 {name=l78 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 300 470 0 1 {name=l79 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 300 530 0 1 {name=l80 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 470 0 1 {name=l81 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 400 530 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 470 0 1 {name=l83 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 500 530 0 1 {name=l84 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
@@ -148,3 +148,5 @@ C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C9 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 800 470 0 1 {name=l89 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 800 530 0 1 {name=l90 sig_type=std_logic lab=vssa}
 T {wire load estimates} -60 570 0 0 0.3 0.3 {}
+T {x1, x2 at 5 fF: they float once the diode cuts off,
+and at 1 fF the offset run at fast_cold stalled there} 380 600 0 0 0.25 0.25 {}
