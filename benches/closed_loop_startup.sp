@@ -45,12 +45,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * ngspice cuts trtol to 1 for XSPICE devices; its analog default of 7 saves
-* a third of the timepoints. The largest step stays at 50 ns: with 200 ns the
-* kit buffers, on a logic supply of 0.65 V during the ramp, stopped the run at
-* slow_cold ('timestep too small').
+* a third of the timepoints. The largest step is 25 ns: the kit buffers, on a
+* logic supply near 0.65 V during the ramp, stopped the run on 'timestep too
+* small' with 200 ns at slow_cold and with 50 ns at slow MOS, -20 C and 3.6 V.
 set xtrtol=7
 save outp outn
-tran 50n $&tstop
+tran 25n $&tstop
 let out = v(outp) - v(outn)
 wrdata closed_loop.txt out
 let end_time = tend

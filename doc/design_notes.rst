@@ -28,6 +28,8 @@ Simulation
 - In make crossings the closed_loop runs at four crossings passed signoff's 30-minute limit while other runs shared the machine (24 min at fast_cold in CI with every core busy). The bench may now run 60 min, and make crossings runs closed_loop beside the short benches with its own log. In the rerun three of them passed, but ss_cold_3v6 stopped on a time reversal of Icarus in d_cosim at 36.4 us, the hazard of a rejected step across a sequencer event that the 50 ns step limit only makes rare. It is not mended, and the crossing stays in signoff/pending.
 - Two more attempts at the ss_cold_3v6 crossing, each a closed_loop run through ``signoff sim benches/crossings.toml`` on a trial copy, after the 50 ns step limit above. First, d_cosim's output delay at 60 ns, longer than the largest step, so that d_cosim never cuts a step back to hand over an output: the run stopped at 6.41 us on 'timestep too small' in the start-up amplifier's chop_a buffer, the weak point of the ramping logic supply described above, which the later phase edge now met. Second, breakpoints on every clock edge and 1 ns before it, from a triangle source: the reversal came at the same instant as before, 36.4176 to 36.4118 us, and the run then stopped on 'timestep too small' at steer_b_raw at 36.4187 us, just after the phase edge that follows that clock edge by d_cosim's 1 ns delay. The saved timepoints jump from 5.9 ns before the clock edge to 1 ns after it, with none on the two breakpoints between, which suggests that the step that failed is the one across the phase edge and that the reversal is a trace of that failure rather than its cause. A run with the same source but its breakpoints moved past the end stopped at the same point, although the record's run, without that source, went on past 36.4 us. Neither change is kept. The crossing stays open: the phase-line drive at slow MOS, -20 C and 3.6 V does not converge at that edge with these models and options.
 - The cause was the level shifter (see Circuit). With the old cell, closed_loop at ss_cold_3v6 stopped on 'timestep too small' at 6.418 us on chop_a's buffer, and with the mended cell the same run went to its end in one attempt (record Level shifter). Its figures are in that record.
+- On the merged circuit (the mended shifter with 5 fF on x1 and x2, the bias start-up leg mended, the symmetric clock tracks) the start-up deck at ss_cold_3v6 stopped again on 'timestep too small' at 4.86 us, at chop_a's kit buffer on the ramping logic supply. With a largest step of 25 ns, or with trtol 1, it ran to its end. The deck's largest step is now 25 ns, and closed_loop at slow_cold gave the same gains and start-up time with it.
+- The offset run at fast_cold with the mended shifter stopped on 'timestep too small' at a phase line (14.4 us, node inp in one run and chop_a or chop_b in runs with other variants). The old shifter ran there, and neither the old layout nor the old bias mended it, nor a longer thin-oxide inverter, nor a 100 ns largest step, nor the deck without KLU. The nodes x1 and x2 between each latch pull-up and its diode float once the diode cuts off, with 1 fF on them. With 5 fF there the run went through (-0.03 uV), and the duty distortion moved by under 0.04 ns.
 - The level_shift bench's first run started with the input pairs' gates at 0.16 V, because both chopper phases were off at its operating point. The bench now starts at the step of its shortened period where chop_b is on.
 - The crossings record counted a bench whose summary signoff shortens ("and 10 more") as a failed run. The level_shift bench prints exactly 30 figures, and the per-gate skews are left out of its output.
 - The noise bench's new spectrum sweep stopped on 'no such vector inoise_spectrum'. A .noise sweep leaves its integrated noise as the current plot and its densities in the plot before it, while a single-point analysis makes only the density plot. The deck selects the density plot (noise2) before it writes the spectrum.

@@ -300,11 +300,12 @@ closed_loop at the ss_cold_3v6 crossing, ``signoff sim benches/crossings.toml cl
 
 - With the cell before the mend, the start-up deck stopped on 'timestep too small' at 6.418 us, in the supply ramp, at the internal node of chop_a's kit buffer. The earlier runs of that crossing stopped at the steer_b phase edge at 36.42 us (Design notes, section Simulation).
 - With the mended cell the bench ran to its end: gain64 64.0056, gain8 8.0009, gain64_error_pct +0.0088, gain8_error_pct +0.0114, settle_us 29.27, idd_ua 229.99, 6.5 min of CPU.
+- With the mended cell, the bias start-up leg mended, the nodes x1 and x2 at 5 fF and the symmetric clock tracks, the start-up deck stopped again on 'timestep too small' at 4.86 us in the ramp, at the same node. It ran to its end with a largest step of 25 ns, and also with ngspice's trtol of 1 for the XSPICE devices. The start-up deck keeps the 25 ns step: gain64 64.002, gain8 8.0006, gain64_error_pct +0.0036, gain8_error_pct +0.0068, settle_us 32.52, idd_ua 175.31, 7.4 min of CPU. The supply current is 55 uA lower than in the run before, because the bias start-up leg no longer adds to the reference there.
 
 At the ss_bcs_cold crossing, where the start-up deck once stopped the same way, closed_loop with the mended cell gave gain64 64.0019, gain8 8.0008, gain64_error_pct +0.0029, gain8_error_pct +0.0097, settle_us 32.52 and idd_ua 220.37 (the record Crossings has 64.0019, +0.0030 and +0.0089 for the cell before).
 
 Not run
 -------
 
-- closed_loop with the mended cell at slow_cold, slow_hot, fast_cold, fast_hot and the crossings other than ss_cold_3v6 and ss_bcs_cold; offset only at tt; noise, loop_gain, lockup, trim and the model bench not at all. The trim codes were not searched again.
+- Before the merge with the other repairs, closed_loop with the mended cell at slow_cold, slow_hot, fast_cold, fast_hot and the crossings other than ss_cold_3v6 and ss_bcs_cold; offset only at tt; noise, loop_gain, lockup, trim and the model bench not at all. The trim codes were not searched again.
 - The swing driver is unchanged, and no layout of the switch drivers exists, so the 10 fF routes and the cell's own wire loads are estimates.
