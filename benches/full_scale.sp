@@ -1,0 +1,61 @@
+violet-chop full scale: held-phase DC sweep of the output to full scale, one range and one phase
+* The full_scale command puts the kit, the cells, the SPICE levels above them,
+* the fixture, full_scale_range, full_scale_phase and nodesets below the title line.
+*
+* The chop-period average of the chopped output is taken here as the mean of
+* the two held phases. The input and output choppers reverse together, so the
+* gain keeps its sign from phase to phase, while the first-stage offset, and
+* with it the even-order bend of the pairs around their own offset, changes
+* sign. Each phase alone therefore bends one way, and only the mean of the two
+* stands for the amplifier as it runs.
+
+* FULL SCALE
+* Differential output each way, in volts. The sweep runs 3% beyond it at the
+* nominal gain, so that a low gain still reaches it.
+.param full_scale = 1.0
+.param full_scale_points = 20
+.param full_scale_gain = {8 + 56 * full_scale_range}
+.param full_scale_input = {1.03 * full_scale / full_scale_gain}
+.param full_scale_step = {full_scale_input / full_scale_points}
+.csparam full_scale = {full_scale}
+.csparam full_scale_input = {full_scale_input}
+.csparam full_scale_step = {full_scale_step}
+.csparam full_scale_gain = {full_scale_gain}
+
+* HELD PHASE
+* Phase A has chop_a and steer_a high, phase B chop_b and steer_b. dump stays low.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vchop_a chop_a 0 {vddd * (1 - full_scale_phase)}
+vsteer_a steer_a 0 {vddd * (1 - full_scale_phase)}
+vchop_b chop_b 0 {vddd * full_scale_phase}
+vsteer_b steer_b 0 {vddd * full_scale_phase}
+vdump dump 0 0
+
+* BRIDGE SIGNAL
+* v(sig) is vrise - vfall. Each half of the sweep runs one source up from
+* zero, so both halves start at the settled point and have a rising scale.
+vrise sig fall 0
+vfall 0 fall 0
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {full_scale_range}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Each point starts from its neighbour, so at reltol 1e-3 Newton stopped early
+* by the same sign every time: at tt the outputs drifted 5.5 uV from those at
+* 1e-6 by 1 V out. The tighter tolerance costs a few seconds.
+option reltol=1e-6 vntol=1e-9
+save outp outn sig
+dc vrise 0 $&full_scale_input $&full_scale_step
+let vin = v(sig)
+let out = v(outp) - v(outn)
+wrdata rise.txt vin out
+dc vfall 0 $&full_scale_input $&full_scale_step
+let vin = v(sig)
+let out = v(outp) - v(outn)
+wrdata fall.txt vin out
+print full_scale full_scale_input full_scale_step full_scale_gain > settings.txt
+.endc
+.end
