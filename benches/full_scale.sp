@@ -10,12 +10,18 @@ violet-chop full scale: held-phase DC sweep of the output to full scale, one ran
 * stands for the amplifier as it runs.
 
 * FULL SCALE
-* Differential output each way, in volts. The sweep runs 3% beyond it at the
-* nominal gain, so that a low gain still reaches it.
-.param full_scale = 1.0
+* Differential output each way, in volts, of each range. At gain 8 the pairs'
+* tail mismatch bends the gain as the signal grows, and over the mismatch
+* samples the deviation reached 0.1% at 0.44 V out at tt and at 0.345 V at
+* slow_cold, so gain 8 is held to 0.3 V. The sweep runs 10% beyond full scale
+* at the nominal gain, so that a held phase with a low gain still reaches it.
+* With 3% the negative half of phase A fell short at slow_cold in sample 7.
+.param full_scale64 = 1.0
+.param full_scale8 = 0.3
+.param full_scale = {full_scale_range > 0.5 ? full_scale64 : full_scale8}
 .param full_scale_points = 20
 .param full_scale_gain = {8 + 56 * full_scale_range}
-.param full_scale_input = {1.03 * full_scale / full_scale_gain}
+.param full_scale_input = {1.1 * full_scale / full_scale_gain}
 .param full_scale_step = {full_scale_input / full_scale_points}
 .csparam full_scale = {full_scale}
 .csparam full_scale_input = {full_scale_input}

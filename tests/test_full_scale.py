@@ -131,6 +131,13 @@ class Figures(unittest.TestCase):
         self.assertEqual(found["g8_dev_pct"], swapped["g8_dev_pct"])
         self.assertEqual(found["g8_dev_a_pct"], swapped["g8_dev_b_pct"])
 
+    def test_dead_phase_fails_by_name(self):
+        with tempfile.TemporaryDirectory() as top:
+            a = write_phase(os.path.join(top, "a"), phase_curve())
+            b = write_phase(os.path.join(top, "b"), lambda v: 3.28 + 1e-4 * v)
+            with self.assertRaisesRegex(measure.MeasureError, "phase B"):
+                full_scale.figures("g64", a, b)
+
     def test_other_settings_fail(self):
         with tempfile.TemporaryDirectory() as top:
             a = write_phase(os.path.join(top, "a"), phase_curve())

@@ -134,12 +134,17 @@ def figures(name, phase_a, phase_b):
     if measure.settings(os.path.join(phase_b, "settings.txt")) != given:
         raise measure.MeasureError(f"{name}: the two phases were swept with other settings")
     full_scale = given["full_scale"]
-    a, b = curve(phase_a), curve(phase_b)
-    both = mean(a, b)
+    curves, found = {}, {}
+    for phase, folder in (("a", phase_a), ("b", phase_b)):
+        try:
+            curves[phase] = curve(folder)
+            found[f"{name}_dev_{phase}_pct"] = largest_deviation(*curves[phase], full_scale)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}, phase {phase.upper()} held: {error}") from None
+    both = mean(curves["a"], curves["b"])
     return {
         f"{name}_dev_pct": largest_deviation(*both, full_scale),
-        f"{name}_dev_a_pct": largest_deviation(*a, full_scale),
-        f"{name}_dev_b_pct": largest_deviation(*b, full_scale),
+        **found,
         f"{name}_gain": small_signal(*both)[1],
         f"{name}_linear_v": linear_swing(*both, full_scale),
         f"{name}_full_scale_v": full_scale,
