@@ -6,8 +6,9 @@ import measure
 
 LINEAR_PCT = 0.1  # deviation that bounds the linear swing
 
-# A neighbour that lost convergence is solved again from scratch, and these notes
-# show it. The sweep must follow one branch, so they void it.
+# A point that Newton can't reach from its neighbour, or the first from the
+# settled point, is solved again from scratch, and these notes show it. That
+# can land on another branch (the lock-up state is one), so they void the sweep.
 RESTARTS = ("gmin stepping", "source stepping", "Transient op")
 
 
