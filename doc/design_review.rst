@@ -102,3 +102,13 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - moderate
      - Every clock track spans both chopper groups, with grounded shields and walled signal lanes. Each clock's coupling to the two nets of every pair now differs by at most 0.004 fF. The positive residual came from the feedback divider's unequal taps, not from the tracks (design notes, Circuit).
      - Now: LVS, DRC and extraction of the core, and a paired comparison of the schematic and the extraction at tt with mismatch drawn by device name (design notes, Layout).
+   * - 19
+     - At gain 8 a full 1.0 V differential out puts about 125 mV across each weak-inversion pair, and the tail-ratio error grows with the signal: a chopped run at 120 mV in over four mismatch samples moved the gain by up to 0.44% from its small-signal value, which the trim can't remove.
+     - serious
+     - Measured held in both phases: at 1.0 V the mean of the phases strays by up to 0.78% over the 20 samples at tt, while gain 64 stays within 0.008%. Pairs in strong inversion held 0.015% but raised the noise to 36.3 nV/rtHz at slow_hot (design notes, Circuit), so the pin table states the range within which the gain holds 0.1%: 1.0 V differential each way at gain 64 and 0.3 V at gain 8.
+     - Now: the project rows full_scale_g64 and full_scale_g8 at every corner, and full_scale_g64_mc and full_scale_g8_mc over 20 mismatch samples at tt, on the bench full_scale.
+   * - 20
+     - The drawn core's own row was on loop_gain, which holds five undrawn cells, so signoff could judge it only on the schematic, and fast_hot had no vddd in that configuration.
+     - serious
+     - The row is core_offset on a bench of input_stage alone: chopped on the sequencer's half-cycle grid with 3 ns edges, the swing drivers' rails from devices of the bias cell's own sizes, the outputs held at the second stage's gate level, the common mode servoed, the inputs and fb taps at vdda/2 behind the bridge's and the divider's resistance. The extraction reads -0.04 to -0.09 uV at the five corners, and -0.98 to +0.16 uV over four mismatch samples at tt.
+     - Now: core_offset at every corner in violet_chop_core, on the extraction.
