@@ -94,11 +94,7 @@ def instance_counts(lines):
 
 def kit_sigmas(path):
     """{model: {delvto, factuo, dw, dl}} from the kit's mismatch parameters."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MismatchError(f"can't read {path}: {error.strerror}") from None
+    text = read(path)
     sigmas = {}
     for model, prefix in (("sg13_hv_nmos", "sg13g2_hv_nmos"), ("sg13_hv_pmos", "sg13g2_hv_pmos")):
         sigmas[model] = {}
@@ -112,11 +108,7 @@ def kit_sigmas(path):
 
 def named_models(path):
     """The kit's nominal hv MOS subcircuits, renamed NAME_named, with delvto and factuo as parameters dvt and fuo."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MismatchError(f"can't read {path}: {error.strerror}") from None
+    text = read(path)
     folder = os.path.dirname(os.path.abspath(path))
     blocks = []
     for model in MODELS:
