@@ -40,7 +40,7 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | vdda, vssa | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V | logic supply, low side of the level shifters |
 | inp, inn | input | vdda/2, a few mV differential | bridge |
-| outp, outn | output | vdda/2 common mode | at least 1.0 V differential each way at 3.0 V, 10 pF each |
+| outp, outn | output | vdda/2 common mode | at least 1.0 V differential each way at 3.0 V, 10 pF each; the gain holds within 0.1% of its small-signal value to 1.0 V at gain 64 and to 0.3 V at gain 8 |
 | chop_a, chop_b | input | vddd | input chopper phases |
 | steer_a, steer_b | input | vddd | steering phases (n1/p1 and n2/p2) |
 | dump | input | vddd | crossover: cascode current to the supplies |
@@ -126,7 +126,7 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, so it i
 
 ## The drawn core
 
-The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (96.6 to 97.3 fF on the four chopper outputs). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.74 pF of wiring capacitance.
+The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (103.6 to 103.7 fF on the four chopper outputs). Every chopper clock track (ca, ca_b, cb, cb_b) runs across both chopper groups between grounded shields, and the signal nets run in pairs in walled lanes beside the groups, so that each clock couples to both nets of every pair within 0.004 fF in the extraction (tools/clock_coupling.py). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.81 pF of wiring capacitance.
 
 ![The drawn input stage](doc/input_stage_layout.png)
 
