@@ -153,8 +153,8 @@ def compare(bench):
     held = {"64": open64, "8": open8}
     vos, static_offset = model.chop_offsets(phase_a, phase_b, gain_a)
 
-    parameters = {"a0": open64["a0"], "fp": open64["fp_hz"], "r64": open64["ratio"], "r8": open8["ratio"],
-                  "vos": vos, "en_white": en_white, "f_corner": f_corner, "flicker_slope": slope}
+    parameters = {"a0": open64["a0"], "fp": open64["fp_hz"], "speed64": model.speed(open64), "r64": open64["ratio"],
+                  "r8": open8["ratio"], "vos": vos, "en_white": en_white, "f_corner": f_corner, "flicker_slope": slope}
     figures = {}
     for name, (table, given) in transistors.items():
         time, wave, steering = table["time"], table["out"], table["steering"]
@@ -203,6 +203,7 @@ def compare(bench):
         results[f"a0_{name}_db"] = measure.decibels(held[name]["a0"])
         results[f"fp_{name}_hz"] = held[name]["fp_hz"]
         results[f"gbw_{name}_mhz"] = held[name]["gbw_hz"] / 1e6
+        results[f"bandwidth{name}_khz"] = held[name]["bandwidth_hz"] / 1e3
         # the divider ratio in place, against the divider run at the same code
         results[f"beta{name}_insitu_pct"] = model.diff_pct(held[name]["beta_insitu"], betas[name][codes[name]])
         results[f"gain{name}_held"] = held[name]["gain_held"]

@@ -125,7 +125,7 @@ Model
 - The chopped model deck stopped on "RHS invalid": a ``.param`` (vddd) was used in a ``let`` of the control section. It now comes through a ``.csparam``.
 - The square-wave part of the transistors' ripple read 0.29 mV at tt from intervals cut at the window's edge, whose tails had not settled. It is taken over whole steering intervals in the 1.5 periods before the step.
 - The held model gains came out with noise in them, because the model's noise is on by default. Its held runs pass ``+noise=0``.
-- In the CI run of the level shifter, bias, track and full-scale repairs, model_settle_g64 missed at fast_hot: the model settled 2.11 us after the transistors, against the row's 2 us. The model had lagged at every corner before (+0.72 to +1.48 us). It is one pole, and its loop crosses where the held-phase loop gain does (109 kHz at gain 64 at fast_hot, a 1.46 us time constant). A transient step of the transistors held in phase A (the model bench's held deck with a 2 mV step, at fast_hot) settles with 1.35 us, and the chopped run with 1.34 us, so chopping is not the cause. The transistors' second pole pulls the dominant closed-loop pole about 8% above the crossing. The held loop gain's own roll-off puts that second pole near 1.4 MHz, and a loop of two poles with it has its dominant closed-loop pole at 1.10 times the crossing, a 1.33 us time constant. The model's step run with its pole 8% higher gave 9.28 us against the transistors' 9.15 us. The mended level shifter's smaller kicks had moved the transistors' last excursion out of the band ahead of a dump interval, 0.63 us earlier than before, which took the lag past the bound. The model has no second pole yet, and the row stands in signoff/pending.
+- In the CI run of the level shifter, bias, track and full-scale repairs, model_settle_g64 missed at fast_hot: the model settled 2.11 us after the transistors, against the row's 2 us. The model had lagged at every corner before (+0.72 to +1.48 us). It was one pole whose loop crossed where the held-phase loop gain does (109 kHz at gain 64 at fast_hot, a 1.46 us time constant). A transient step of the transistors held in phase A (the model bench's held deck with a 2 mV step, at fast_hot) settled with 1.35 us, and the chopped run with 1.34 us, so chopping was not the cause. The held closed-loop AC of the same run shows it: its bandwidth is 4 to 6% above the single pole's at gain 64, because the amplifier's higher poles raise it. The mended level shifter's smaller kicks had moved the transistors' last excursion out of the band ahead of a dump interval, 0.63 us earlier than before, which took the lag past the bound. The model now scales its pole and gain-bandwidth at gain 64 by SPEED64, the held closed-loop bandwidth over its own, which the model bench reads from the closed-loop AC that it already runs. Replayed on that CI run's fits, the lag fell to 0.13 to 0.20 us at four corners and to 1.59 us at fast_hot, where the transistors' last excursion still ends just ahead of a dump interval. At gain 8 the closed loop is second order and its bandwidth says little about settling, so the model keeps the crossing there.
 
 Sequencer testbench
 -------------------

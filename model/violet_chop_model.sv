@@ -6,7 +6,7 @@
 // the output back to the second input pair:
 //
 //     x      = s * ( m * (vin + vres - r * beta * vout) + vos + n )
-//     dvout  = (wu * x - wp * vout) dt,        wu = A0 * wp,  wp = 2 pi FP
+//     dvout  = (wu * x - wp * vout) dt,        wu = A0 * wp,  wp = 2 pi FP * k
 //
 //     m      input and feedback chopper: +1 in chop_a, -1 in chop_b; while
 //            neither conducts the pair gates hold their last state
@@ -17,6 +17,14 @@
 //     vres   offset that chopping leaves, referred to the bridge input
 //     vos    first-stage offset, referred to the bridge input
 //     n      first-stage input noise: white plus flicker
+//     k      SPEED64 at gain 64, 1 at gain 8
+//
+// One pole whose loop crosses where the held loop gain does settles slower
+// than the amplifier at gain 64, whose higher poles raise its closed-loop
+// bandwidth by about 5%. k scales the pole and the gain-bandwidth together, so
+// the model's closed-loop bandwidth at gain 64 is the held amplifier's and its
+// DC gain is unchanged. At gain 8 the closed loop is second order, and the
+// model keeps the crossing there.
 //
 // Held in phase A (s = m = 1) the closed-loop gain is
 // 1 / (r * beta) / (1 + 1 / (A0 * r * beta)). Chopped, vos and the flicker
@@ -55,21 +63,22 @@
 module violet_chop_model #(
     // OPEN LOOP: from the bridge input to the output, held in phase A
     parameter real    A0        = 2622057.94,     // DC gain, V/V
-    parameter real    FP        = 2.22048618,     // dominant pole, Hz
+    parameter real    FP        = 2.22048606,     // dominant pole, Hz
+    parameter real    SPEED64   = 1.05173431,     // gain 64: held closed-loop bandwidth over one pole's
     // GM RATIO: feedback pair over bridge pair, in each range
     parameter real    R64       = 0.99990381,
-    parameter real    R8        = 0.999903809,
+    parameter real    R8        = 0.999903807,
     // OFFSET AND NOISE, referred to the bridge input
-    parameter real    VOS       = 3.65704796e-12, // first-stage offset, V
-    parameter real    VRES64    = 1.57661319e-06, // offset left by chopping, gain 64, V
-    parameter real    VRES8     = 6.59559306e-06, // the same at gain 8, V
+    parameter real    VOS       = 2.35421532e-12, // first-stage offset, V
+    parameter real    VRES64    = -9.80733551e-08, // offset left by chopping, gain 64, V
+    parameter real    VRES8     = 8.66415049e-08, // the same at gain 8, V
     // STEERING KICKS: at the output, times the sign of the phase that ends or starts
-    parameter real    KICK_OFF64 = 0.000372296289, // steering opens, gain 64, V
-    parameter real    KICK_ON64  = -0.000319438658, // steering closes, gain 64, V
-    parameter real    KICK_OFF8  = 0.000372339277, // the same at gain 8, V
-    parameter real    KICK_ON8   = 1.34579632e-05,
-    parameter real    EN_WHITE  = 1.88037973e-08, // V/rtHz
-    parameter real    F_CORNER  = 8758.88314,     // flicker corner, Hz
+    parameter real    KICK_OFF64 = 0.00036021383,  // steering opens, gain 64, V
+    parameter real    KICK_ON64  = -0.000273548995, // steering closes, gain 64, V
+    parameter real    KICK_OFF8  = 0.000360130223, // the same at gain 8, V
+    parameter real    KICK_ON8   = -4.29626209e-05,
+    parameter real    EN_WHITE  = 1.88028877e-08, // V/rtHz
+    parameter real    F_CORNER  = 8759.6853,      // flicker corner, Hz
     parameter real    FLICKER_SLOPE = 1.14,       // flicker density falls as 1 / f^FLICKER_SLOPE
     parameter real    FLICKER_LOW_HZ  = 1e-3,
     parameter real    FLICKER_HIGH_HZ = 1e7,
@@ -97,7 +106,7 @@ module violet_chop_model #(
     real beta8  [0:CODES-1];
 
     // PARAMETERS IN FORCE
-    real a0, fp, r64, r8, vos, vres64, vres8, kick_off64, kick_on64, kick_off8, kick_on8;
+    real a0, fp, speed64, r64, r8, vos, vres64, vres8, kick_off64, kick_on64, kick_off8, kick_on8;
     real en_white, f_corner, slope, step_ns, vsat;
     integer seed, noise_on;
     bit ready = 0;
@@ -115,6 +124,7 @@ module violet_chop_model #(
     realtime t_last;            // time of the last event, ns
     real    s_held, m_held;     // choppers over the interval now running
     real    beta_held, r_held, vin_held, vres_held;
+    real    speed_held = 1.0;
     real    m_gates;            // input chopper state the pair gates hold
 
     // FIT AT TT
@@ -205,6 +215,7 @@ module violet_chop_model #(
         integer k;
         a0       = plusarg("a0", A0);
         fp       = plusarg("fp", FP);
+        speed64  = plusarg("speed64", SPEED64);
         r64      = plusarg("r64", R64);
         r8       = plusarg("r8", R8);
         vos      = plusarg("vos", VOS);
@@ -303,7 +314,7 @@ module violet_chop_model #(
         if (!ready) return;
         h = ($realtime - t_last) * 1e-9;
         if (h > 0.0) begin
-            wp = 2.0 * PI * fp;
+            wp = 2.0 * PI * fp * speed_held;
             wu = a0 * wp;
             a = s_held == 0.0 ? 0.0 : wu * s_held * (m_held * (vin_held + vres_held) + vos + noise_over(h));
             b = wp + wu * s_held * m_held * r_held * beta_held;
@@ -318,12 +329,14 @@ module violet_chop_model #(
         s_now = steering();
         if (range_64 === 1'b0) begin
             beta_held = beta8[code_of(trim8)];
+            speed_held = 1.0;
             r_held = r8;
             vres_held = vres8;
             kick_off = kick_off8;
             kick_on = kick_on8;
         end else begin
             beta_held = beta64[code_of(trim64)];
+            speed_held = speed64;
             r_held = r64;
             vres_held = vres64;
             kick_off = kick_off64;

@@ -166,6 +166,23 @@ class OpenLoop(unittest.TestCase):
         self.assertAlmostEqual(found["ratio"], 1.002, delta=1e-6)
         self.assertAlmostEqual(found["fp_hz"] / 5.0, 1, delta=1e-4)
 
+    def test_closed_loop_bandwidth_and_speed(self):
+        # one pole: the held closed loop sits where the loop crosses
+        with tempfile.TemporaryDirectory() as folder:
+            write_open_loop(folder, 2.6e6, 2.2, 1.0, 1 / 64)
+            single = model.open_loop(folder)
+        crossing = 2.2 + 2.6e6 * 2.2 / 64
+        self.assertAlmostEqual(single["bandwidth_hz"] / crossing, 1, delta=0.01)
+        self.assertAlmostEqual(model.speed(single), 1, delta=0.01)
+        # a second pole ten times above the crossing raises the bandwidth
+        with tempfile.TemporaryDirectory() as folder:
+            write_open_loop(folder, 2.6e6, 2.2, 1.0, 1 / 64, second=10 * crossing)
+            second = model.open_loop(folder)
+        self.assertGreater(model.speed(second), 1.03)
+        self.assertLess(model.speed(second), 1.2)
+        with self.assertRaises(measure.MeasureError):
+            model.speed(dict(single, bandwidth_hz=-1.0))
+
     def test_no_pole_in_the_sweep_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_open_loop(folder, 2.6e6, 1e12, 1.0, 1 / 64)
@@ -474,6 +491,7 @@ class Sequencer(unittest.TestCase):
 MODEL_TEXT = """module m #(
     parameter real    A0        = 2.5e6,          // DC gain
     parameter real    FP        = 0.25,
+    parameter real    SPEED64   = 1.0,
     parameter real    R64       = 1.0,
     parameter real    R8        = 1.0,
     parameter real    VOS       = 0.0,
@@ -498,7 +516,7 @@ endmodule
 
 
 def fit_values():
-    fit = {"a0": 2.62e6, "fp": 2.2, "r64": 0.9999, "r8": 0.9998, "vos": 4e-7, "vres64": 1.5e-6, "vres8": -2e-6,
+    fit = {"a0": 2.62e6, "fp": 2.2, "speed64": 1.05, "r64": 0.9999, "r8": 0.9998, "vos": 4e-7, "vres64": 1.5e-6, "vres8": -2e-6,
            "kick_off64": 3.6e-4, "kick_on64": -3e-4, "kick_off8": 3.5e-4, "kick_on8": -2e-4, "en_white": 1.88e-8,
            "f_corner": 8760.0, "flicker_slope": 1.14}
     for name in ("64", "8"):
@@ -512,6 +530,7 @@ class Defaults(unittest.TestCase):
         text = commit_model_fit.with_fit(MODEL_TEXT, fit_values())
         self.assertIn("parameter real    A0        = 2620000,        // DC gain", text)
         self.assertIn("parameter real    FLICKER_SLOPE = 1.14,", text)
+        self.assertIn("parameter real    SPEED64   = 1.05,", text)
         self.assertIn("parameter real    KICK_ON64  = -0.0003,", text)
         self.assertIn("parameter real    VRES8     = -2e-06,", text)
         self.assertIn("parameter real    FLICKER_LOW_HZ = 1e-3", text)

@@ -79,7 +79,8 @@ def crossing_down(frequencies, magnitudes, level):
 
 def open_loop(folder):
     """Open-loop figures of one range held in phase A: Ab and Af at the lowest frequency, the pole and the
-    gain-bandwidth of Ab, the divider ratio in place, and the held closed-loop gain."""
+    gain-bandwidth of Ab, the divider ratio in place, and the held closed-loop gain and its bandwidth, the
+    latter read like the pole at the first point past it."""
     frequency, loop_gain, voltage = loop(folder, "diff_voltage.txt", "diff_current.txt")
     closed_table = measure.read_table(os.path.join(folder, "closed.txt"))
     if measure.column(closed_table, "frequency") != frequency:
@@ -108,6 +109,10 @@ def open_loop(folder):
         a0 = magnitudes[0] * math.sqrt(1 + (frequency[0] / pole) ** 2)
     af = abs(loop_gain[0]) / beta * math.sqrt(1 + (frequency[0] / pole) ** 2)
     unity = crossing_down(frequency, magnitudes, 1.0)
+    held_gain = [abs(c / b) for c, b in zip(closed, bridge)]
+    crossing_down(frequency, held_gain, held_gain[0] / math.sqrt(2))
+    past = next(k for k, value in enumerate(held_gain) if value <= held_gain[0] / math.sqrt(2))
+    bandwidth = frequency[past] / math.sqrt((held_gain[0] / held_gain[past]) ** 2 - 1)
     return {
         "a0": a0,
         "fp_hz": pole,
@@ -116,7 +121,16 @@ def open_loop(folder):
         "ratio": af / a0,
         "beta_insitu": beta,
         "gain_held": abs(closed[0] / bridge[0]),
+        "bandwidth_hz": bandwidth,
     }
+
+
+def speed(held):
+    """The held closed-loop bandwidth over that of one pole whose loop crosses where the held one does."""
+    single = held["fp_hz"] + held["gbw_hz"] * held["ratio"] * held["beta_insitu"]
+    if not single > 0 or not held["bandwidth_hz"] > 0:
+        raise measure.MeasureError(f"closed-loop bandwidths of {held['bandwidth_hz']:.3g} and {single:.3g} Hz")
+    return held["bandwidth_hz"] / single
 
 
 def first_stage_offset(path, gain):

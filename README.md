@@ -136,14 +136,14 @@ Two configurations sign the design off. signoff/violet_chop.toml, of kind models
 
 ## The model
 
-model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a settled square wave of ripple and moves the flicker noise up to the chop frequency. The offset that chopping leaves (the chop-period average) enters after the output chopper, and each steering edge kicks the output by a fitted step, which is most of the nominal ripple. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
+model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a settled square wave of ripple and moves the flicker noise up to the chop frequency. The offset that chopping leaves (the chop-period average) enters after the output chopper, and each steering edge kicks the output by a fitted step, which is most of the nominal ripple. At gain 64 the amplifier's higher poles raise its closed-loop bandwidth about 5% above that of one pole with the same crossing, so the model scales its pole and gain-bandwidth there by SPEED64 and keeps its DC gain. At gain 8 the closed loop is second order, and the model keeps the crossing. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
 
 The bench `model` (benches/run_model.py) fits the model at its corner to runs of the transistors:
 
 | Run | Deck | Parameters |
 |---|---|---|
 | the divider alone, DC, every code of both ranges, its select lines driven directly, at reltol 1e-9 | benches/model_divider.sp | divider ratio at each code; a table whose steps stray by more than 1% from their median fails |
-| the amplifier held in phase A at gain 64 and at gain 8, operating point and open-loop AC | benches/model_open_loop.sp | open-loop gain and its pole, gm ratio of each range |
+| the amplifier held in phase A at gain 64 and at gain 8, operating point, open-loop and closed-loop AC | benches/model_open_loop.sp | open-loop gain and its pole, gm ratio of each range, and the closed-loop bandwidth at gain 64 over the single pole's (SPEED64) |
 | the amplifier held in phase A and in phase B at gain 64, without signal | benches/model_held.sp | first-stage offset, half the difference of the two outputs |
 | .noise held in phase A at gain 64, 0.1 Hz to 1 MHz | benches/model_noise.sp | white density, flicker corner and slope |
 | the chopped closed loop of each range at the committed codes, one deck a range, the period before the 2 mV step | benches/model_chopped.sp | chop-period offset and the steering kicks of each range |
