@@ -73,7 +73,7 @@ Circuit
 
   Before the change the leg carried 7.4% of the reference at fast_cold and at most 9e-5% at the other corners. The law is a weak-inversion estimate. MN1, the 1x device, runs in moderate inversion, and its slope differs from the units' most at the cold fast and the hot slow corner, where the law is 7% off the simulated current with the leg off.
 
-- The level shifters' duty distortion missed the 2 ns of driver skew that the offset budget allows at slow_cold, slow_hot and three crossings (-2.0 to -2.7 ns at the steering gates). Each output rose on the fast fall of one latch node and fell on the slow rise of the other, whose only pull-ups were the weak 0.5/1.5 um loads, and the thick-oxide input inverter took 0.6 ns to pass vddd/2 at slow MOS, -20 C and 3.6 V, on the falling phase only. Each shifter's pull-down also kicked back into the phase line. The input is now two thin-oxide inverters on vddd, and the first one's gate is the only load on the phase line. Each latch node has a keeper and a pull-up in series with a diode-connected PMOS that cuts itself off near vdda, so a pull-down fights only the keeper. The duty distortion is now -0.10 to +0.25 ns at the five corners and -0.32 to +0.60 ns at the crossings (record Level shifter).
+- The level shifters' duty distortion missed the 2 ns of driver skew that the offset budget allows at slow_cold, slow_hot and three crossings (-2.0 to -2.7 ns at the steering gates). Each output rose on the fast fall of one latch node and fell on the slow rise of the other, whose only pull-ups were the weak 0.5/1.5 um loads, and the thick-oxide input inverter took 0.6 ns to pass vddd/2 at slow MOS, -20 C and 3.6 V, on the falling phase only. Each shifter's pull-down also kicked back into the phase line. The input is now two thin-oxide inverters on vddd, and the first one's gate is the only load on the phase line. Each latch node has a keeper and a pull-up in series with a diode-connected PMOS that cuts itself off near vdda, so a pull-down fights only the keeper. The duty distortion is now -0.15 to +0.28 ns at the five corners (CI run of commit fea9f78) and -0.32 to +0.60 ns at the crossings (record Level shifter).
 - A first mend with these inputs and pull-ups but one output per latch node still left +0.6 to +0.87 ns. The swing drivers' on-devices are the weak side (a PMOS from von_n for the NMOS gates, and an NMOS with body effect down to von_p for the PMOS gates). Both outputs now follow latch_b, so each output turns its switches on about one latch rise ahead of turning them off.
 - The residual offset was positive in all 25 runs of a CI run (+0.85 to +3.22 uV) and did not follow the first-stage offset. Its cause is the feedback divider. Only the fbp tap is trimmed, through the interpolator and the selector tree, while fbn is a fixed tap with dummy switches. On scratch copies of the offset deck at tt with the schematic, nominal and at reltol 1e-4 (with the level shifter of that time), mirroring the input stage or the second stage left +2.17 uV unchanged and mirroring the divider gave -2.17 uV. Three runs split it. Ideal buffers on the taps gave +1.68 uV, the divider fed the outputs' difference on a fixed common mode gave +0.90 uV, and both together gave +0.42 uV, the divider's own DC offset from its off switches. So the outputs' common-mode motion at each chop edge, which reaches the two taps with different dynamics, gave about +1.27 uV, the fb chopper's charge drawn through the unequal tap impedances +0.50 uV, and leakage +0.42 uV. The error has the same sign at both edges of a period, so it averages to an offset whose sign is set by which tap is trimmed. The extraction's wiring lowered it by about 0.66 uV. With the mended level shifter, whose steering edges no longer lag by 1 to 3 ns, the offset bench at tt reads -0.12 uV (extracted core, bench settings), so the common-mode term has shrunk. The divider's terms were not split again on the new shifter, and the divider is unchanged. At the bench's reltol of 1e-3 relabelling the same circuit moved the figure by up to 0.46 uV, so the paired comparisons above ran at 1e-4.
 - At gain 8 the large-signal gain strays from the small-signal gain that the trim sets. A full 1.0 V differential out puts about 125 mV across each weak-inversion pair, where the pairs' tanh compression magnifies the tail-current ratio error. The full_scale bench (held-phase DC sweeps, mean of phases A and B, input_stage extracted) gave -0.78 to +0.76% at gain 8 over the 20 mismatch samples at tt, 15 of them outside 0.1%, and at slow_cold samples 1 to 8 reached +1.6%. Gain 64 stays within 0.008% to 1.0 V. On a scratch copy we tried strong-inversion pairs (each side two 42/2.4 um devices with two fingers, tails of 75 uA). It locked up with both outputs at vdda, because the sinks then drew 4.75 times what the top sources give once the fb pair is off. With the whole folded branch scaled by 2.5 as well it started, and the deviation fell to -0.009 to +0.015% over 17 samples at tt, but the noise rose to 36.3 nV/rtHz at slow_hot against the specification's 30 (24.2 before), with the sinks' share doubled, and the held supply current to 336 uA at tt. A redesign of the input stage with its noise budget closed again is therefore not done here. The pin table states 0.3 V differential each way at gain 8 as the range within which the gain holds 0.1%, where the mismatch run at tt gives at most 0.044% and samples 3 and 7 at slow_cold 0.075%, and the rows full_scale_g8 and full_scale_g8_mc bound it. The largest swing that held 0.1% was 0.44 V over the tt samples and 0.345 V with the slow_cold samples.

@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - One long whole-circuit transient per corner costs about 300 core-minutes.
      - minor
      - closed_loop runs each of its three amplifiers (gain 64, gain 8, start-up) in a deck of its own with its own sequencer, side by side, and the model bench runs its fit beside one chopped deck a range. The clock stays digital, the level shifters have single output inverters, and the chopped decks run at ngspice's analog trtol with a 200 ns largest step. Per-bench CPU times are in the README.
-     - Now: the CI wall time in the README: 21 min (1251 s) on commit bc9a718, after 34 min before the model, about 74 min with the model bench and its fault, and 86 min once the model's held runs started from a power-up.
+     - Now: the CI wall time in the README: 29 min (1738 s) on commit fea9f78 with the full-scale, level-shift and core-offset benches, 21 min (1251 s) on commit bc9a718 before them, after 34 min before the model, about 74 min with the model bench and its fault, and 86 min once the model's held runs started from a power-up.
    * - 9
      - Sink mismatch gives 2 to 3 mV of first-stage offset and 0.3 to 1 Vpp of chop ripple.
      - minor
@@ -95,7 +95,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
    * - 17
      - At slow MOS, -20 C, 3.6 V and vddd 1.08 V closed_loop stopped at the same phase edge three chop periods apart. The shifters' thick-oxide input inverter switched late from a 1.08 V drive, each pull-down kicked back into a phase line, and the rise and fall delays differed by 2.1 to 2.5 ns against the 2 ns of driver skew in the offset budget.
      - serious
-     - The shifter's input is two thin-oxide inverters on vddd, the latch has self-limiting pull-ups beside its keepers, and both outputs follow the latch's fast edge. The duty distortion at the steering gates is -0.10 to +0.25 ns at the five corners and -0.32 to +0.60 ns at the six crossings, against -1.0 to -2.7 ns before.
+     - The shifter's input is two thin-oxide inverters on vddd, the latch has self-limiting pull-ups beside its keepers, and both outputs follow the latch's fast edge. The duty distortion at the steering gates is -0.15 to +0.28 ns at the five corners (CI run of commit fea9f78) and -0.32 to +0.60 ns at the six crossings (record Level shifter, before 5 fF went on two inner nodes), against -1.0 to -2.7 ns before.
      - Now: the project rows duty_distortion (five corners), duty_distortion_mc and phase_skew_mc (ten mismatch samples at tt) on the bench level_shift, and its record (Level shifter) at the crossings. closed_loop at the ss_cold_3v6 crossing now runs to its end (same record).
    * - 18
      - In the drawn core each clock track crossed a different set of signal trunks, so a clock coupled up to twice as much to one net of a pair as to the other (ca to inp 0.68 fF, to inn 0.35 fF), and the residual offset was positive in every run.

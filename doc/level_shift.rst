@@ -296,6 +296,8 @@ closed_loop and offset at tt, ``signoff sim signoff/violet_chop.toml closed_loop
 
 The CPU time that closed_loop printed rose from 4.6 to 8.0 min, but the two runs shared the machine with other work, and the controlled comparison above gives 12 %.
 
+After these runs the nodes x1 and x2 of the cell got 5 fF each, because with 1 fF the offset run at fast_cold stopped on 'timestep too small' (design notes, Simulation). With them the CI run of commit fea9f78 gave a duty distortion of -0.15 to +0.28 ns at the five corners and -0.10 to +0.13 ns over the ten mismatch samples at tt. The crossings were not run again with them.
+
 closed_loop at the ss_cold_3v6 crossing, ``signoff sim benches/crossings.toml closed_loop --corner ss_cold_3v6 --samples 0``:
 
 - With the cell before the mend, the start-up deck stopped on 'timestep too small' at 6.418 us, in the supply ramp, at the internal node of chop_a's kit buffer. The earlier runs of that crossing stopped at the steer_b phase edge at 36.42 us (Design notes, section Simulation).

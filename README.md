@@ -51,7 +51,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit bc9a718, `bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (29 of 29 spec items, 3 of 3 faults) and SIGNOFF OPEN on the drawn core, with only core_offset of signoff/pending open. It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log and command.log files. The deck settings of that commit (design notes, Simulation) moved the figures of the CI run of commit 2da68e8 by at most 0.1 uV of offset, 0.04 mVpp of nominal ripple and 0.001% of gain. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit fea9f78, `bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (37 of 37 spec items, 3 of 3 faults) and SIGNOFF PASS on the drawn core (DRC, LVS, extraction, core_offset at the five corners and its layout fault). It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log and command.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -63,31 +63,38 @@ The figures below come from the CI run of commit bc9a718, `bash .ci/run` on a cl
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.005 | 64.009 | 64.011 | 63.996 | 64.001 | closed_loop |
-| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.013 | +0.018 | -0.005 | +0.001 | closed_loop |
-| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.010 | +0.015 | +0.017 | +0.002 | +0.006 | closed_loop |
+| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.004 | 64.009 | 64.011 | 63.995 | 64.001 | closed_loop |
+| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.013 | +0.018 | -0.008 | +0.001 | closed_loop |
+| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.009 | +0.015 | +0.018 | +0.001 | +0.006 | closed_loop |
 | Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 32.5 | 32.5 | 32.5 | 29.3 | 29.3 | closed_loop |
-| Supply current on vdda (uA) | at most 500 at tt | 217.4 | 169.7 | 219.4 | 256.8 | 286.0 | closed_loop |
-| Residual input offset, gain 64 (uV) | -20 to 20 | 1.58 | 0.96 | 1.34 | 1.48 | 1.55 | offset |
-| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | 0.94 to 3.27 | | | | | offset |
-| Chop ripple, gain 64 (mVpp) | | 1.53 | 1.29 | 1.48 | 1.58 | 1.81 | offset |
-| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 5.1 to 309.9, 8 above | | | | | offset |
-| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 15.8 | 20.9 | noise |
-| The same with the bridge's 2 kOhm (nV/rtHz) | | 20.7 | 19.8 | 25.0 | 16.7 | 21.9 | noise |
-| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.5 | 74.7 | 74.7 | 69.2 | 69.7 | loop_gain |
-| Unity loop gain, gain 8 (kHz) | | 691 | 585 | 535 | 1025 | 829 | loop_gain |
-| Common-mode phase margin (deg) | at least 45 | 68.9 | 71.3 | 70.6 | 68.5 | 65.8 | loop_gain |
-| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.4 | 129.3 | 127.8 | 122.5 | 123.6 | loop_gain |
-| Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 182 | 150 | 114 | loop_gain |
-| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0 / 0 | 0 / 0 | bias_startup |
-| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.5 | 20.2 | 10.4 | 12.4 | lockup |
-| Largest load per output for 55 deg at gain 8 (pF) | | 30.0 | 34.8 | 35.4 | 23.5 | 24.9 | loop_gain |
-| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | -0.0003 | -0.0002 | +0.0001 | -0.0007 | +0.0001 | model |
-| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | -0.0003 | -0.0000 | +0.0005 | +0.0003 | +0.0001 | model |
+| Supply current on vdda (uA) | at most 500 at tt | 217.4 | 169.7 | 219.4 | 224.5 | 286.1 | closed_loop |
+| Residual input offset, gain 64 (uV) | -20 to 20 | -0.11 | -0.17 | -0.58 | -0.03 | -0.58 | offset |
+| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | -1.04 to +1.17 | | | | | offset |
+| Chop ripple, gain 64 (mVpp) |  | 1.28 | 1.24 | 1.29 | 1.30 | 1.37 | offset |
+| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 6.1 to 178.8, 6 above | | | | | offset |
+| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 16.5 | 20.9 | noise |
+| The same with the bridge's 2 kOhm (nV/rtHz) |  | 20.7 | 19.8 | 25.0 | 17.3 | 21.9 | noise |
+| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.5 | 74.7 | 74.7 | 69.5 | 69.7 | loop_gain |
+| Unity loop gain, gain 8 (kHz) |  | 691 | 585 | 535 | 912 | 829 | loop_gain |
+| Common-mode phase margin (deg) | at least 45 | 68.9 | 71.3 | 70.6 | 66.9 | 65.8 | loop_gain |
+| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.4 | 129.3 | 127.8 | 119.0 | 123.6 | loop_gain |
+| Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 182 | 138 | 114 | loop_gain |
+| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.059 / 0 | 0.07 / 0 | 0 / 0 | bias_startup |
+| Bias start-up leg in operation, share of the reference (%) | at most 1 (project row) | 1.6e-07 | 4.9e-10 | 3.8e-06 | 8.1e-09 | 2.4e-05 | bias_startup |
+| Bias reference current / beta-multiplier law (uA) | | 7.49 / 7.47 | 5.83 / 5.79 | 7.61 / 8.06 | 7.69 / 7.12 | 9.89 / 9.87 | bias_startup |
+| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.4 | 16.5 | 20.2 | 11.1 | 12.4 | lockup |
+| Largest load per output for 55 deg at gain 8 (pF) |  | 30.0 | 34.8 | 35.4 | 24.4 | 24.9 | loop_gain |
+| Duty distortion at the steering gates (ns) | -2 to 2 (project row) | +0.08 | +0.28 | -0.15 | +0.13 | -0.11 | level_shift |
+| Duty distortion / phase B less phase A, 10 mismatch samples (ns) | -2 to 2 (project rows) | -0.10 to +0.13 / -0.07 to +0.11 | | | | | level_shift |
+| Large-signal against small-signal gain, gain 64, to 1.0 V out (%) | -0.1 to 0.1 (project row) | +0.0002 | +0.0004 | +0.0001 | -0.0003 | -0.0002 | full_scale |
+| The same at gain 8, to 0.3 V out (%) | -0.1 to 0.1 (project row) | +0.0016 | +0.0028 | +0.0013 | +0.0017 | +0.0009 | full_scale |
+| The same, 20 mismatch samples, gain 64 / gain 8 (%) | -0.1 to 0.1 (project rows) | -0.0067 to +0.0065 / -0.0392 to +0.0391 | | | | | full_scale |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | +0.0001 | -0.0003 | -0.0002 | -0.0011 | -0.0003 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | +0.0012 | +0.0001 | -0.0000 | -0.0001 | +0.0001 | model |
 | Model against transistors, held gain at codes 0, 16 and 31, both ranges, largest (%) | | 0.00001 | 0.00002 | 0.00005 | 0.00001 | 0.00003 | model |
-| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | +0.72 | +0.69 | +0.74 | +0.88 | +1.48 | model |
-| Model against transistors, ripple of mismatch samples 1 and 2, gain 64 (%) | -5 to 5 (project row) | +0.08, +0.12 | | | | | model_ripple |
-| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.33 | 0.42 | model |
+| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | +0.13 | +0.18 | +0.16 | +0.20 | +1.59 | model |
+| Model against transistors, ripple of mismatch samples 1 and 2, gain 64 (%) | -5 to 5 (project row) | +0.00, -0.14 | | | | | model_ripple |
+| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.34 | 0.42 | model |
 
 The model rows compare the model, fitted at each corner, with the transistors at that corner: chopped closed loops at the committed codes, and the held amplifier at codes 0, 16 and 31. The ripple row fits the model's first-stage offset to each mismatch sample's own held runs, at tt. The logic rows have no corners:
 
@@ -99,13 +106,20 @@ The model rows compare the model, fitted at each corner, with the transistors at
 | Setup / hold slack at the slow corner (1.08 V, 125 C), 5% derate (ns) | at least 0 | 243.16 / 0.439 | flow |
 | Setup / hold slack at the fast corner (1.32 V, -40 C), 5% derate (ns) | at least 0 | 243.73 / 0.186 | flow |
 
-On the extracted core the nominal chop ripple rose from about 0.5 mVpp on the schematic to 1.3 to 1.8 mVpp, and the mismatch ripple's greatest sample from 219 to 310 mVpp. The residual offset stays under 3.3 uV everywhere.
+The mismatch samples of runs on different netlists are different draws. ngspice draws each device's mismatch in the order in which it expands the deck, so the layout's split fingers and dummies, or a level shifter with more devices, shift every draw after them, and sample N of one run can't be compared with sample N of another. The 20 samples above are therefore not those of earlier records (the ripple's largest sample was 310 mVpp there, on another draw). The design notes (Layout) compare the schematic and the extraction paired, with mismatch drawn by device name.
 
-The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extraction and its layout fault in the same run. Its one row, core_offset, needs a bench of input_stage alone, chopped with its outputs held, which is not built yet, so the row stands open in signoff/pending. The whole loop's offset and phase margin with the core extracted are the offset, offset_mc and phase_margin rows above.
+The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extraction, its layout fault and its one row, core_offset, in the same run. core_offset is the residual offset of the extracted input stage alone: chopped on the sequencer's half-cycle grid with 3 ns edges at the swing drivers' rails, its first-stage outputs held at the second stage's gate level, its inputs and fb taps at vdda/2 behind 1 kOhm and the divider's resistance, and the outputs' differential current averaged over two whole chop periods and referred to the input by the bridge pair's transconductance (benches/core_offset.sp).
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Residual offset of the extracted input stage alone (uV) | -20 to 20 | -0.046 | -0.053 | -0.094 | -0.040 | -0.078 | core_offset |
+| Its transconductance, held in phase A (uS) | | 324 | 370 | 271 | 381 | 278 | core_offset |
+
+The whole loop's offset and phase margin with the core extracted are the offset, offset_mc and phase_margin rows above. The core alone reads a tenth of a microvolt, far less than the loop, because most of the loop's residual comes from the feedback divider, whose trimmed tap and fixed tap respond differently to the chop edges (design notes, Circuit).
 
 ### Trim
 
-The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of commit bc9a718, which picked the same codes.
+The trim bench searches both codes at tt. One DC sweep of the two amplifiers held in phase A gives the gain at every code. It proposes codes, a chopped closed-loop run from the operating point (the sequencer in d_cosim, chop-period averages before and after the 2 mV step) measures them, and the search stops when the proposal is the pair just run. The picks therefore rest on the chopped run. `make trim` runs the bench through `signoff sim` and writes the codes into benches/fixture.inc, where closed_loop holds them at every corner. The committed codes, 16 and 16, are those that `make trim` printed on commit 7ab5621 with input_stage extracted (residual +0.0073% and +0.0101%). The trim bench also runs in CI, and the figures below are from the CI run of commit fea9f78, which picked the same codes.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
@@ -115,7 +129,7 @@ The trim bench searches both codes at tt. One DC sweep of the two amplifiers hel
 | Held-phase gain error at code 16, gain 64 / gain 8 (%) | | +0.0074 / +0.0099 | trim |
 | Gain change per code, mean of codes 0 to 31, gain 64 / gain 8 (%) | | 0.0500 / 0.0500 | trim |
 
-`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. That run predates the drawn core and the present solver options and phase-line loads, so its figures are from the schematic input stage. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
+`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. That run predates the drawn core, the present solver options and phase-line loads, and the mended level shifter, bias start-up and clock tracks, so its figures are from an earlier circuit with the schematic input stage. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
 
 | Worst gain error with the codes held, 20 samples (%) | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -126,13 +140,13 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, so it i
 
 ## The drawn core
 
-The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (103.6 to 103.7 fF on the four chopper outputs). Every chopper clock track (ca, ca_b, cb, cb_b) runs across both chopper groups between grounded shields, and the signal nets run in pairs in walled lanes beside the groups, so that each clock couples to both nets of every pair within 0.004 fF in the extraction (tools/clock_coupling.py). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.81 pF of wiring capacitance.
+The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (103.6 to 103.7 fF on the four chopper outputs). Every chopper clock track (ca, ca_b, cb, cb_b) runs across both chopper groups between grounded shields, and the signal nets run in pairs in walled lanes beside the groups, so that each clock couples to both nets of every pair within 0.004 fF in the extraction (tools/clock_coupling.py). tools/named_mismatch.py gives a schematic and its extraction the same mismatch draws, seeded by device name, for paired comparisons outside CI (design notes, Layout). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.81 pF of wiring capacitance.
 
 ![The drawn input stage](doc/input_stage_layout.png)
 
 doc/input_stage_layout.png is written by `make picture` (tools/plot_layout.py, KLayout's Python module) from the generated layout.
 
-Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage, and its one row, core_offset, on a bench of input_stage alone, which is not built yet (signoff/pending). The other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
+Two configurations sign the design off. signoff/violet_chop.toml, of kind models, judges the whole amplifier with input_stage as its extracted layout and every other block as its schematic. signoff/violet_chop_core.toml, of kind analog, runs DRC, LVS and extraction on input_stage, and its one row, core_offset, on a bench of input_stage alone (benches/core_offset.sp). The other leaf cells have no layout there, and the configuration says so. Its planted layout fault, pair_well_merged, draws the bridge pair's n-well up into the tails' n-well, a slip that ties the pair's body and common source to vdda and bypasses its tail; LVS catches it. `make core` runs that sign-off and then the offset and loop_gain benches of the whole amplifier at the five corners on the extracted core.
 
 ## The model
 
@@ -154,11 +168,11 @@ The fit runs beside the two chopped decks (command_bench.side_by_side). Then the
 - the gain held in phase A at codes 0, 16 and 31 of both ranges, against the trim bench's held sweep (benches/trim_held.sp), which reaches the divider table at both ends of each range;
 - the time from the step to the last point outside 0.1% of it, with the ripple of the period before taken off (project row model_settle_g64, within one closed-loop time constant at gain 64). The fit does not use the step's settling.
 
-The bench `model_ripple` (`run_model.py --ripple`) compares the gain-64 ripple of mismatch samples 1 and 2 at tt, with the model's first-stage offset fitted to that sample's own held runs and its other parameters the fit at tt (project row model_ripple_mc, within 5%, the share that the whole steering glitch of 1.53 mVpp would be of sample 1's 42 mVpp). The transistors' nominal ripple is that glitch: at tt the means over the settled half of each phase differ by 0.006 mV, while each dump starts with a kick of about 0.37 mV. The model gives 1.38 mVpp against 1.53 mVpp at gain 64. At gain 8 it gives 0.75 against 1.35 mVpp, because the transistors ring after each kick and the model has no term for that.
+The bench `model_ripple` (`run_model.py --ripple`) compares the gain-64 ripple of mismatch samples 1 and 2 at tt, with the model's first-stage offset fitted to that sample's own held runs and its other parameters the fit at tt (project row model_ripple_mc, within 5%, the share that the whole steering glitch of 1.53 mVpp would have been of sample 1's 42 mVpp when the row was written). The transistors' nominal ripple is that glitch, a kick of about 0.36 mV at the start of each dump. In the CI run of commit fea9f78 the model gave 1.26 mVpp against the transistors' 1.28 mVpp at gain 64 at tt, and 0.78 against 1.07 mVpp at gain 8, because the transistors ring after each kick and the model has no term for that.
 
 A 10 s run of the model at gain 64 with seed 1 gives the 0.1 to 10 Hz noise, band-limited and referred to the input, a model estimate from one record. That run replays one recorded period of the sequencer's phases rather than clocking the sequencer, because the clock took most of Icarus's time, and skips the phase edges that leave the steering off. `make model-defaults` fits at tt and writes the fit into the model's defaults (tools/commit_model_fit.py).
 
-Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit bc9a718 model_gain_g64 read -0.200% at tt, -0.1995% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.200% at fast_hot, so signoff counts the fault as caught. The gain-error row, with its bar of 0.3%, lets the slip through.
+Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement outputs of the level shifter of gain-64 trim bit 2 in spice/switch_drivers.spice. The committed code 16 then selects tap 20, and gain 64 runs 0.2% high. The divider run drives the select lines itself, so the model's ratio table misses the slip, while the transistors' closed loop has it. In the CI run of commit fea9f78 model_gain_g64 read -0.1998% at tt, -0.1996% at slow_cold, -0.198% at slow_hot, -0.203% at fast_cold and -0.201% at fast_hot, so signoff counts the fault as caught. The gain-error row, with its bar of 0.3%, lets the slip through.
 
 ## The sequencer
 
@@ -175,7 +189,7 @@ flow/ puts the sequencer through the kit's stock OpenROAD flow (flow/config.mk, 
 Two commands, from a clone:
 
 ```
-make typ     # the whole amplifier at typical in both ranges (closed_loop at tt, about 2 min)
+make typ     # the whole amplifier at typical in both ranges (closed_loop at tt, about 3.5 min)
 make test    # the project's tests, then signoff run on each configuration in signoff/
 ```
 
@@ -205,36 +219,37 @@ The project needs, as installed on the machine: the IHP SG13G2 kit under `$PDK_R
 
 ## Run times
 
-The CI run of commit bc9a718 (`bash .ci/run` on a clean clone with an empty HOME, an otherwise idle machine with 8 cores) took 1251 s (20.9 min) of wall time and 141 min of CPU. Netlists, layout and the 135 unit tests took under a minute, the spec of violet_chop 856 s, its faults 362 s and the drawn core's configuration under a minute. `signoff run` keeps eight runs going, and the command benches run their own decks side by side, so early in the spec step the load average rose above 20 on the 8 cores.
+The CI run of commit fea9f78 (`bash .ci/run` on a clean clone with an empty HOME, an otherwise idle machine with 8 cores) took 1738 s (29.0 min) of wall time, under the 30-minute aim. Netlists, layout and the 185 unit tests took under a minute, the spec of violet_chop 1272 s, its faults 420 s and the drawn core's configuration about a minute (DRC 20 s, LVS 7 s, extraction 6 s, core_offset at five corners 26 s, its layout fault 9 s). The CI run of commit bc9a718, before the full_scale, level_shift and core_offset benches and the shorter step of the start-up deck, took 1251 s.
 
-Minutes of each bench in that run, written by tools/run_times.py from build/signoff/violet_chop. A command bench prints its own CPU time. For a deck bench the table gives the wall time of each run, which counts the time that the run waited for a shared core.
+Minutes of each bench in that run, written by tools/run_times.py from build/signoff/violet_chop and from the run folders of its faults. A command bench prints its own CPU time. For a deck bench the table gives the wall time of each run, which counts the time that the run waited for a shared core.
 
 | Bench | What runs | Runs | Minutes, all runs | Longest run (min) | Time |
 |---|---|---|---|---|---|
-| closed_loop | three decks side by side, each one amplifier with its own sequencer: gain 64 and gain 8 from the operating point over 3.6 chop periods (94 us), start-up over the 10 us ramp and 160 us | 5 | 26.1 | 6.5 | CPU |
-| offset | one amplifier from the operating point over 4.1 chop periods (107 us) | 25 | 35.3 | 3.0 | wall |
-| noise | one operating point and two .noise sweeps | 5 | 2.4 | 0.6 | wall |
-| loop_gain | the operating point alone, then the deck from its nodesets: one operating point and sixteen AC sweeps | 5 | 3.4 | 0.8 | CPU |
-| bias_startup | the bias alone, two ramps | 10 | 0.9 | 0.3 | wall |
-| lockup | an operating point and 160 us held in phase A | 5 | 6.6 | 2.9 | wall |
-| trim | a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us (one pair of codes at tt) | 1 | 3.3 | 3.3 | CPU |
-| model | divider, held runs and .noise beside one chopped deck a range, then the model in Icarus and 10 s of model noise | 5 | 34.2 | 10.8 | CPU |
-| model_ripple | held and chopped gain-64 runs of one mismatch sample, then the model | 2 | 2.7 | 1.4 | CPU |
+| closed_loop | three decks side by side, each one amplifier with its own sequencer: gain 64 and gain 8 from the operating point over 3.6 chop periods (94 us), start-up over the 10 us ramp and 160 us at a 25 ns largest step | 5 | 38.6 | 8.0 | CPU |
+| offset | one amplifier from the operating point over 4.1 chop periods (107 us) | 25 | 43.0 | 3.8 | wall |
+| noise | one operating point and two .noise sweeps | 5 | 2.7 | 0.6 | wall |
+| loop_gain | the operating point alone, then the deck from its nodesets: one operating point and sixteen AC sweeps | 5 | 4.8 | 1.0 | CPU |
+| full_scale | four DC sweeps side by side, both ranges held in each phase, each from its own operating point | 25 | 27.8 | 1.2 | CPU |
+| bias_startup | the bias alone, two ramps and the default | 15 | 0.7 | 0.1 | wall |
+| lockup | an operating point and 160 us held in phase A | 5 | 5.8 | 2.6 | wall |
+| level_shift | the five phase paths into the bias and the input stage over one shortened chop period | 15 | 7.3 | 1.0 | wall |
+| trim | a DC sweep of two amplifiers over every code, then one chopped run of two amplifiers over 94 us (one pair of codes at tt) | 1 | 4.1 | 4.1 | CPU |
+| model | divider, held runs and .noise beside one chopped deck a range, then the model in Icarus and 10 s of model noise | 5 | 30.7 | 6.3 | CPU |
+| model_ripple | held and chopped gain-64 runs of one mismatch sample, then the model | 2 | 3.3 | 1.7 | CPU |
 | sequencer | the testbench and the reset test in Icarus | 1 | 0.1 | 0.1 | wall |
-| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1 | 1.7 | 1.7 | CPU |
-| faults: trim64_bit2_inverted | the model bench again at five corners, two at a time | 5 | 30.0 | 10.0 | CPU |
+| flow | the stock OpenROAD flow on 2 threads and OpenSTA at both corners | 1 | 1.5 | 1.5 | CPU |
+| faults: trim64_bit2_inverted | the model bench again at five corners | 5 | 34.6 | 10.0 | CPU |
 | faults: bias_startup_sense | bias_startup again at five corners | 10 | 0.6 | 0.1 | wall |
 
-Two items set the wall time. The spec step ends with its two longest runs, the trim bench, which signoff starts 8 min in and which took 6 min of wall time for 3.3 min of CPU on the shared cores, and the model bench at slow_cold (6.2 min of wall time). The model bench is longest at slow_cold because there gmin and source stepping fail in three of its decks before their power-up. In the faults step the model bench runs three times in a row, two corners at a time. `make typ` runs closed_loop at tt alone: 2 min of wall time and 4.1 min of CPU on an idle machine.
-
-The CI run of commit d212478, with the same benches and the trim rows after the others, took 1489 s. Records outside CI, from earlier commits with the slower deck settings: `make mc-trim` took 527 min of CPU (pick step 41 min and hold step 107 min of wall time on 4 cores), and `make crossings` about 45 min of wall time on 8 cores.
+`make typ` runs closed_loop at tt alone: 211 s of wall time and 6.0 min of CPU on an idle machine. Records outside CI, from earlier commits with slower deck settings: `make mc-trim` took 527 min of CPU (pick step 41 min and hold step 107 min of wall time on 4 cores), and `make crossings` about 45 min of wall time on 8 cores.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, with the run that covers each finding.
+- doc/design_review.rst: the reviews of the plan and of the landed amplifier, with the run that covers each finding.
 - doc/design_notes.rst: each design failure met so far, with its cause and fix.
 - doc/mc_trim.rst: the record of `make mc-trim`, written by tools/write_mc_trim_record.py.
-- doc/crossings.rst: the record of `make crossings`, written by tools/crossings_record.py.
+- doc/crossings.rst: the record of `make crossings`, written by tools/crossings_record.py. It predates the mended level shifter, bias start-up and clock tracks (signoff/pending).
+- doc/level_shift.rst: the level shifter's design and the record of its bench at the five corners and six crossings, with closed_loop at the crossing of slow MOS, -20 C and 3.6 V.
 - doc/input_stage_layout.png: the drawn input stage, written by `make picture`.
 - doc/chop_sequencer_layout.png: the routed sequencer, written by `make sequencer-picture`.
 - doc/datasheet.md and its plots doc/datasheet_*.png: written by `make datasheet` (tools/write_datasheet.py).
