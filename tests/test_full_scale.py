@@ -87,10 +87,10 @@ class Curves(unittest.TestCase):
         self.assertAlmostEqual(full_scale.largest_deviation(*lowered, FULL_SCALE), -0.81, delta=0.02)
 
     def test_worst_in_both_orders(self):
-        self.assertEqual(full_scale.worst([0.05, -0.2, 0.1]), -0.2)
-        self.assertEqual(full_scale.worst([-0.05, 0.2, -0.1]), 0.2)
+        self.assertEqual(measure.worst([0.05, -0.2, 0.1]), -0.2)
+        self.assertEqual(measure.worst([-0.05, 0.2, -0.1]), 0.2)
         with self.assertRaises(measure.MeasureError):
-            full_scale.worst([])
+            measure.worst([])
 
 
 class LinearSwing(unittest.TestCase):

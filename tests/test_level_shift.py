@@ -153,14 +153,14 @@ class Reversal(unittest.TestCase):
 
 class Worst(unittest.TestCase):
     def test_both_orders_and_signs(self):
-        self.assertEqual(level_shift.worst([0.5, -1.5]), -1.5)
-        self.assertEqual(level_shift.worst([-1.5, 0.5]), -1.5)
-        self.assertEqual(level_shift.worst([1.5, -0.5]), 1.5)
-        self.assertEqual(level_shift.worst([-0.5, 1.5]), 1.5)
+        self.assertEqual(measure.worst([0.5, -1.5]), -1.5)
+        self.assertEqual(measure.worst([-1.5, 0.5]), -1.5)
+        self.assertEqual(measure.worst([1.5, -0.5]), 1.5)
+        self.assertEqual(measure.worst([-0.5, 1.5]), 1.5)
 
     def test_nothing_fails(self):
         with self.assertRaises(measure.MeasureError):
-            level_shift.worst([])
+            measure.worst([])
 
 
 class Figures(unittest.TestCase):

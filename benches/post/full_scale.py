@@ -103,15 +103,8 @@ def profile(inputs, outputs, full_scale):
     return sides
 
 
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    if not values:
-        raise measure.MeasureError("there are no values to pick a worst from")
-    return max(values, key=abs)
-
-
 def largest_deviation(inputs, outputs, full_scale):
-    return worst([deviation for side in profile(inputs, outputs, full_scale) for _, deviation in side])
+    return measure.worst([deviation for side in profile(inputs, outputs, full_scale) for _, deviation in side])
 
 
 def linear_swing(inputs, outputs, full_scale, limit=LINEAR_PCT):

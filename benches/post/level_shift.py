@@ -47,13 +47,6 @@ def reversal(times, values, rising, start, stop):
     return largest
 
 
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    if not values:
-        raise measure.MeasureError("no values to pick the worst of")
-    return max(values, key=abs)
-
-
 def gate_level(table, rails, side, when):
     """Switching level of a gate: the middle of its two rails just before the edge, or of vdda."""
     if rails is None:
@@ -102,11 +95,11 @@ def figures(folder):
             skews[(phase, side)] = 1e9 * (rise - fall)
         kicks[phase] = 1e3 * kick
         results[f"{phase}_kick_mv"] = kicks[phase]
-    results["skew_ns"] = worst([skews[(phase, side)] for phase in ("steer_a", "steer_b") for side in "np"])
-    results["chop_skew_ns"] = worst([skews[(phase, side)] for phase in ("chop_a", "chop_b") for side in "np"])
-    results["dump_skew_ns"] = worst([skews[("dump", side)] for side in "np"])
+    results["skew_ns"] = measure.worst([skews[(phase, side)] for phase in ("steer_a", "steer_b") for side in "np"])
+    results["chop_skew_ns"] = measure.worst([skews[(phase, side)] for phase in ("chop_a", "chop_b") for side in "np"])
+    results["dump_skew_ns"] = measure.worst([skews[("dump", side)] for side in "np"])
     # phase B's steering time less phase A's, at each gate
-    results["phase_skew_ns"] = worst([skews[("steer_a", side)] - skews[("steer_b", side)] for side in "np"])
+    results["phase_skew_ns"] = measure.worst([skews[("steer_a", side)] - skews[("steer_b", side)] for side in "np"])
     results["kick_mv"] = max(kicks.values())
     return results
 

@@ -188,6 +188,13 @@ def lowest(margins):
     return name, margins[name]
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("there are no values to pick a worst from")
+    return max(values, key=abs)
+
+
 def decibels(value):
     if value == 0:
         raise MeasureError("zero has no value in decibels")
