@@ -77,10 +77,16 @@ def crossing_down(frequencies, magnitudes, level):
                                f"to {frequencies[-1]:.3g} Hz")
 
 
+def corner(frequency, magnitudes, flat):
+    """The corner of a single pole read at the first point past it: |H| = flat / sqrt(1 + (f / corner)^2)."""
+    crossing_down(frequency, magnitudes, flat / math.sqrt(2))
+    past = next(k for k, value in enumerate(magnitudes) if value <= flat / math.sqrt(2))
+    return frequency[past] / math.sqrt((flat / magnitudes[past]) ** 2 - 1)
+
+
 def open_loop(folder):
     """Open-loop figures of one range held in phase A: Ab and Af at the lowest frequency, the pole and the
-    gain-bandwidth of Ab, the divider ratio in place, and the held closed-loop gain and its bandwidth, the
-    latter read like the pole at the first point past it."""
+    gain-bandwidth of Ab, the divider ratio in place, and the held closed-loop gain and its bandwidth."""
     frequency, loop_gain, voltage = loop(folder, "diff_voltage.txt", "diff_current.txt")
     closed_table = measure.read_table(os.path.join(folder, "closed.txt"))
     if measure.column(closed_table, "frequency") != frequency:
@@ -99,20 +105,14 @@ def open_loop(folder):
         raise measure.MeasureError(f"{folder}: open-loop gain {magnitudes[0]:.3g} and divider ratio {beta:.3g} "
                                    "must be positive")
     # DC gain and pole together: the lowest frequency already sits a little way
-    # up the pole. The pole is read at the first point past it, as a single
-    # pole would put it: |A| = a0 / sqrt(1 + (f / fp)^2).
+    # up the pole.
     a0 = magnitudes[0]
     for _ in range(3):
-        crossing_down(frequency, magnitudes, a0 / math.sqrt(2))
-        past = next(k for k, value in enumerate(magnitudes) if value <= a0 / math.sqrt(2))
-        pole = frequency[past] / math.sqrt((a0 / magnitudes[past]) ** 2 - 1)
+        pole = corner(frequency, magnitudes, a0)
         a0 = magnitudes[0] * math.sqrt(1 + (frequency[0] / pole) ** 2)
     af = abs(loop_gain[0]) / beta * math.sqrt(1 + (frequency[0] / pole) ** 2)
     unity = crossing_down(frequency, magnitudes, 1.0)
     held_gain = [abs(c / b) for c, b in zip(closed, bridge)]
-    crossing_down(frequency, held_gain, held_gain[0] / math.sqrt(2))
-    past = next(k for k, value in enumerate(held_gain) if value <= held_gain[0] / math.sqrt(2))
-    bandwidth = frequency[past] / math.sqrt((held_gain[0] / held_gain[past]) ** 2 - 1)
     return {
         "a0": a0,
         "fp_hz": pole,
@@ -121,7 +121,7 @@ def open_loop(folder):
         "ratio": af / a0,
         "beta_insitu": beta,
         "gain_held": abs(closed[0] / bridge[0]),
-        "bandwidth_hz": bandwidth,
+        "bandwidth_hz": corner(frequency, held_gain, held_gain[0]),
     }
 
 
