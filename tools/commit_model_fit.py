@@ -12,9 +12,10 @@ import measure  # noqa: E402
 import model  # noqa: E402
 
 # printed name: the model's parameter
-PARAMETERS = {"a0": "A0", "fp": "FP", "speed64": "SPEED64", "r64": "R64", "r8": "R8", "vos": "VOS", "vres64": "VRES64", "vres8": "VRES8",
-              "kick_off64": "KICK_OFF64", "kick_on64": "KICK_ON64", "kick_off8": "KICK_OFF8", "kick_on8": "KICK_ON8",
-              "en_white": "EN_WHITE", "f_corner": "F_CORNER", "flicker_slope": "FLICKER_SLOPE"}
+PARAMETERS = {"a0": "A0", "fp": "FP", "speed64": "SPEED64", "r64": "R64", "r8": "R8", "vos": "VOS",
+              "vres64": "VRES64", "vres8": "VRES8", "kick_off64": "KICK_OFF64", "kick_on64": "KICK_ON64",
+              "kick_off8": "KICK_OFF8", "kick_on8": "KICK_ON8", "en_white": "EN_WHITE", "f_corner": "F_CORNER",
+              "flicker_slope": "FLICKER_SLOPE"}
 BEGIN, END = "// BETAS TT BEGIN", "// BETAS TT END"
 
 
