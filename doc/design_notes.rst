@@ -31,6 +31,7 @@ Simulation
 - On the merged circuit (the mended shifter with 5 fF on x1 and x2, the bias start-up leg mended, the symmetric clock tracks) the start-up deck at ss_cold_3v6 stopped again on 'timestep too small' at 4.86 us, at chop_a's kit buffer on the ramping logic supply. With a largest step of 25 ns, or with trtol 1, it ran to its end. The deck's largest step is now 25 ns, and closed_loop at slow_cold gave the same gains and start-up time with it.
 - The offset run at fast_cold with the mended shifter stopped on 'timestep too small' at a phase line (14.4 us, node inp in one run and chop_a or chop_b in runs with other variants). The old shifter ran there, and neither the old layout nor the old bias mended it, nor a longer thin-oxide inverter, nor a 100 ns largest step, nor the deck without KLU. The nodes x1 and x2 between each latch pull-up and its diode float once the diode cuts off, with 1 fF on them. With 5 fF there the run went through (-0.03 uV), and the duty distortion moved by under 0.04 ns.
 - The full_scale sweep at reltol 1e-3 drifted by 5.5 uV at 1 V out at tt, because each point starts from its neighbour and Newton stops early the same way every time. The sweep runs at reltol 1e-6 and vntol 1e-9. At slow_cold, sample 7, one half of a held phase then ended at 0.978 V, short of full scale, because that phase's gain at gain 8 is several per cent low. The sweep now runs 10% past full scale at the nominal gain, and each phase is judged before their mean, so that a phase stuck at a rail is named as such.
+- The first core_offset run stopped in its post script: the held stage's transconductance read -324 uS, because the deck took the current out of o1 less that out of o2, which falls as the input rises. The deck now takes o2's less o1's, and the post script still refuses a transconductance that is not positive, so a swapped sign can't pass as an offset of the other sign.
 - The level_shift bench's first run started with the input pairs' gates at 0.16 V, because both chopper phases were off at its operating point. The bench now starts at the step of its shortened period where chop_b is on.
 - The crossings record counted a bench whose summary signoff shortens ("and 10 more") as a failed run. The level_shift bench prints exactly 30 figures, and the per-gate skews are left out of its output.
 - The noise bench's new spectrum sweep stopped on 'no such vector inoise_spectrum'. A .noise sweep leaves its integrated noise as the current plot and its densities in the plot before it, while a single-point analysis makes only the density plot. The deck selects the density plot (noise2) before it writes the spectrum.
