@@ -27,6 +27,8 @@ C {ipin.sym} -400 210 0 0 {name=p18 lab=vbp}
 C {ipin.sym} -400 230 0 0 {name=p19 lab=vbn}
 C {ipin.sym} -400 250 0 0 {name=p20 lab=vcn}
 C {ipin.sym} -400 270 0 0 {name=p21 lab=vtop}
+C {iopin.sym} -400 290 0 0 {name=p22 lab=f1}
+C {iopin.sym} -400 310 0 0 {name=p23 lab=f2}
 T {INPUT AND FB CHOPPERS} -40 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=SI1N l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=inp}
@@ -196,43 +198,45 @@ C {lab_pin.sym} 1020 770 0 0 {name=l126 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1060 740 0 1 {name=l127 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 1060 770 0 1 {name=l128 sig_type=std_logic lab=sf}
 T {FOLDING SINKS} 1520 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MSA1 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MSA1 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l129 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1540 0 0 0 {name=l130 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 30 0 1 {name=l131 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 0 0 1 {name=l132 sig_type=std_logic lab=vssa}
-T {folding sinks: 4 units, 800 um2, 40 uA, long L for noise} 1670 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 110 0 0 {name=MSA2 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sinks: 4 units, 837 um2, 42 uA, long L for noise} 1670 -20 0 0 0.2 0.2 {}
+T {26.17u rather than 25u: each folding node also takes Gm3's tail share (Iref/4),
+so the cascode branch keeps its current} 1670 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 110 0 0 {name=MSA2 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 80 0 1 {name=l133 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1540 110 0 0 {name=l134 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 140 0 1 {name=l135 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 110 0 1 {name=l136 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 220 0 0 {name=MSA3 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 220 0 0 {name=MSA3 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 1 {name=l137 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1540 220 0 0 {name=l138 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 250 0 1 {name=l139 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 220 0 1 {name=l140 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 330 0 0 {name=MSA4 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 330 0 0 {name=MSA4 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 1 {name=l141 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1540 330 0 0 {name=l142 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 360 0 1 {name=l143 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 330 0 1 {name=l144 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 440 0 0 {name=MSB1 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 440 0 0 {name=MSB1 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 410 0 1 {name=l145 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1540 440 0 0 {name=l146 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 470 0 1 {name=l147 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 440 0 1 {name=l148 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 550 0 0 {name=MSB2 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 550 0 0 {name=MSB2 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 520 0 1 {name=l149 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1540 550 0 0 {name=l150 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 580 0 1 {name=l151 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 550 0 1 {name=l152 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 660 0 0 {name=MSB3 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 660 0 0 {name=MSB3 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 630 0 1 {name=l153 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1540 660 0 0 {name=l154 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 690 0 1 {name=l155 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1580 660 0 1 {name=l156 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 770 0 0 {name=MSB4 l=8u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 770 0 0 {name=MSB4 l=8u w=26.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 740 0 1 {name=l157 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1540 770 0 0 {name=l158 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 800 0 1 {name=l159 sig_type=std_logic lab=vssa}

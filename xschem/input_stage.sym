@@ -77,5 +77,11 @@ T {vcn} 125 85 0 1 0.15 0.15 {}
 B 5 147.5 107.5 152.5 112.5 {name=vtop dir=in}
 L 4 130 110 150 110 {}
 T {vtop} 125 105 0 1 0.15 0.15 {}
+B 5 147.5 127.5 152.5 132.5 {name=f1 dir=inout}
+L 4 130 130 150 130 {}
+T {f1} 125 125 0 1 0.15 0.15 {}
+B 5 147.5 147.5 152.5 152.5 {name=f2 dir=inout}
+L 4 130 150 150 150 {}
+T {f2} 125 145 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 340 0 0 0.2 0.2 {hcenter=true}
