@@ -320,8 +320,8 @@ set y_chop_n [next_row [half_height n 10] 0.0]
 set y_chop_p [next_row [half_height p 20] 2.0]
 set y_tail [next_row [half_height p 50] 0.0]
 set y_pair [next_row [half_height p 50] 3.0]
-set y_sink1 [next_row [half_height n 25] 2.0]
-set y_sink2 [next_row [half_height n 25] 0.0]
+set y_sink1 [next_row [half_height n 26.17] 2.0]
+set y_sink2 [next_row [half_height n 26.17] 0.0]
 set y_steer_n [next_row [half_height n 10] 0.0]
 set y_top [next_row [half_height p 40] 2.0]
 set y_bottom [expr {$cursor - 1.0}]
@@ -394,23 +394,23 @@ row $y_pair $x_group sf {
 }
 
 # FOLDING SINKS
-# 25/8 units, 40 uA a side, long L for noise; two rows, common centroid.
+# 26.17/8 units, 42 uA a side, long L for noise; two rows, common centroid.
 # The dummies are whole units, tied to vssa.
 row $y_sink1 0.0 vssa {
-    {DS1 n 25 8 1 {vssa vssa} vssa}
-    {MSA1 n 25 8 1 {f1 vssa} vbn}
-    {MSB1 n 25 8 1 {f2 vssa} vbn}
-    {MSB2 n 25 8 1 {vssa f2} vbn}
-    {MSA2 n 25 8 1 {vssa f1} vbn}
-    {DS2 n 25 8 1 {vssa vssa} vssa}
+    {DS1 n 26.17 8 1 {vssa vssa} vssa}
+    {MSA1 n 26.17 8 1 {f1 vssa} vbn}
+    {MSB1 n 26.17 8 1 {f2 vssa} vbn}
+    {MSB2 n 26.17 8 1 {vssa f2} vbn}
+    {MSA2 n 26.17 8 1 {vssa f1} vbn}
+    {DS2 n 26.17 8 1 {vssa vssa} vssa}
 }
 row $y_sink2 0.0 vssa {
-    {DS3 n 25 8 1 {vssa vssa} vssa}
-    {MSB3 n 25 8 1 {f2 vssa} vbn}
-    {MSA3 n 25 8 1 {f1 vssa} vbn}
-    {MSA4 n 25 8 1 {vssa f1} vbn}
-    {MSB4 n 25 8 1 {vssa f2} vbn}
-    {DS4 n 25 8 1 {vssa vssa} vssa}
+    {DS3 n 26.17 8 1 {vssa vssa} vssa}
+    {MSB3 n 26.17 8 1 {f2 vssa} vbn}
+    {MSA3 n 26.17 8 1 {f1 vssa} vbn}
+    {MSA4 n 26.17 8 1 {vssa f1} vbn}
+    {MSB4 n 26.17 8 1 {vssa f2} vbn}
+    {DS4 n 26.17 8 1 {vssa vssa} vssa}
 }
 
 # CASCODES, STEERING, DUMP
@@ -641,10 +641,11 @@ foreach {net x} [list vbn 7.0 o1 -1.0 o2 1.0 vcn 0.0 sa_n -2.0 sb_n 2.0 dx_n -4.
 pin vbp m3 [expr {-$x_edge + 0.5}] [gate_y MTB1 top]
 pin vdda m4 $left_vdda 0.0
 pin vssa m4 $right_vssa 0.0
-foreach {net y} [list ga [gate_y MPA1 top] gb [gate_y MPB1 bottom] sb [expr {$y_pair + 23.0}] \
-        f1 [expr {$y_pair + 15.0}] f2 [expr {$y_pair + 5.0}]] {
+foreach {net y} [list ga [gate_y MPA1 top] gb [gate_y MPB1 bottom] sb [expr {$y_pair + 23.0}]] {
     pin $net m3 -$x_group $y 0
 }
+pin f1 m3 -$x_group [expr {$y_pair + 15.0}]
+pin f2 m3 -$x_group [expr {$y_pair + 5.0}]
 foreach {net y} [list fa [gate_y MFA1 top] fb [gate_y MFB1 bottom] sf [expr {$y_pair + 23.0}]] {
     pin $net m3 $x_group $y 0
 }
