@@ -27,6 +27,13 @@ ibn vdda vbn {iref}
 xcn vcn vcn 0 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1
 icn vdda vcn {iref}
 
+* GM3 TAIL SHARE
+* The ripple-reduction loop's Gm3 keeps its Iref/2 tail on in both modes and
+* splits it between the folding nodes, so each node takes Iref/4 from a quarter
+* of the vbp device.
+xshare_f1 f1 vbp vdda vdda sg13_hv_pmos w=12.5u l=5u ng=1 m=1
+xshare_f2 f2 vbp vdda vdda sg13_hv_pmos w=12.5u l=5u ng=1 m=1
+
 * STEERING RAILS
 xvon_n von_n von_n 0 0 sg13_hv_nmos w=0.45u l=4u ng=1 m=1
 ivon_n vdda von_n {iref}
@@ -106,7 +113,7 @@ cvtop vtop 0 10n
 .nodeset v(vtop) = {vdd - 1}
 
 xinput vdda 0 inp inn fbp fbn o1 o2 ca ca_b cb cb_b sa_n sb_n dx_n sa_p sb_p dx_p
-+ vbp vbn vcn vtop input_stage
++ vbp vbn vcn vtop f1 f2 input_stage
 
 .control
 set num_threads=1

@@ -76,7 +76,8 @@ cw_dx_p dx_p 0 10f
 * The bridge and the divider taps sit at vdda/2 behind 1 kOhm. The first-stage
 * outputs are held at their operating level, and vtop, which the CMFB sets in
 * the amplifier, follows vbp, so the top sources carry about the reference
-* current and the held outputs take the difference.
+* current and the held outputs take the difference. Each folding node also
+* takes the Iref/4 that Gm3's tail puts there, from a quarter of a vbp device.
 xbias vdda 0 vbp vbn vcn von_n voff_n von_p voff_p bias
 vmid mid 0 {vdd / 2}
 rinp mid inp 1k
@@ -86,8 +87,10 @@ rfbn mid fbn 1k
 vo1 o1 0 {vdd - 1.05}
 vo2 o2 0 {vdd - 1.05}
 etop vtop 0 vbp 0 1
+xshare_f1 f1 vbp vdda vdda sg13_hv_pmos w=12.5u l=5u ng=1 m=1
+xshare_f2 f2 vbp vdda vdda sg13_hv_pmos w=12.5u l=5u ng=1 m=1
 xinput vdda 0 inp inn fbp fbn o1 o2 ca ca_b cb cb_b sa_n sb_n dx_n sa_p sb_p dx_p
-+ vbp vbn vcn vtop input_stage
++ vbp vbn vcn vtop f1 f2 input_stage
 .nodeset v(vbp) = {vdd - 1}
 
 .control
