@@ -53,13 +53,14 @@ module model_step;
     logic clk, rst_n;
     real tclk;
     logic chop_a, chop_b, steer_a, steer_b, dump;
+    logic rrl_sample;                           // not read by the model yet
     logic [4:0] trim64 = 16, trim8 = 16;
     real vin = 0.0;
     real out64, out8;
     integer code, handle, k, n;
 
     model_clock #(.TRELEASE(TRELEASE)) clock (.clk, .rst_n, .tclk);
-    chop_sequencer sequencer (.clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump);
+    chop_sequencer sequencer (.clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample);
     violet_chop_model gain64 (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .range_64(1'b1),
                               .trim64, .trim8, .vin, .vout(out64));
     violet_chop_model gain8  (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .range_64(1'b0),
@@ -143,6 +144,7 @@ module model_noise;
     logic clk, rst_n;
     real tclk;
     logic [4:0] sequenced;                      // {chop_a, chop_b, steer_a, steer_b, dump}
+    logic rrl_sample;                           // not read by the model yet
     logic [4:0] phases;
     logic [4:0] trim64 = 16, trim8 = 16;
     real vin = 0.0;
@@ -160,7 +162,8 @@ module model_noise;
 
     model_clock #(.TRELEASE(TCLK / 4 + 2.5 * TCLK)) clock (.clk, .rst_n, .tclk);
     chop_sequencer sequencer (.clk, .rst_n, .chop_a(sequenced[4]), .chop_b(sequenced[3]),
-                              .steer_a(sequenced[2]), .steer_b(sequenced[1]), .dump(sequenced[0]));
+                              .steer_a(sequenced[2]), .steer_b(sequenced[1]), .dump(sequenced[0]),
+                              .rrl_sample);
     violet_chop_model gain64 (.chop_a(phases[4]), .chop_b(phases[3]), .steer_a(phases[2]), .steer_b(phases[1]),
                               .dump(phases[0]), .range_64(1'b1), .trim64, .trim8, .vin, .vout(out64));
 

@@ -13,7 +13,8 @@ MODEL = "model/violet_chop_model.sv"
 BENCH = "benches/sequencer_tb.sv"
 RESET_TEST = "benches/sequencer_reset_tb.sv"
 
-BENCH_CHECKS = ("phase_order", "chop_overlap", "dump_window", "steering", "chop_period", "model_gain")
+BENCH_CHECKS = ("phase_order", "chop_overlap", "dump_window", "steering", "chop_period", "model_gain",
+                "rrl_sample")
 RESET_CHECKS = ("unknown",)
 
 CHECK_LINE = re.compile(r"check (\w+) +(\d+) failures in +(\d+)")

@@ -11,10 +11,10 @@ module sequencer_reset_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic chop_a, chop_b, steer_a, steer_b, dump;
+    logic chop_a, chop_b, steer_a, steer_b, dump, rrl_sample;
 
     chop_sequencer sequencer (
-        .clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump
+        .clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample
     );
 
     always #(HALF_CYCLE) clk = ~clk;
@@ -62,10 +62,10 @@ module sequencer_reset_tb;
     bit armed = 1'b0;
 
     task automatic sample_outputs();
-        logic [4:0] phases;
-        phases = {chop_a, chop_b, steer_a, steer_b, dump};
+        logic [5:0] phases;
+        phases = {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample};
         samples++;
-        for (int i = 0; i < 5; i++)
+        for (int i = 0; i < 6; i++)
             if (phases[i] !== 1'b0 && phases[i] !== 1'b1)
                 unknown_outputs++;
         if ($isunknown(phases))
@@ -99,7 +99,7 @@ module sequencer_reset_tb;
 
     // STIMULUS
     initial begin
-        logic [4:0] phases;
+        logic [5:0] phases;
 
         // rst_n starts high and falls a moment later, because Icarus sees no
         // reset edge on a variable that is low from time zero.
@@ -113,7 +113,7 @@ module sequencer_reset_tb;
         for (int i = 0; i < point_count; i++) begin
             wait_period_start();
             #(point_step[i] * HALF_CYCLE + point_offset[i]);
-            phases = {chop_a, chop_b, steer_a, steer_b, dump};
+            phases = {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample};
             rst_n = 1'b0;
             #(point_hold[i]);
             rst_n = 1'b1;

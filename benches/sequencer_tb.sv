@@ -18,13 +18,13 @@ module sequencer_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic chop_a, chop_b, steer_a, steer_b, dump;
+    logic chop_a, chop_b, steer_a, steer_b, dump, rrl_sample;
     real vin = VIN;
     real vout;
 
     // DESIGN AND MODEL
     chop_sequencer sequencer (
-        .clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump
+        .clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample
     );
 
     violet_chop_model model (
@@ -45,6 +45,7 @@ module sequencer_tb;
     int steer_failures = 0, steer_checks = 0;
     int period_failures = 0, period_checks = 0;
     int gain_failures = 0, gain_checks = 0;
+    int hold_failures = 0, hold_checks = 0;
 
     bit in_reset = 1'b0;
     bit released = 1'b0;
@@ -67,6 +68,7 @@ module sequencer_tb;
     // step of each is only known once the first chop_b rise after release
     // gives the grid, so the phase order is checked at the end.
     logic [4:0] samples[$];
+    logic hold_samples[$];
     bit sample_in_reset[$];
     bit sample_high_half[$];
 
@@ -76,6 +78,7 @@ module sequencer_tb;
         #(HALF_CYCLE / 2);
         if ((in_reset || released) && !finished) begin
             samples.push_back({chop_a, chop_b, steer_a, steer_b, dump});
+            hold_samples.push_back(rrl_sample);
             sample_in_reset.push_back(in_reset);
             sample_high_half.push_back(high_half);
 
@@ -91,6 +94,12 @@ module sequencer_tb;
                 steer_failures++;
                 $display("%t steering outside its chop phase: %b", $realtime,
                          {chop_a, chop_b, steer_a, steer_b, dump});
+            end
+
+            hold_checks++;
+            if (rrl_sample !== 1'b0 && dump !== 1'b1) begin
+                hold_failures++;
+                $display("%t rrl_sample high outside dump", $realtime);
             end
         end
     end
@@ -201,6 +210,39 @@ module sequencer_tb;
         chop_b_fall = $realtime;
     end
 
+    // HOLD SAMPLE
+    // rrl_sample rises once every 32 clock cycles and falls one half-cycle
+    // later, so a glitch between the half-cycle samples fails too.
+    realtime hold_rise = -1;
+    int hold_rise_count = -1;
+    int hold_rises = 0;
+
+    always @(posedge rrl_sample) if (released && !finished) begin
+        if (hold_rise_count >= 0) begin
+            hold_checks++;
+            if (clock_count - hold_rise_count != CYCLES
+                    || $realtime - hold_rise > CYCLES * CLOCK_PERIOD + TOLERANCE
+                    || $realtime - hold_rise < CYCLES * CLOCK_PERIOD - TOLERANCE) begin
+                hold_failures++;
+                $display("%t rrl_sample period of %0d cycles (%.3f us)", $realtime,
+                         clock_count - hold_rise_count, ($realtime - hold_rise) / 1us);
+            end
+        end
+        hold_rise = $realtime;
+        hold_rise_count = clock_count;
+        hold_rises++;
+    end
+
+    always @(negedge rrl_sample) if (released && !finished) begin
+        hold_checks++;
+        if (hold_rise < 0 || $realtime - hold_rise > HALF_CYCLE + TOLERANCE
+                || $realtime - hold_rise < HALF_CYCLE - TOLERANCE) begin
+            hold_failures++;
+            $display("%t rrl_sample high for %.3f ns", $realtime,
+                     hold_rise < 0 ? -1.0 : ($realtime - hold_rise) / 1ns);
+        end
+    end
+
     // MODEL GAIN
     // vout is integrated exactly between its changes, and each chop period
     // from one chop_a rise to the next gives one average. The bound is
@@ -243,6 +285,7 @@ module sequencer_tb;
     // PHASE ORDER
     // Every sample in reset must hold the reset phases. After release, the
     // first chop_b rise marks step 33 and every sample must match the table.
+    // rrl_sample is held to the same grid and counted under its own check.
     task automatic check_phase_order();
         int anchor;
         int step;
@@ -260,19 +303,29 @@ module sequencer_tb;
 
         for (int i = 0; i < samples.size(); i++) begin
             order_checks++;
+            hold_checks++;
             if (sample_in_reset[i]) begin
                 if (samples[i] !== RESET_PHASES) begin
                     order_failures++;
                     $display("sample %0d in reset: %b", i, samples[i]);
                 end
+                if (hold_samples[i] !== 1'b0) begin
+                    hold_failures++;
+                    $display("sample %0d in reset: rrl_sample %b", i, hold_samples[i]);
+                end
             end else if (anchor < 0) begin
                 order_failures++;
+                hold_failures++;
             end else begin
                 step = ((33 + i - anchor) % STEPS + STEPS) % STEPS;
                 if (samples[i] !== expected_phases(step) || sample_high_half[i] != (step % 2 == 0)) begin
                     order_failures++;
                     $display("sample %0d at step %0d: %b, expected %b", i, step, samples[i],
                              expected_phases(step));
+                end
+                if (hold_samples[i] !== 1'(step == 0)) begin
+                    hold_failures++;
+                    $display("sample %0d at step %0d: rrl_sample %b", i, step, hold_samples[i]);
                 end
             end
         end
@@ -313,6 +366,10 @@ module sequencer_tb;
             period_failures += PERIODS - 1 - chop_a_rises;
             $display("%0d chop_a rises in %0d periods", chop_a_rises, PERIODS);
         end
+        if (hold_rises < PERIODS - 1) begin
+            hold_failures += PERIODS - 1 - hold_rises;
+            $display("%0d rrl_sample rises in %0d periods", hold_rises, PERIODS);
+        end
         if (gain_checks < PERIODS - SETTLE_PERIODS - 2) begin
             gain_failures += PERIODS - SETTLE_PERIODS - 2 - gain_checks;
             $display("%0d chop periods averaged after settling", gain_checks);
@@ -328,9 +385,10 @@ module sequencer_tb;
         report("steering", steer_failures, steer_checks);
         report("chop_period", period_failures, period_checks);
         report("model_gain", gain_failures, gain_checks);
+        report("rrl_sample", hold_failures, hold_checks);
 
         total = order_failures + overlap_failures + dump_failures + steer_failures
-              + period_failures + gain_failures;
+              + period_failures + gain_failures + hold_failures;
         $display("failures = %0d", total);
         $finish;
     end

@@ -8,19 +8,20 @@ module chop_sequencer (
     output logic chop_b,
     output logic steer_a,
     output logic steer_b,
-    output logic dump
+    output logic dump,
+    output logic rrl_sample
 );
 
     // Reset restarts the count in cycle 2 of phase A, where the reset
     // values of every phase flop below are already the running values.
     localparam logic [4:0] RESTART_CYCLE = 5'd2;
 
-    localparam logic [4:0] RESET_PHASES = 5'b10100;   // {chop_a, chop_b, steer_a, steer_b, dump}
+    localparam logic [5:0] RESET_PHASES = 6'b101000;  // {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample}
 
     logic [4:0] cycle;              // clock cycle within the chop period
     logic [4:0] next_cycle;
-    logic [4:0] rise_phases;        // flops on the rising clock edge
-    logic [4:0] fall_phases;        // flops on the falling clock edge
+    logic [5:0] rise_phases;        // flops on the rising clock edge
+    logic [5:0] fall_phases;        // flops on the falling clock edge
 
     assign next_cycle = cycle + 5'd1;
 
@@ -44,7 +45,8 @@ module chop_sequencer (
                 next_cycle >= 5'd16,
                 next_cycle >= 5'd1 && next_cycle <= 5'd15,
                 next_cycle >= 5'd17,
-                next_cycle == 5'd15 || next_cycle == 5'd16 || next_cycle == 5'd31 || next_cycle == 5'd0
+                next_cycle == 5'd15 || next_cycle == 5'd16 || next_cycle == 5'd31 || next_cycle == 5'd0,
+                next_cycle == 5'd0
             };
     end
 
@@ -60,13 +62,14 @@ module chop_sequencer (
                 cycle >= 5'd16,
                 cycle <= 5'd14,
                 cycle >= 5'd16 && cycle <= 5'd30,
-                cycle == 5'd15 || cycle == 5'd16 || cycle == 5'd31 || cycle == 5'd0
+                cycle == 5'd15 || cycle == 5'd16 || cycle == 5'd31 || cycle == 5'd0,
+                cycle == 5'd31
             };
     end
 
     // OUTPUTS
     // A rising and a falling edge flop never change on the same edge, so
     // the AND of the pair is free of glitches.
-    assign {chop_a, chop_b, steer_a, steer_b, dump} = rise_phases & fall_phases;
+    assign {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample} = rise_phases & fall_phases;
 
 endmodule

@@ -28,6 +28,7 @@ class ReadResult(unittest.TestCase):
         self.assertEqual(total, 0)
         self.assertEqual(checks["phase_order"], (0, 4114))
         self.assertEqual(checks["model_gain"], (0, 47))
+        self.assertEqual(checks["rrl_sample"], (0, 8355))
 
     def test_planted_fault(self):
         total, checks = run_sequencer.read_result(
@@ -35,6 +36,14 @@ class ReadResult(unittest.TestCase):
         self.assertEqual(total, 128)
         self.assertEqual(checks["steering"], (64, 4114))
         self.assertEqual(checks["dump_window"], (0, 384))
+        self.assertEqual(checks["rrl_sample"], (0, 8355))
+
+    def test_late_hold_sample(self):
+        total, checks = run_sequencer.read_result(
+            case("sequencer_tb_late_sample.log"), "failures", run_sequencer.BENCH_CHECKS)
+        self.assertEqual(total, 128)
+        self.assertEqual(checks["rrl_sample"], (128, 8355))
+        self.assertEqual(checks["phase_order"], (0, 4114))
 
     def test_unknown_outputs(self):
         total, checks = run_sequencer.read_result(
