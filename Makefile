@@ -7,7 +7,7 @@ CONFIG := signoff/violet_chop.toml
 CORE_CONFIG := signoff/violet_chop_core.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-LEAVES := bias input_stage second_stage feedback_divider level_shifter swing_driver
+LEAVES := bias input_stage second_stage feedback_divider level_shifter swing_driver rrl
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 BENCHES := closed_loop offset noise loop_gain bias_startup lockup level_shift

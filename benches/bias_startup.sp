@@ -8,7 +8,7 @@ violet-chop bias start-up: the reference alone with its loads, after a supply ra
 .csparam tstop = {ramp + 100u}
 
 vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xbias vdda 0 vbp vbn vcn von_n voff_n von_p voff_p bias
+xbias vdda 0 vbp vbn vcn von_n voff_n von_p voff_p por bias
 cbp vdda vbp 6.5p
 cbn vbn 0 4.8p
 ccn vcn 0 0.1p

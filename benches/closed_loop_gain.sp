@@ -6,17 +6,18 @@ violet-chop closed loop: gain in one range from the operating point
 
 * TIMING
 * From the operating point in phase A, chopping starts at the reset release.
-* The chop-period average settles within a quarter of a period, so the window
-* before the step starts half a period after the first full clock cycle. In
-* offset runs that window's average lay within 1.4e-6 of a 128 mV step of the
-* settled one at the five corners, and within 1e-4 over the mismatch samples
-* at tt. The window after the step is the whole period that follows the
-* step's own.
+* Every window runs from the end of one rrl_sample half-cycle to the next, so
+* it holds one correction of the ripple loop. A chop-period average still
+* carries the closed loop's time constant times the change of the ripple
+* amplitude from the period before, so the loop takes two samples before the
+* window ahead of the step. The step comes at the start of the next period,
+* whose phase A the loop does not sense, and the window after the step is the
+* whole period that follows the step's own.
 .param tclk = {1 / 1.2288e6}
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tstep = {tedge + 4 * tclk + 1.5 * tchop}
+.param tstep = {tedge + 3 * tchop + tclk / 2}
 .param tend = {tstep + 2 * tchop}
 .csparam tchop = {tchop}
 .csparam tstep = {tstep}
@@ -33,10 +34,10 @@ vddd vddd 0 {vddd}
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
 vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
 
-xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-xamp vdda 0 vddd step outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {range_bit}
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+xamp vdda 0 vddd step outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {range_bit}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control
@@ -53,7 +54,10 @@ set xtrtol=7
 * end is the operating point. At slow_cold both steppings failed here.
 optran 0 1 1 10n 40u 10u
 save outp outn vdda#branch
-tran 200n $&tstop
+* Icarus can't step back, so a rejected step that ends on a clock edge stops
+* the run. With 200 ns steps that happened in mismatch runs at the first
+* steering edge after each rrl_sample, hence the 100 ns limit.
+tran 200n $&tstop 0 100n
 let out = v(outp) - v(outn)
 wrdata closed_loop.txt out i(vdda)
 let step_time = tstep

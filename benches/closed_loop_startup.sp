@@ -30,15 +30,16 @@ vheld held 0 2m
 * The logic ramps with its supply, so the sequencer's phases are scaled to
 * vddd rather than driven at full level into buffers whose supply is still
 * low.
-xlogic 0 rst_n chop_a_full chop_b_full steer_a_full steer_b_full dump_full sequencer_drive
+xlogic 0 rst_n chop_a_full chop_b_full steer_a_full steer_b_full dump_full rrl_sample_full sequencer_drive
 bchop_a chop_a_raw 0 v = v(chop_a_full) * v(vddd) / {vddd}
 bchop_b chop_b_raw 0 v = v(chop_b_full) * v(vddd) / {vddd}
 bsteer_a steer_a_raw 0 v = v(steer_a_full) * v(vddd) / {vddd}
 bsteer_b steer_b_raw 0 v = v(steer_b_full) * v(vddd) / {vddd}
 bdump dump_raw 0 v = v(dump_full) * v(vddd) / {vddd}
+brrl_sample rrl_sample_raw 0 v = v(rrl_sample_full) * v(vddd) / {vddd}
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-xamp vdda 0 vddd held outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = 1
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+xamp vdda 0 vddd held outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = 1
 
 .control
 set num_threads=1

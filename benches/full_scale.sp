@@ -37,13 +37,14 @@ vsteer_a steer_a 0 {vddd * (1 - full_scale_phase)}
 vchop_b chop_b 0 {vddd * full_scale_phase}
 vsteer_b steer_b 0 {vddd * full_scale_phase}
 vdump dump 0 0
+vrrl_sample rrl_sample 0 {vddd}
 
 * BRIDGE SIGNAL
 * v(sig) is vrise - vfall. Each half of the sweep runs one source up from
 * zero, so both halves start at the settled point and have a rising scale.
 vrise sig fall 0
 vfall 0 fall 0
-xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {full_scale_range}
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {full_scale_range}
 
 .control
 set num_threads=1

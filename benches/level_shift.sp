@@ -38,7 +38,7 @@ rsteer_b steer_b_gate steer_b_raw 1k
 rdump dump_gate dump_raw 1k
 
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
++ chop_a chop_b steer_a steer_b dump 0 rrl_sample phase_buffers
 
 * SHIFTERS AND DRIVERS
 * Wired as in the switch drivers.
@@ -71,6 +71,15 @@ cw_sb_p sb_p 0 10f
 cw_dx_n dx_n 0 10f
 cw_dx_p dx_p 0 10f
 
+* RIPPLE LOOP DEMODULATOR
+* Two switch gates on each steering line, their channels at the loop's
+* reference level.
+vdemod demod 0 0.9
+xdemod_a1 demod steer_a_hv demod 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdemod_a2 demod steer_a_hv demod 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdemod_b1 demod steer_b_hv demod 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdemod_b2 demod steer_b_hv demod 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+
 * INPUT STAGE
 * The gates that the phases drive, with the stage biased as in the amplifier.
 * The bridge and the divider taps sit at vdda/2 behind 1 kOhm. The first-stage
@@ -78,7 +87,7 @@ cw_dx_p dx_p 0 10f
 * the amplifier, follows vbp, so the top sources carry about the reference
 * current and the held outputs take the difference. Each folding node also
 * takes the Iref/4 that Gm3's tail puts there, from a quarter of a vbp device.
-xbias vdda 0 vbp vbn vcn von_n voff_n von_p voff_p bias
+xbias vdda 0 vbp vbn vcn von_n voff_n von_p voff_p por bias
 vmid mid 0 {vdd / 2}
 rinp mid inp 1k
 rinn mid inn 1k

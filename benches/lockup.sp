@@ -10,8 +10,12 @@ violet-chop lock-up: recovery from both outputs at vdda, gain 64, held in phase 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 2m
-xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 fixture range_bit = 1
+xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 vddd fixture range_bit = 1
 .ic v(outp) = {vdd} v(outn) = {vdd} v(xamp.xdut.xamplifier.o1) = 0 v(xamp.xdut.xamplifier.o2) = 0
+* The ripple loop's integrator sits between leaks of a few gigaohms, and the
+* tight operating point below fails every stepping without a start there.
+.nodeset v(xamp.xdut.xamplifier.xrrl.in_p) = 0.9 v(xamp.xdut.xamplifier.xrrl.in_m) = 0.9
++ v(xamp.xdut.xamplifier.xrrl.int_out) = 0.9 v(xamp.xdut.xamplifier.xrrl.hold) = 0.9
 
 .control
 set num_threads=1
@@ -22,7 +26,9 @@ set wr_vecnames
 * The operating point is the reference, so it is solved to a tighter
 * tolerance than the transient: at reltol=1e-3 the differential output
 * could land 4 mV (3%) from the settled one, outside the 1% band.
-option reltol=1e-6
+* At 1e-6 the operating point no longer converges with the ripple loop, and
+* 1e-5 agrees with 1e-4 within 12 uV.
+option reltol=1e-5
 op
 option reltol=1e-3
 let final = v(outp) - v(outn)

@@ -9,13 +9,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 0
 xbridge vdda 0 sig inp inn bridge
-xpins vddd 0 range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
+xpins vddd 0 range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl
 + static_pins range_bit = 0
 
 xamp vdda 0 vddd inp inn ap an fbp fbn cm vddd 0 vddd 0 0 range
 + trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + rng rng_b c64_4 c64_4b c64_3 c64_3b c64_2 c64_2b c64_1 c64_1b c64_0 c64_0b
-+ c8_4 c8_4b c8_3 c8_3b c8_2 c8_2b c8_1 c8_1b c8_0 c8_0b chop_amplifier
++ c8_4 c8_4b c8_3 c8_3b c8_2 c8_2b c8_1 c8_1b c8_0 c8_0b vddd rrl chop_amplifier
 
 * INJECTION
 vzp bp ap dc 0 ac 0
@@ -51,10 +51,10 @@ xcopy_mtb1 xamp.xinput.sb xamp.vbp vdda vdda copy_pmos w=50u l=5u
 xcopy_mtb4 xamp.xinput.sb xamp.vbp vdda vdda copy_pmos w=50u l=5u
 xcopy_mtf1 xamp.xinput.sf xamp.vbp vdda vdda copy_pmos w=50u l=5u
 xcopy_mtf4 xamp.xinput.sf xamp.vbp vdda vdda copy_pmos w=50u l=5u
-xcopy_msa1 xamp.xinput.f1 xamp.vbn 0 0 copy_nmos w=25u l=8u
-xcopy_msb1 xamp.xinput.f2 xamp.vbn 0 0 copy_nmos w=25u l=8u
-xcopy_mca xamp.xinput.c1 xamp.vcn xamp.xinput.f1 0 copy_nmos w=10u l=1u
-xcopy_mcb xamp.xinput.c2 xamp.vcn xamp.xinput.f2 0 copy_nmos w=10u l=1u
+xcopy_msa1 xamp.f1 xamp.vbn 0 0 copy_nmos w=26.17u l=8u
+xcopy_msb1 xamp.f2 xamp.vbn 0 0 copy_nmos w=26.17u l=8u
+xcopy_mca xamp.xinput.c1 xamp.vcn xamp.f1 0 copy_nmos w=10u l=1u
+xcopy_mcb xamp.xinput.c2 xamp.vcn xamp.f2 0 copy_nmos w=10u l=1u
 xcopy_mn1a xamp.o1 xamp.sa_n xamp.xinput.c1 0 copy_nmos w=5u l=0.5u
 xcopy_mn1b xamp.o2 xamp.sa_n xamp.xinput.c2 0 copy_nmos w=5u l=0.5u
 xcopy_mua xamp.xinput.t1 xamp.vtop vdda vdda copy_pmos w=40u l=4u
@@ -70,7 +70,8 @@ op
 
 * HEADROOM
 * Vds - Vdsat of the current sources and the cascodes that conduct in phase A,
-* in the amplifier and in the bias. The input stage's are read on their copies.
+* in the amplifier, the bias and the ripple loop. The input stage's are read
+* on their copies.
 echo > headroom.txt
 foreach device xcopy_mtb1.xm.nsg13_hv_pmos xcopy_mtb4.xm.nsg13_hv_pmos xcopy_mtf1.xm.nsg13_hv_pmos
 + xcopy_mtf4.xm.nsg13_hv_pmos xcopy_msa1.xm.nsg13_hv_nmos xcopy_msb1.xm.nsg13_hv_nmos xcopy_mca.xm.nsg13_hv_nmos
@@ -80,6 +81,8 @@ foreach device xcopy_mtb1.xm.nsg13_hv_pmos xcopy_mtb4.xm.nsg13_hv_pmos xcopy_mtf
 + xamp.xsecond.xmqtr1.nsg13_hv_nmos xamp.xbias.xmp1.nsg13_hv_pmos xamp.xbias.xmp3.nsg13_hv_pmos xamp.xbias.xmp4.nsg13_hv_pmos
 + xamp.xbias.xmp5.nsg13_hv_pmos xamp.xbias.xmp10.nsg13_hv_pmos xamp.xbias.xmn3.nsg13_hv_nmos
 + xamp.xbias.xmn3c.nsg13_hv_nmos xamp.xbias.xmn7.nsg13_hv_nmos xamp.xbias.xmn8.nsg13_hv_nmos
++ xamp.xrrl.xmt1.nsg13_hv_pmos xamp.xrrl.xmf1.nsg13_hv_pmos xamp.xrrl.xmf2.nsg13_hv_pmos
++ xamp.xrrl.xmt2.nsg13_hv_pmos xamp.xrrl.xmt3.nsg13_hv_pmos
   set path = "@n.$device"
   let margin = {$path}[vds] - {$path}[vdss]
   echo "$device $&margin" >> headroom.txt

@@ -10,7 +10,7 @@ violet-chop model: chopped step response of one range at the committed codes
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tstep = {tedge + 4 * tclk + 1.5 * tchop}
+.param tstep = {tedge + 3 * tchop + tclk / 2}
 .param tend = {tstep + 2 * tchop}
 .csparam tchop = {tchop}
 .csparam tstep = {tstep}
@@ -32,10 +32,10 @@ vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
 * SEQUENCER AND AMPLIFIER
 * In the order of benches/model_held.sp, so that a mismatch sample draws the
 * same devices in both.
-xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-xamp vdda 0 vddd step outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {range_bit}
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+xamp vdda 0 vddd step outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {range_bit}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control
@@ -45,7 +45,10 @@ set wr_vecnames
 set xtrtol=7
 optran 0 1 1 10n 40u 10u
 save outp outn steer_a steer_b
-tran 200n $&tstop
+* Icarus can't step back, so a rejected step that ends on a clock edge stops
+* the run. With 200 ns steps that happened in mismatch runs at the first
+* steering edge after each rrl_sample, hence the 100 ns limit.
+tran 200n $&tstop 0 100n
 let out = v(outp) - v(outn)
 let steering = (v(steer_a) - v(steer_b)) / swing
 wrdata chopped.txt out steering

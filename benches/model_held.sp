@@ -19,11 +19,12 @@ vchop_b chop_b_raw 0 {vddd * phase_b}
 vsteer_a steer_a_raw 0 {vddd * (1 - phase_b)}
 vsteer_b steer_b_raw 0 {vddd * phase_b}
 vdump dump_raw 0 0
+vrrl_sample rrl_sample_raw 0 {vddd}
 
 * AMPLIFIER
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {range_bit}
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {range_bit}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control

@@ -8,7 +8,7 @@ violet-chop model fit: input-referred noise spectrum held in phase A, gain 64
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 dc 0 ac 1
-xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 fixture range_bit = 1 bridge_noise = 0
+xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 vddd fixture range_bit = 1 bridge_noise = 0
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control

@@ -14,13 +14,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 dc 0 ac 0
 xbridge vdda 0 sig inp inn bridge noisy = 0
-xpins vddd 0 range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
+xpins vddd 0 range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl
 + static_pins range_bit = {range_bit}
 
 xamp vdda 0 vddd inp inn ap an fbp fbn cm vddd 0 vddd 0 0 range
 + trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + rng rng_b c64_4 c64_4b c64_3 c64_3b c64_2 c64_2b c64_1 c64_1b c64_0 c64_0b
-+ c8_4 c8_4b c8_3 c8_3b c8_2 c8_2b c8_1 c8_1b c8_0 c8_0b chop_amplifier
++ c8_4 c8_4b c8_3 c8_3b c8_2 c8_2b c8_1 c8_1b c8_0 c8_0b vddd rrl chop_amplifier
 
 * INJECTION
 vzp bp ap dc 0 ac 0

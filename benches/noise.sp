@@ -11,7 +11,7 @@ violet-chop noise: input-referred white noise near 38.4 kHz at gain 64, held in 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsig sig 0 dc 0 ac 1
-xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 fixture range_bit = 1 bridge_noise = 0
+xamp vdda 0 vddd sig outp outn vddd 0 vddd 0 0 vddd fixture range_bit = 1 bridge_noise = 0
 
 .control
 set num_threads=1

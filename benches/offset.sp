@@ -6,14 +6,17 @@ violet-chop offset: residual input offset and chop ripple, inputs balanced
 
 * TIMING
 * From the operating point in phase A, chopping starts at the reset release.
-* The first two periods settle, the last two are averaged. Over the mismatch
-* samples at tt the first period's average lay up to 90 uV off at the input
-* and the second up to 0.12 uV, while the third and fourth agreed to 1e-4 uV.
+* Each period runs from the end of one rrl_sample half-cycle to the next, so
+* it holds one correction of the ripple loop. A period's average carries the
+* closed loop's time constant times the change of the ripple from the period
+* before, so the loop takes three samples and the last two periods are
+* averaged. Over six mismatch samples at tt the third period's average lay up
+* to 6 uV off at the input and the fourth and fifth within 2.7 uV.
 .param tclk = {1 / 1.2288e6}
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tend = {tedge + 4 * tclk + 4 * tchop}
+.param tend = {tedge + 5 * tchop + tclk / 2}
 .csparam tchop = {tchop}
 .csparam tend = {tend}
 .csparam tstop = {tend + 1u}
@@ -33,10 +36,10 @@ vddd vddd 0 {vddd}
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
 vsig sig 0 0
 
-xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump fixture range_bit = {offset_range}
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {offset_range}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control
@@ -53,7 +56,10 @@ set xtrtol=7
 * end is the operating point. At slow_cold both steppings failed here.
 optran 0 1 1 10n 40u 10u
 save outp outn
-tran 200n $&tstop
+* Icarus can't step back, so a rejected step that ends on a clock edge stops
+* the run. With 200 ns steps that happened in mismatch runs at the first
+* steering edge after each rrl_sample, hence the 100 ns limit.
+tran 200n $&tstop 0 100n
 let out = v(outp) - v(outn)
 wrdata offset.txt out
 let end_time = tend

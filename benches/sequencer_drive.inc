@@ -4,7 +4,7 @@
 * One d_cosim instance per ngspice run, and no second transient in the same run:
 * Icarus can't restart its simulation. Decks that need several runs put the
 * amplifiers side by side and let one sequencer drive them all.
-.subckt sequencer_drive vssa rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
+.subckt sequencer_drive vssa rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw
 
 * CLOCK
 * 1.2288 MHz, rising edges at a quarter period and every period after. The
@@ -19,7 +19,7 @@ aclock control clock_d clock_osc
 alogic_in [rst_n] [rst_n_d] logic_in
 
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/chop_sequencer.vvp"]
-asequencer [clock_d rst_n_d] [chop_a_d chop_b_d steer_a_d steer_b_d dump_d] sequencer
+asequencer [clock_d rst_n_d] [chop_a_d chop_b_d steer_a_d steer_b_d dump_d rrl_sample_d] sequencer
 
 * POWER-ON HOLD
 * Icarus sees no reset edge when rst_n is low from time zero, so the flops only
@@ -38,27 +38,30 @@ ahold_steer_a [steer_a_d hold_d] steer_a_held hold_or
 ahold_chop_b [chop_b_d hold_n_d] chop_b_held hold_and
 ahold_steer_b [steer_b_d hold_n_d] steer_b_held hold_and
 ahold_dump [dump_d hold_n_d] dump_held hold_and
+ahold_rrl_sample [rrl_sample_d hold_d] rrl_sample_held hold_or
 
 * OUT OF THE LOGIC
 * The series resistors stand for the output resistance of the sequencer's gates.
 .model logic_out dac_bridge(out_low = 0 out_high = {vddd} t_rise = 1n t_fall = 1n)
-alogic_out [chop_a_held chop_b_held steer_a_held steer_b_held dump_held]
-+ [chop_a_dac chop_b_dac steer_a_dac steer_b_dac dump_dac] logic_out
+alogic_out [chop_a_held chop_b_held steer_a_held steer_b_held dump_held rrl_sample_held]
++ [chop_a_dac chop_b_dac steer_a_dac steer_b_dac dump_dac rrl_sample_dac] logic_out
 rout_chop_a chop_a_dac chop_a_raw 1k
 rout_chop_b chop_b_dac chop_b_raw 1k
 rout_steer_a steer_a_dac steer_a_raw 1k
 rout_steer_b steer_b_dac steer_b_raw 1k
 rout_dump dump_dac dump_raw 1k
+rout_rrl_sample rrl_sample_dac rrl_sample_raw 1k
 .ends sequencer_drive
 
 * PHASE BUFFERS
 .subckt phase_buffers vddd vssa chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample
 xbuffer_chop_a chop_a chop_a_raw vddd vssa sg13g2_buf_1
 xbuffer_chop_b chop_b chop_b_raw vddd vssa sg13g2_buf_1
 xbuffer_steer_a steer_a steer_a_raw vddd vssa sg13g2_buf_1
 xbuffer_steer_b steer_b steer_b_raw vddd vssa sg13g2_buf_1
 xbuffer_dump dump dump_raw vddd vssa sg13g2_buf_1
+xbuffer_rrl_sample rrl_sample rrl_sample_raw vddd vssa sg13g2_buf_1
 * Wire loads of the phase lines, about 100 um of route each from the logic to
 * the level shifters at 0.1 fF/um. Without them the start-up amplifier's
 * buffers, on a logic supply of 0.65 V during the ramp, stopped closed_loop at
@@ -68,4 +71,5 @@ cw_chop_b chop_b vssa 10f
 cw_steer_a steer_a vssa 10f
 cw_steer_b steer_b vssa 10f
 cw_dump dump vssa 10f
+cw_rrl_sample rrl_sample vssa 10f
 .ends phase_buffers

@@ -50,6 +50,7 @@ module sequencer_tb;
     bit in_reset = 1'b0;
     bit released = 1'b0;
     bit finished = 1'b0;
+    realtime release_time = -1;
 
     // Expected phases at each half-cycle step. Step 0 is the high half of
     // the clock cycle that starts the chop period.
@@ -69,16 +70,21 @@ module sequencer_tb;
     // gives the grid, so the phase order is checked at the end.
     logic [4:0] samples[$];
     logic hold_samples[$];
+    bit hold_running[$];
     bit sample_in_reset[$];
     bit sample_high_half[$];
 
+    // rrl_sample keeps its reset value, high, until the first clock edge
+    // after release, so a sample whose edge came before release expects it.
     always @(clk) begin
-        bit high_half;
+        bit high_half, running;
         high_half = clk;
+        running = released;
         #(HALF_CYCLE / 2);
         if ((in_reset || released) && !finished) begin
             samples.push_back({chop_a, chop_b, steer_a, steer_b, dump});
             hold_samples.push_back(rrl_sample);
+            hold_running.push_back(running);
             sample_in_reset.push_back(in_reset);
             sample_high_half.push_back(high_half);
 
@@ -97,7 +103,7 @@ module sequencer_tb;
             end
 
             hold_checks++;
-            if (rrl_sample !== 1'b0 && dump !== 1'b1) begin
+            if (running && rrl_sample !== 1'b0 && dump !== 1'b1) begin
                 hold_failures++;
                 $display("%t rrl_sample high outside dump", $realtime);
             end
@@ -233,9 +239,16 @@ module sequencer_tb;
         hold_rises++;
     end
 
+    // The first fall after release ends the reset value within a half-cycle.
     always @(negedge rrl_sample) if (released && !finished) begin
         hold_checks++;
-        if (hold_rise < 0 || $realtime - hold_rise > HALF_CYCLE + TOLERANCE
+        if (hold_rise < 0) begin
+            if ($realtime - release_time > HALF_CYCLE + TOLERANCE) begin
+                hold_failures++;
+                $display("%t rrl_sample held its reset value for %.3f ns after release", $realtime,
+                         ($realtime - release_time) / 1ns);
+            end
+        end else if ($realtime - hold_rise > HALF_CYCLE + TOLERANCE
                 || $realtime - hold_rise < HALF_CYCLE - TOLERANCE) begin
             hold_failures++;
             $display("%t rrl_sample high for %.3f ns", $realtime,
@@ -309,7 +322,7 @@ module sequencer_tb;
                     order_failures++;
                     $display("sample %0d in reset: %b", i, samples[i]);
                 end
-                if (hold_samples[i] !== 1'b0) begin
+                if (hold_samples[i] !== 1'b1) begin
                     hold_failures++;
                     $display("sample %0d in reset: rrl_sample %b", i, hold_samples[i]);
                 end
@@ -323,7 +336,7 @@ module sequencer_tb;
                     $display("sample %0d at step %0d: %b, expected %b", i, step, samples[i],
                              expected_phases(step));
                 end
-                if (hold_samples[i] !== 1'(step == 0)) begin
+                if (hold_samples[i] !== 1'(step == 0 || !hold_running[i])) begin
                     hold_failures++;
                     $display("sample %0d at step %0d: rrl_sample %b", i, step, hold_samples[i]);
                 end
@@ -351,6 +364,7 @@ module sequencer_tb;
         rst_n = 1'b1;
         in_reset = 1'b0;
         released = 1'b1;
+        release_time = $realtime;
         chop_a_rise = -1;
         chop_a_rise_count = -1;
         chop_b_rise = -1;

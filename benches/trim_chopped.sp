@@ -6,14 +6,13 @@ violet-chop trim: chopped gain of both ranges at one pair of codes
 
 * TIMING
 * From the operating point in phase A, chopping starts at the reset release.
-* The output average settles within a quarter of a chop period, so the before
-* window starts half a period after the first full cycle. The after window
-* starts one period after the step, as in closed_loop.
+* Windows and step as in closed_loop: each window holds one correction of the
+* ripple loop, and the step comes at the start of a period.
 .param tclk = {1 / 1.2288e6}
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tstep = {tedge + 4 * tclk + 1.5 * tchop}
+.param tstep = {tedge + 3 * tchop + tclk / 2}
 .param tend = {tstep + 2 * tchop}
 .csparam tchop = {tchop}
 .csparam tstep = {tstep}
@@ -44,13 +43,13 @@ v8_0 trim8_0 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (code8 - 2 * floor(cod
 
 * TRIAL FIXTURE
 * The fixture with trial pins, its mismatched devices in the fixture's order.
-.subckt trial_fixture vdda vssa vddd sig outp outn chop_a chop_b steer_a steer_b dump range_bit = 1
+.subckt trial_fixture vdda vssa vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample range_bit = 1
 + code64 = 16 code8 = 16
 xbridge vdda vssa sig inp inn bridge
 xpins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + trial_pins range_bit = {range_bit} code64 = {code64} code8 = {code8}
 xdut vdda vssa vddd inp inn outp outn chop_a chop_b steer_a steer_b dump range
-+ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 violet_chop
++ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl_sample vddd violet_chop
 cloadp outp vssa 10p
 cloadn outn vssa 10p
 .ends trial_fixture
@@ -68,12 +67,12 @@ vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
 vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
 
 * SEQUENCER AND AMPLIFIERS
-xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw sequencer_drive
+xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump trial_fixture range_bit = 1
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump rrl_sample trial_fixture range_bit = 1
 + code64 = {trial64} code8 = {trial8}
-x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump trial_fixture range_bit = 0
+x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump rrl_sample trial_fixture range_bit = 0
 + code64 = {trial64} code8 = {trial8}
 .nodeset v(outp64) = {vdd / 2} v(outn64) = {vdd / 2} v(outp8) = {vdd / 2} v(outn8) = {vdd / 2}
 
@@ -91,7 +90,10 @@ set xtrtol=7
 * end is the operating point. At slow_cold both steppings failed here.
 optran 0 1 1 10n 40u 10u
 save outp64 outn64 outp8 outn8
-tran 200n $&tstop
+* Icarus can't step back, so a rejected step that ends on a clock edge stops
+* the run. With 200 ns steps that happened in mismatch runs at the first
+* steering edge after each rrl_sample, hence the 100 ns limit.
+tran 200n $&tstop 0 100n
 let out64 = v(outp64) - v(outn64)
 let out8 = v(outp8) - v(outn8)
 wrdata chopped.txt out64 out8

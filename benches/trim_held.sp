@@ -39,12 +39,12 @@ b8_0 trim8_0 vssa v = v(vddd, vssa) * (floor(v(code, vssa) + 0.01) - 2 * floor(v
 * HELD FIXTURE
 * The fixture with swept pins. Its mismatched devices come in the fixture's
 * order, so the chopped runs of the same sample draw the same mismatch.
-.subckt held_fixture vdda vssa vddd sig code outp outn chop_a chop_b steer_a steer_b dump range_bit = 1
+.subckt held_fixture vdda vssa vddd sig code outp outn chop_a chop_b steer_a steer_b dump rrl_sample range_bit = 1
 xbridge vdda vssa sig inp inn bridge
 xpins vddd vssa code range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + swept_pins range_bit = {range_bit}
 xdut vdda vssa vddd inp inn outp outn chop_a chop_b steer_a steer_b dump range
-+ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 violet_chop
++ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl_sample vddd violet_chop
 cloadp outp vssa 10p
 cloadn outn vssa 10p
 .ends held_fixture
@@ -58,13 +58,14 @@ vchop_b chop_b_raw 0 0
 vsteer_a steer_a_raw 0 {vddd}
 vsteer_b steer_b_raw 0 0
 vdump dump_raw 0 0
+vrrl_sample rrl_sample_raw 0 {vddd}
 
 * AMPLIFIERS
 * In the order of the chopped deck: the phase buffers, then gain 64, then gain 8.
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
-+ chop_a chop_b steer_a steer_b dump phase_buffers
-x64 vdda64 0 vddd sig code outp64 outn64 chop_a chop_b steer_a steer_b dump held_fixture range_bit = 1
-x8 vdda8 0 vddd sig code outp8 outn8 chop_a chop_b steer_a steer_b dump held_fixture range_bit = 0
++ chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
+x64 vdda64 0 vddd sig code outp64 outn64 chop_a chop_b steer_a steer_b dump rrl_sample held_fixture range_bit = 1
+x8 vdda8 0 vddd sig code outp8 outn8 chop_a chop_b steer_a steer_b dump rrl_sample held_fixture range_bit = 0
 .nodeset v(outp64) = {vdd / 2} v(outn64) = {vdd / 2} v(outp8) = {vdd / 2} v(outn8) = {vdd / 2}
 
 .control

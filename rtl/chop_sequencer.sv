@@ -13,10 +13,13 @@ module chop_sequencer (
 );
 
     // Reset restarts the count in cycle 2 of phase A, where the reset
-    // values of every phase flop below are already the running values.
+    // values of the phase flops below are already the running values. Only
+    // rrl_sample differs: it resets high, so the ripple loop's hold follows
+    // its integrator while the amplifier is held in phase A, and it falls at
+    // the first clock edge after release.
     localparam logic [4:0] RESTART_CYCLE = 5'd2;
 
-    localparam logic [5:0] RESET_PHASES = 6'b101000;  // {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample}
+    localparam logic [5:0] RESET_PHASES = 6'b101001;  // {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample}
 
     logic [4:0] cycle;              // clock cycle within the chop period
     logic [4:0] next_cycle;

@@ -6,6 +6,7 @@
 + sa_n sb_n dx_n sa_p sb_p dx_p
 + rng rng_b c64_4 c64_4b c64_3 c64_3b c64_2 c64_2b c64_1 c64_1b c64_0 c64_0b
 + c8_4 c8_4b c8_3 c8_3b c8_2 c8_2b c8_1 c8_1b c8_0 c8_0b
++ rrl_sample rrl steer_a_hv steer_b_hv sample_hv sample_hv_b rrl_off
 
 * INPUT CHOPPER PHASES
 xshift_chop_a chop_a ca ca_b vdda vddd vssa level_shifter
@@ -41,5 +42,9 @@ xshift_trim8_3 trim8_3 c8_3 c8_3b vdda vddd vssa level_shifter
 xshift_trim8_2 trim8_2 c8_2 c8_2b vdda vddd vssa level_shifter
 xshift_trim8_1 trim8_1 c8_1 c8_1b vdda vddd vssa level_shifter
 xshift_trim8_0 trim8_0 c8_0 c8_0b vdda vddd vssa level_shifter
+
+* RIPPLE-REDUCTION LOOP
+xshift_rrl_sample rrl_sample sample_hv sample_hv_b vdda vddd vssa level_shifter
+xshift_rrl rrl rrl_on rrl_off vdda vddd vssa level_shifter
 
 .ends switch_drivers

@@ -242,3 +242,34 @@ C {lab_pin.sym} 2600 1020 0 1 {name=l144 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 2600 1100 0 0 {name=CW11 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2600 1070 0 1 {name=l145 sig_type=std_logic lab=voff_p}
 C {lab_pin.sym} 2600 1130 0 1 {name=l146 sig_type=std_logic lab=vssa}
+C {opin.sym} -200 30 0 0 {name=p9 lab=por}
+T {POWER-ON SIGNAL} 3060 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=MPG l=5u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -30 0 1 {name=l147 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3120 30 0 1 {name=l148 sig_type=std_logic lab=started}
+C {lab_pin.sym} 3120 0 0 1 {name=l149 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3080 0 0 0 {name=l150 sig_type=std_logic lab=vbp}
+T {one reference current once the bias runs} 3210 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 110 0 0 {name=MNG l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 80 0 1 {name=l151 sig_type=std_logic lab=started}
+C {lab_pin.sym} 3120 140 0 1 {name=l152 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3120 110 0 1 {name=l153 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3080 110 0 0 {name=l154 sig_type=std_logic lab=vdda}
+T {weak pull-down, 0.1 to 0.6 uA: holds por high at zero current} 3210 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 220 0 0 {name=MPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 190 0 1 {name=l155 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3120 250 0 1 {name=l156 sig_type=std_logic lab=por}
+C {lab_pin.sym} 3120 220 0 1 {name=l157 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3080 220 0 0 {name=l158 sig_type=std_logic lab=started}
+T {por is high until the reference has started} 3210 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 330 0 0 {name=MNP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 300 0 1 {name=l159 sig_type=std_logic lab=por}
+C {lab_pin.sym} 3120 360 0 1 {name=l160 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3120 330 0 1 {name=l161 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3080 330 0 0 {name=l162 sig_type=std_logic lab=started}
+C {sg13g2_pr/cap_cpara.sym} 3100 440 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3100 410 0 1 {name=l163 sig_type=std_logic lab=started}
+C {lab_pin.sym} 3100 470 0 1 {name=l164 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3100 550 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3100 520 0 1 {name=l165 sig_type=std_logic lab=por}
+C {lab_pin.sym} 3100 580 0 1 {name=l166 sig_type=std_logic lab=vssa}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 130 -10 130 150 {}
-L 4 130 150 -130 150 {}
-L 4 -130 150 -130 -10 {}
+L 4 130 -10 130 170 {}
+L 4 130 170 -130 170 {}
+L 4 -130 170 -130 -10 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=vdda dir=inout}
 L 4 -150 10 -130 10 {}
 T {vdda} -125 5 0 0 0.15 0.15 {}
@@ -38,5 +38,8 @@ T {von_p} 125 105 0 1 0.15 0.15 {}
 B 5 147.5 127.5 152.5 132.5 {name=voff_p dir=out}
 L 4 130 130 150 130 {}
 T {voff_p} 125 125 0 1 0.15 0.15 {}
+B 5 147.5 147.5 152.5 152.5 {name=por dir=out}
+L 4 130 150 150 150 {}
+T {por} 125 145 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 160 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 180 0 0 0.2 0.2 {hcenter=true}
