@@ -10,7 +10,7 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_ho
 LEAVES := bias input_stage second_stage feedback_divider level_shifter swing_driver rrl
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-BENCHES := closed_loop offset noise loop_gain bias_startup lockup level_shift
+BENCHES := closed_loop offset noise loop_gain bias_startup lockup level_shift loop_off
 CORES ?= $(shell nproc)
 LAYOUT := build/layout/input_stage.gds
 SEQUENCER_GDS := build/flow/spec/flow/tt/results/ihp-sg13g2/chop_sequencer/base/6_final.gds

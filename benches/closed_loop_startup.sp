@@ -19,6 +19,7 @@ violet-chop closed loop: start-up at gain 64 after a 10 us supply ramp
 .csparam tclk = {tclk}
 .csparam tedge = {tedge}
 .csparam tramp = {tramp}
+.csparam trelease = {trelease}
 .csparam tend = {tend}
 .csparam tstop = {tend + 1u}
 
@@ -26,6 +27,13 @@ vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddd vddd 0 pwl(0 0 {tramp} {vddd})
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddd})
 vheld held 0 2m
+
+* RAMP STEPS
+* Corners every 5 ns from 2 to 8 us, where the logic supply passes the level
+* shifters' thresholds. With the ripple loop's two shifters added the run
+* stopped there on 'timestep too small' at 25 ns steps, and ran on at 10 ns.
+vramp_steps ramp_steps 0 pulse(0 1 2u 4.9n 4.9n 0.1n 10n 600)
+rramp_steps ramp_steps 0 1k
 
 * The logic ramps with its supply, so the sequencer's phases are scaled to
 * vddd rather than driven at full level into buffers whose supply is still
@@ -59,6 +67,9 @@ let period = tchop
 let ramp_end = tramp
 let stride = 4 * tclk
 let grid = tedge
-print end_time period ramp_end stride grid > settings.txt
+* The sequencer restarts in cycle 2, so its chop periods end, and rrl_sample
+* falls, 2 clock cycles before the release and every period after.
+let boundary = trelease - 2 * tclk
+print end_time period ramp_end stride grid boundary > settings.txt
 .endc
 .end

@@ -33,5 +33,15 @@ alter @r.xamp.xbridge.rneg[noisy] = 1
 noise v(outp, outn) vsig lin 1 38.4k 38.4k
 let en_total_nv = 1e9 * inoise_spectrum
 print en_total_nv
+
+* LOOP OFF
+* The same noiseless-bridge figure with rrl low: the integrator reset and
+* Gm3's input nulled, its tail still on.
+alter @r.xamp.xbridge.rpos[noisy] = 0
+alter @r.xamp.xbridge.rneg[noisy] = 0
+alter @e.xamp.xpins.errl[gain] = 0
+noise v(outp, outn) vsig lin 1 38.4k 38.4k
+let en_off_nv = 1e9 * inoise_spectrum
+print en_off_nv
 .endc
 .end

@@ -82,7 +82,7 @@ Circuit
 Layout
 ------
 
-The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device generators, each device in its own guard ring. Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. Metal3 runs across each row over the devices and Metal4 runs down the block, with a via wherever a wire crosses a terminal of its own net. The drawn core covers 22,723 um2 and its extraction holds 1.74 pF of wiring capacitance. These failures were met on the way.
+The input stage is drawn by ``layout/input_stage.tcl`` with Magic's IHP device generators, each device in its own guard ring. Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. Metal3 runs across each row over the devices and Metal4 runs down the block, with a via wherever a wire crosses a terminal of its own net. The drawn core covers 22,926 um2 and its extraction holds 1.82 pF of wiring capacitance (with the 26.17 um sinks and the f1 and f2 ports of the ripple loop). These failures were met on the way.
 
 - ``magic::gencell`` stopped with "wrong # args" when the parameters were passed as one braced list. It takes them as separate words, so the script expands the list.
 - The kit's via procedures refused every via ("Via2 width must be at least 0.2um"). They read the box in internal units while the script works in microns. The script now switches to internal units around each call.
@@ -144,3 +144,22 @@ Sequencer flow
 
 - The first floorplan, at 30% utilization, gave a core 53 um wide, and the stock power grid stopped with PDN-0185 because its TopMetal2 straps did not fit. The sequencer needs only about 900 um2 of cells, so the die is now fixed at 100 by 100 um with a 65 um core.
 - Synthesis ran with a clock target of 0 ps. The stock flow reads the period for ABC from an SDC variable named ``clk_period`` or from a literal ``-period``, and our constraints used another name. The variable is now ``clk_period``, and ABC gets 813800 ps.
+
+Ripple-reduction loop
+---------------------
+
+The loop (xschem/rrl.sch) is built as the plan's section on it describes, except that its demodulator counts one edge a period (the fifth note below). These failures were met on the way, all at tt on the schematic of rrl with the extracted input stage unless stated.
+
+- The first offset run gave 1.46 Vpp of ripple in its first period. The hold capacitor floats while the sequencer is in reset, so the operating point put it near 0 V through ``rshunt`` and Gm3 started at its clamp. rrl_sample now resets high, so the hold follows the integrator while the amplifier is held in phase A, and falls at the first clock edge after release.
+- With the hold defined, the nominal ripple started at 16.7 mVpp against 1.3 mVpp without the loop. The sample switch put about 2 fC on the 0.5 pF hold when it opened, a 4 mV step at Gm3's input. The hold is now 1 pF with a half-size dummy switch, and the nominal ripple starts at the glitch level.
+- Mismatch runs stopped on a time reversal of Icarus at the first steering edge after each rrl_sample (27.06 and 53.10 us), where the deck's 200 ns steps were rejected after the sequencer had run to the clock edge. A largest step of 100 ns ran every sample, for about 20% more CPU time. Breakpoints before every clock edge from a pulse source also ran, for about twice the CPU time; a first attempt had none, because ngspice takes a pulse width of 0 as the whole run.
+- The first leak across the integrator was one NMOS whose gate stood a replica's Vgs above the reference. It saturates at 80 to 120 pA while the integrator output is above the reference, but conducts exponentially below it (22 nA at -0.2 V). The leak is now an NMOS and a PMOS in series, each gated from its own replica, which saturates at 40 to 60 pA either way from -20 to 85 C.
+- The loop first demodulated both edges, straight in phase A and crossed in phase B. Phase A's edge runs from the B level of the last period to the A level of the next, so it spans two corrections and the loop was second order in whole periods: the worst of six samples fell from 109 to 67, 12, -3.5 and -1.4 mV of ripple amplitude, and its averages in the third and fourth periods lay 22 and 4 uV off. The plates are now parked on the loop's reference in phase A and only the A-to-B edge is integrated, with the sense capacitors doubled to 0.5 pF. About 0.9 of the ripple goes at the first sample.
+- With the first leak the floor of the worst sample was 9.5 to 12 mVpp. The demodulator switches' turn-off charge moved the integrator's common mode 20 mV below the reference, where the leaks of its two inputs, one to the reference and one to the integrator's output, saturate in opposite directions. The demodulator switches are now 0.5 um wide and the leak's replica currents halved, and the worst floor over six samples is 2.7 mVpp.
+- A chop-period average is not exact while the loop settles, against the plan's hold section. The correction is constant over each whole period, but the closed loop settles to each new ripple level with its own time constant, so each period's average carries about tau / T times the change of the ripple amplitude from the period before (0.07 at gain 64). At gain 64 that was 22 uV at the input in the worst sample's third period. The chopped decks now take their windows from one rrl_sample to the next, the offset deck runs five periods and averages the last two, and the gain decks put the bridge step at the start of a period, whose phase A edge the loop does not count, after two samples.
+- The lock-up bench's operating point at reltol=1e-6 failed through every stepping method and returned a state with the integrator near vssa and Gm3 at its clamp; the recovery then read 160 us. It is solved at reltol=1e-5 from nodesets of the integrator at the reference (1e-5 and 1e-4 agree within 12 uV), and the recovery reads 13.9 us.
+- loop_gain's headroom copies of the sinks read -240 mV: they named the node xamp.xinput.f1, which no longer exists once f1 is a port of the input stage, and ngspice made it a new floating node. They now name xamp.f1 and xamp.f2, are 26.17 um wide, and the list includes rrl's current sources.
+- The bias's power-on signal first came from a mirror of the reference against an NMOS whose gate was vdda. Below the NMOS's threshold nothing pulled the sense node down, so it floated up with the supply and released the integrator's reset at 0.6 V. The pull-down is now a long diode-connected NMOS.
+- The start-up run then read 166 us. The integrator's second input was held by a capacitor to vssa, so it kept the reference level of the moment of release while the reference went on rising with the bias; Gm3 sat at its clamp for four chop periods. That capacitor now goes to the reference, with 2 pF from the reference to vssa, so the integrator follows the reference as it settles.
+- The start-up run stopped on 'timestep too small' at 3.96 to 3.97 us into the ramp (node chop_b or inp), where the logic supply passes 0.48 V and the level shifters resolve, now two more of them. The same deck ran past that point with a largest step of 10 ns; it now has corners every 5 ns from 2 to 8 us.
+

@@ -250,12 +250,12 @@ C {lab_pin.sym} 3120 30 0 1 {name=l148 sig_type=std_logic lab=started}
 C {lab_pin.sym} 3120 0 0 1 {name=l149 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3080 0 0 0 {name=l150 sig_type=std_logic lab=vbp}
 T {one reference current once the bias runs} 3210 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 110 0 0 {name=MNG l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 110 0 0 {name=MNG l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 80 0 1 {name=l151 sig_type=std_logic lab=started}
 C {lab_pin.sym} 3120 140 0 1 {name=l152 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3120 110 0 1 {name=l153 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3080 110 0 0 {name=l154 sig_type=std_logic lab=vdda}
-T {weak pull-down, 0.1 to 0.6 uA: holds por high at zero current} 3210 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3080 110 0 0 {name=l154 sig_type=std_logic lab=started}
+T {long diode: near its threshold without the reference at any supply, under 5 uA at 3.6 V} 3210 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3100 220 0 0 {name=MPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 190 0 1 {name=l155 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3120 250 0 1 {name=l156 sig_type=std_logic lab=por}

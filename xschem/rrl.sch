@@ -140,143 +140,148 @@ C {lab_pin.sym} 1400 470 0 1 {name=l78 sig_type=std_logic lab=in_m}
 T {2.1 pF: sets q with CSP and Gm3} 1510 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 550 0 0 {name=CIP model=cap_cmim w=37.4u l=37.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 520 0 1 {name=l79 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 1400 580 0 1 {name=l80 sig_type=std_logic lab=vssa}
-T {equal to CI, so the outputs' common mode cancels} 1510 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 580 0 1 {name=l80 sig_type=std_logic lab=ref}
+T {equal to CI, so the outputs' common mode cancels; to ref, so the} 1510 530 0 0 0.2 0.2 {}
+T {integrator follows ref while the bias settles after the reset} 1510 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CR model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 630 0 1 {name=l81 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1400 690 0 1 {name=l82 sig_type=std_logic lab=vssa}
+T {2 pF: keeps the sense charge in phase B off Gm3's reference} 1510 640 0 0 0.2 0.2 {}
 T {RESET AND LEAK} 2060 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MRS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l81 sig_type=std_logic lab=int_out}
-C {lab_pin.sym} 2120 30 0 1 {name=l82 sig_type=std_logic lab=in_m}
-C {lab_pin.sym} 2120 0 0 1 {name=l83 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2080 0 0 0 {name=l84 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 2120 -30 0 1 {name=l83 sig_type=std_logic lab=int_out}
+C {lab_pin.sym} 2120 30 0 1 {name=l84 sig_type=std_logic lab=in_m}
+C {lab_pin.sym} 2120 0 0 1 {name=l85 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2080 0 0 0 {name=l86 sig_type=std_logic lab=reset}
 T {closed while rrl is 0 and until the bias has started} 2210 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 110 0 0 {name=MRS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 80 0 1 {name=l85 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 2120 140 0 1 {name=l86 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 2120 110 0 1 {name=l87 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2080 110 0 0 {name=l88 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 2120 80 0 1 {name=l87 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 2120 140 0 1 {name=l88 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2120 110 0 1 {name=l89 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2080 110 0 0 {name=l90 sig_type=std_logic lab=reset}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 220 0 0 {name=MLK1N l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 190 0 1 {name=l89 sig_type=std_logic lab=int_out}
-C {lab_pin.sym} 2120 250 0 1 {name=l90 sig_type=std_logic lab=mid_m}
-C {lab_pin.sym} 2120 220 0 1 {name=l91 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2080 220 0 0 {name=l92 sig_type=std_logic lab=leak_n}
+C {lab_pin.sym} 2120 190 0 1 {name=l91 sig_type=std_logic lab=int_out}
+C {lab_pin.sym} 2120 250 0 1 {name=l92 sig_type=std_logic lab=mid_m}
+C {lab_pin.sym} 2120 220 0 1 {name=l93 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2080 220 0 0 {name=l94 sig_type=std_logic lab=leak_n}
 T {leak across CI, n and p in series: about 30 pA either way,} 2210 200 0 0 0.2 0.2 {}
 T {a few gigaohms near zero, so the operating point is defined} 2210 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 330 0 0 {name=MLK1P l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 300 0 1 {name=l93 sig_type=std_logic lab=in_m}
-C {lab_pin.sym} 2120 360 0 1 {name=l94 sig_type=std_logic lab=mid_m}
-C {lab_pin.sym} 2120 330 0 1 {name=l95 sig_type=std_logic lab=in_m}
-C {lab_pin.sym} 2080 330 0 0 {name=l96 sig_type=std_logic lab=leak_p}
+C {lab_pin.sym} 2120 300 0 1 {name=l95 sig_type=std_logic lab=in_m}
+C {lab_pin.sym} 2120 360 0 1 {name=l96 sig_type=std_logic lab=mid_m}
+C {lab_pin.sym} 2120 330 0 1 {name=l97 sig_type=std_logic lab=in_m}
+C {lab_pin.sym} 2080 330 0 0 {name=l98 sig_type=std_logic lab=leak_p}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 440 0 0 {name=MLK2N l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 410 0 1 {name=l97 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 2120 470 0 1 {name=l98 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 2120 440 0 1 {name=l99 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2080 440 0 0 {name=l100 sig_type=std_logic lab=leak_n}
+C {lab_pin.sym} 2120 410 0 1 {name=l99 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 2120 470 0 1 {name=l100 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 2120 440 0 1 {name=l101 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2080 440 0 0 {name=l102 sig_type=std_logic lab=leak_n}
 T {the same from in_p to ref} 2210 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 550 0 0 {name=MLK2P l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 520 0 1 {name=l101 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 2120 580 0 1 {name=l102 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 2120 550 0 1 {name=l103 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 2080 550 0 0 {name=l104 sig_type=std_logic lab=leak_p}
+C {lab_pin.sym} 2120 520 0 1 {name=l103 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2120 580 0 1 {name=l104 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 2120 550 0 1 {name=l105 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2080 550 0 0 {name=l106 sig_type=std_logic lab=leak_p}
 T {HOLD AND GM3} 2760 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l105 sig_type=std_logic lab=int_out}
-C {lab_pin.sym} 2820 30 0 1 {name=l106 sig_type=std_logic lab=link}
-C {lab_pin.sym} 2820 0 0 1 {name=l107 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2780 0 0 0 {name=l108 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 2820 -30 0 1 {name=l107 sig_type=std_logic lab=int_out}
+C {lab_pin.sym} 2820 30 0 1 {name=l108 sig_type=std_logic lab=link}
+C {lab_pin.sym} 2820 0 0 1 {name=l109 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2780 0 0 0 {name=l110 sig_type=std_logic lab=sample}
 T {sampled once a period, in the dump} 2910 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 110 0 0 {name=MSD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 80 0 1 {name=l109 sig_type=std_logic lab=link}
-C {lab_pin.sym} 2820 140 0 1 {name=l110 sig_type=std_logic lab=link}
-C {lab_pin.sym} 2820 110 0 1 {name=l111 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2780 110 0 0 {name=l112 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 2820 80 0 1 {name=l111 sig_type=std_logic lab=link}
+C {lab_pin.sym} 2820 140 0 1 {name=l112 sig_type=std_logic lab=link}
+C {lab_pin.sym} 2820 110 0 1 {name=l113 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2780 110 0 0 {name=l114 sig_type=std_logic lab=sample_b}
 T {half-size dummy takes back the switch's charge} 2910 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 220 0 0 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 190 0 1 {name=l113 sig_type=std_logic lab=link}
-C {lab_pin.sym} 2820 250 0 1 {name=l114 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2820 220 0 1 {name=l115 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2780 220 0 0 {name=l116 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2820 190 0 1 {name=l115 sig_type=std_logic lab=link}
+C {lab_pin.sym} 2820 250 0 1 {name=l116 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2820 220 0 1 {name=l117 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2780 220 0 0 {name=l118 sig_type=std_logic lab=run}
 C {sg13g2_pr/cap_cmim.sym} 2800 330 0 0 {name=CH model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 300 0 1 {name=l117 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2800 360 0 1 {name=l118 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2800 300 0 1 {name=l119 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2800 360 0 1 {name=l120 sig_type=std_logic lab=vssa}
 T {1 pF: 1 pA leaks 26 uV a period, 0.25 nA of Gm3} 2910 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 440 0 0 {name=MNL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 410 0 1 {name=l119 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2820 470 0 1 {name=l120 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 2820 440 0 1 {name=l121 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2780 440 0 0 {name=l122 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 2820 410 0 1 {name=l121 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2820 470 0 1 {name=l122 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2820 440 0 1 {name=l123 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2780 440 0 0 {name=l124 sig_type=std_logic lab=reset}
 T {nulls Gm3's input while the loop is off} 2910 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 550 0 0 {name=MG1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 520 0 1 {name=l123 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2820 580 0 1 {name=l124 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 2820 550 0 1 {name=l125 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2780 550 0 0 {name=l126 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2820 520 0 1 {name=l125 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2820 580 0 1 {name=l126 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 2820 550 0 1 {name=l127 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2780 550 0 0 {name=l128 sig_type=std_logic lab=hold}
 T {9.5 uS, linear over 0.2 V, clamped at the tail} 2910 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 660 0 0 {name=MG2 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 630 0 1 {name=l127 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2820 690 0 1 {name=l128 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 2820 660 0 1 {name=l129 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2780 660 0 0 {name=l130 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2820 630 0 1 {name=l129 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2820 690 0 1 {name=l130 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 2820 660 0 1 {name=l131 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2780 660 0 0 {name=l132 sig_type=std_logic lab=ref}
 T {MODE} 3460 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=MP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 1 {name=l131 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3520 30 0 1 {name=l132 sig_type=std_logic lab=nor_mid}
-C {lab_pin.sym} 3520 0 0 1 {name=l133 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3480 0 0 0 {name=l134 sig_type=std_logic lab=off}
+C {lab_pin.sym} 3520 -30 0 1 {name=l133 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3520 30 0 1 {name=l134 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 3520 0 0 1 {name=l135 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3480 0 0 0 {name=l136 sig_type=std_logic lab=off}
 T {run = not (off or por)} 3610 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 110 0 0 {name=MP2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 80 0 1 {name=l135 sig_type=std_logic lab=nor_mid}
-C {lab_pin.sym} 3520 140 0 1 {name=l136 sig_type=std_logic lab=run}
-C {lab_pin.sym} 3520 110 0 1 {name=l137 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3480 110 0 0 {name=l138 sig_type=std_logic lab=por}
+C {lab_pin.sym} 3520 80 0 1 {name=l137 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 3520 140 0 1 {name=l138 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3520 110 0 1 {name=l139 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3480 110 0 0 {name=l140 sig_type=std_logic lab=por}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 220 0 0 {name=MN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 190 0 1 {name=l139 sig_type=std_logic lab=run}
-C {lab_pin.sym} 3520 250 0 1 {name=l140 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3520 220 0 1 {name=l141 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3480 220 0 0 {name=l142 sig_type=std_logic lab=off}
+C {lab_pin.sym} 3520 190 0 1 {name=l141 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3520 250 0 1 {name=l142 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3520 220 0 1 {name=l143 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3480 220 0 0 {name=l144 sig_type=std_logic lab=off}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 330 0 0 {name=MN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 300 0 1 {name=l143 sig_type=std_logic lab=run}
-C {lab_pin.sym} 3520 360 0 1 {name=l144 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3520 330 0 1 {name=l145 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3480 330 0 0 {name=l146 sig_type=std_logic lab=por}
+C {lab_pin.sym} 3520 300 0 1 {name=l145 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3520 360 0 1 {name=l146 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3520 330 0 1 {name=l147 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3480 330 0 0 {name=l148 sig_type=std_logic lab=por}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 440 0 0 {name=MP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 410 0 1 {name=l147 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3520 470 0 1 {name=l148 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 3520 440 0 1 {name=l149 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3480 440 0 0 {name=l150 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3520 410 0 1 {name=l149 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3520 470 0 1 {name=l150 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3520 440 0 1 {name=l151 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3480 440 0 0 {name=l152 sig_type=std_logic lab=run}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 550 0 0 {name=MN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 520 0 1 {name=l151 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 3520 580 0 1 {name=l152 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3520 550 0 1 {name=l153 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3480 550 0 0 {name=l154 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3520 520 0 1 {name=l153 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 3520 580 0 1 {name=l154 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3520 550 0 1 {name=l155 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3480 550 0 0 {name=l156 sig_type=std_logic lab=run}
 T {WIRE LOADS} 4160 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 4200 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4200 -30 0 1 {name=l155 sig_type=std_logic lab=in_m}
-C {lab_pin.sym} 4200 30 0 1 {name=l156 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 -30 0 1 {name=l157 sig_type=std_logic lab=in_m}
+C {lab_pin.sym} 4200 30 0 1 {name=l158 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 110 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4200 80 0 1 {name=l157 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 4200 140 0 1 {name=l158 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 80 0 1 {name=l159 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 4200 140 0 1 {name=l160 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 220 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4200 190 0 1 {name=l159 sig_type=std_logic lab=int_out}
-C {lab_pin.sym} 4200 250 0 1 {name=l160 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 190 0 1 {name=l161 sig_type=std_logic lab=int_out}
+C {lab_pin.sym} 4200 250 0 1 {name=l162 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 330 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4200 300 0 1 {name=l161 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 4200 360 0 1 {name=l162 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 300 0 1 {name=l163 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 4200 360 0 1 {name=l164 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 440 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 410 0 1 {name=l163 sig_type=std_logic lab=sense_p}
-C {lab_pin.sym} 4200 470 0 1 {name=l164 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 410 0 1 {name=l165 sig_type=std_logic lab=sense_p}
+C {lab_pin.sym} 4200 470 0 1 {name=l166 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 550 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 520 0 1 {name=l165 sig_type=std_logic lab=sense_n}
-C {lab_pin.sym} 4200 580 0 1 {name=l166 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 520 0 1 {name=l167 sig_type=std_logic lab=sense_n}
+C {lab_pin.sym} 4200 580 0 1 {name=l168 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 660 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4200 630 0 1 {name=l167 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 4200 690 0 1 {name=l168 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 630 0 1 {name=l169 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 4200 690 0 1 {name=l170 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 770 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4200 740 0 1 {name=l169 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 4200 800 0 1 {name=l170 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 740 0 1 {name=l171 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 4200 800 0 1 {name=l172 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 880 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 850 0 1 {name=l171 sig_type=std_logic lab=run}
-C {lab_pin.sym} 4200 910 0 1 {name=l172 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 850 0 1 {name=l173 sig_type=std_logic lab=run}
+C {lab_pin.sym} 4200 910 0 1 {name=l174 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 4200 990 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4200 960 0 1 {name=l173 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 4200 1020 0 1 {name=l174 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4200 960 0 1 {name=l175 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 4200 1020 0 1 {name=l176 sig_type=std_logic lab=vssa}
 T {wire load estimates} 4260 -40 0 0 0.2 0.2 {}
