@@ -242,7 +242,8 @@ class BenchFigures(unittest.TestCase):
                     for t in grid(startup_end, 25e-9)]
             write_table(os.path.join(folders["startup"], "closed_loop.txt"), ["time", "out"], rows)
             write_settings(os.path.join(folders["startup"], "settings.txt"),
-                           {"end_time": startup_end, "period": PERIOD, "ramp_end": ramp, "stride": stride, "grid": edge})
+                           {"end_time": startup_end, "period": PERIOD, "ramp_end": ramp, "stride": stride, "grid": edge,
+                            "boundary": edge + 11.5 / 1.2288e6})
             found = closed_loop.figures(folders["gain64"], folders["gain8"], folders["startup"])
             swapped = closed_loop.figures(folders["gain8"], folders["gain64"], folders["startup"])
             os.remove(os.path.join(folders["gain8"], "settings.txt"))
@@ -253,6 +254,8 @@ class BenchFigures(unittest.TestCase):
         self.assertAlmostEqual(found["gain64_error_pct"], -0.078125, delta=0.001)
         self.assertAlmostEqual(found["gain8_error_pct"], 0.0625, delta=0.005)
         self.assertAlmostEqual(found["idd_ua"], 200, delta=0.5)
+        # the same ripple in every period after the ramp
+        self.assertAlmostEqual(found["startup_ripple_pct"], 0, delta=1)
         self.assertGreater(found["settle_us"], 40)
         self.assertLess(found["settle_us"], 80)
         # judged against the gain-8 output, the start-up run never settles within 1%
