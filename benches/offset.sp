@@ -26,9 +26,11 @@ violet-chop offset: residual input offset and chop ripple, inputs balanced
 vtick tick 0 pwl(0 0 {tend - 2 * tchop} 0 {tend - tchop} 1 {tend} 0)
 rtick tick 0 1k
 
-* RANGE
-* Gain 64 unless a corner's parameters choose gain 8.
+* RANGE AND LOOP
+* Gain 64 with the ripple loop on, unless the run's parameters choose gain 8
+* or the loop off (make datasheet runs both).
 .param offset_range = 1
+.param offset_rrl = 1
 .csparam offset_gain = {8 + 56 * offset_range}
 
 vdda vdda 0 {vdd}
@@ -39,7 +41,7 @@ vsig sig 0 0
 xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
 + chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
-xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {offset_range}
+xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {offset_range} rrl_bit = {offset_rrl}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
 .control

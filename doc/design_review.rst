@@ -35,7 +35,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
    * - 5
      - With small sinks and no flicker term, noise at slow_hot reaches 28 to 31 nV/rtHz.
      - serious
-     - Sinks are four 25/8 um units (800 um2) a side, each pair device is two 200/0.6 um units. The first cut with 4 um sinks and 120/0.5 um pair units gave 29.6 nV/rtHz at slow_hot, now 24.2.
+     - Sinks are four 26.17/8 um units (837 um2) a side, each pair device is two 200/0.6 um units. The first cut with 4 um sinks and 120/0.5 um pair units gave 29.6 nV/rtHz at slow_hot, now 24.2.
      - Now: noise row at every corner.
    * - 6
      - Sink Vdsat grows 1.6 times to slow_hot, and the sinks reach triode where the held-code rows are judged.
@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - Every phase changes on both clock edges, and the kit has rising-edge flip-flops only.
      - minor
      - Each output is the AND of one flip-flop on clk and one on the inverted clock, which never change on the same edge, and reset gives phase A.
-     - Now: the sequencer bench (no failure over 64 chop periods, including the dump window around every chop change), its reset test (no unknown output at 14 reset points, both clock edges among them) and the flow (hold slack 0.44 ns slow and 0.19 ns fast with the 5% derate). The planted logic fault steer_a_into_dump is caught.
+     - Now: the sequencer bench (no failure over 64 chop periods, including the dump window around every chop change), its reset test (no unknown output at 14 reset points, both clock edges among them) and the flow (hold slack 0.45 ns slow and 0.19 ns fast with the 5% derate). The planted logic fault steer_a_into_dump is caught.
    * - 8
      - One long whole-circuit transient per corner costs about 300 core-minutes.
      - minor
@@ -65,7 +65,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
    * - 11
      - First-stage offset lowers the fb pair's gm as x squared in both phases, and its drift with temperature moves a trimmed gain by more than 0.3%.
      - minor
-     - None needed. Held-phase DC gain of ten mismatch samples at tt, slow_cold and slow_hot moves by at most 0.026% from tt with the code held. The first-stage offset is at most 1.9 mV, below the 2 to 3 mV sigma assumed, because the sinks are 800 um2.
+     - None needed. Held-phase DC gain of ten mismatch samples at tt, slow_cold and slow_hot moves by at most 0.026% from tt with the code held. The first-stage offset is at most 1.9 mV, below the 2 to 3 mV sigma assumed, because the sinks are 800 um2 (837 um2 since the ripple loop).
      - Now: make mc-trim on the chopped transient (record Trim under mismatch). With the codes from tt held, the worst gain error is +0.106% at gain 64 and +0.078% at gain 8, both at slow_cold. Ten of the 80 hold runs failed their operating point and have no figure.
    * - 12
      - The start-up run is too short to supply its own final value, and an output stuck at a wrong level counts as settled.

@@ -4,6 +4,8 @@ violet-chop is a chopper-stabilized instrumentation amplifier for resistive brid
 
 It is a differential-difference design. The bridge drives one PMOS pair and the feedback divider a second pair, and both sum into one folded cascode, so the bridge resistance carries no signal current and stays out of the gain. Both pairs' inputs are chopped by transmission gates. The output chopper is current steering inside the folded cascode, after Thomsen et al., "A DC Measurement IC with 130nVpp Noise in 10Hz", ISSCC 2000, Figure 20.1.3. Each folding node feeds a fixed cascode and then a steering device to each output and a dump device to the supply. The dump devices take the current while the input switches change state. The chop rate is 38.4 kHz from a 1.2288 MHz clock.
 
+The first stage's offset, mostly sink mismatch, is a DC current at the folding nodes that the output chopper turns into a square wave at the outputs, up to a few hundred millivolts peak to peak at gain 64 in the worst mismatch samples. A ripple-reduction loop after Wu, Makinwa and Huijsing, "A Chopper Current-Feedback Instrumentation Amplifier With a 1 mHz 1/f Noise Corner and an AC-Coupled Ripple Reduction Loop", JSSC 2009, removes it. Two sense capacitors on the outputs feed the A-to-B edge of every chop period into an integrator, a hold takes the integrator once a period in the dump that ends it, and a clamped transconductor injects the held correction into the folding nodes, ahead of the output chopper. The correction is constant over each whole chop period, and the loop removes about 0.9 of the ripple at each sample at gain 64.
+
 ```
  inp, inn --> input chopper --> bridge pair --+
                                               +--> folding sinks --> fixed cascodes --> n steering, dump --+
@@ -23,6 +25,7 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | Block | View | File |
 |---|---|---|
 | bias | xschem leaf | xschem/bias.sch |
+| rrl | xschem leaf, the ripple-reduction loop | xschem/rrl.sch |
 | input_stage | xschem leaf, drawn in Magic by layout/input_stage.tcl | xschem/input_stage.sch, layout/input_stage.tcl |
 | second_stage | xschem leaf | xschem/second_stage.sch |
 | feedback_divider | xschem leaf, written by tools/gen_feedback_divider.py | xschem/feedback_divider.sch |
@@ -46,8 +49,19 @@ It is a differential-difference design. The bridge drives one PMOS pair and the 
 | dump | input | vddd | crossover: cascode current to the supplies |
 | range | input, static | vddd | 1 selects gain 64, 0 gain 8 |
 | trim64_4 .. trim64_0, trim8_4 .. trim8_0 | input, static | vddd | gain trim of each range, about 0.05% a step, code 16 nominal, gain rises with the code |
+| rrl_sample | input | vddd | the ripple loop's hold: high for one half-cycle in the dump that ends each chop period |
+| rrl | input, static | vddd | 1 turns the ripple-reduction loop on (every bench), 0 resets its integrator and nulls its transconductor's input, with its tail current still on |
 
-The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a and steer_a high, so the amplifier runs unchopped in phase A.
+The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a, steer_a and rrl_sample high, so the amplifier runs unchopped in phase A and the loop's hold follows its integrator.
+
+| Output | High during half-cycles (64 a chop period) |
+|---|---|
+| chop_a | 1 to 31 |
+| chop_b | 33 to 63 |
+| steer_a | 2 to 30 |
+| steer_b | 34 to 62 |
+| dump | 31 to 33 and 63 to 1 |
+| rrl_sample | 0 |
 
 ## Results
 
@@ -176,11 +190,11 @@ Its planted circuit fault, trim64_bit2_inverted, swaps the true and complement o
 
 ## The sequencer
 
-rtl/chop_sequencer.sv derives the five phases from the 1.2288 MHz clock on a grid of 64 half-cycles per chop period. Each output is the AND of a flop on the rising edge and a flop on the falling edge, so it is free of glitches.
+rtl/chop_sequencer.sv derives the five phases and rrl_sample from the 1.2288 MHz clock on a grid of 64 half-cycles per chop period. Each output is the AND of a flop on the rising edge and a flop on the falling edge, so it is free of glitches.
 
-The testbench benches/sequencer_tb.sv drives the model from the sequencer at gain 64 with 2 mV on the bridge and checks 64 chop periods after reset: every phase against the timing table on the half-cycle grid, that chop_a and chop_b never overlap, that dump is high for at least a half-cycle on both sides of every chop change, that steer_a and steer_b lie inside their chop phases and outside dump, the 32-cycle period, and the model's chop-period average within 1% of 64 times the input. benches/sequencer_reset_tb.sv asserts rst_n at 14 points of the period, mid-phase and around both clock edges, and counts every unknown output. benches/run_sequencer.py runs both in Icarus as the bench `sequencer`. Its planted logic fault, steer_a_into_dump, lets steer_a's falling-edge flop decode cycle 15 instead of 14, so steer_a runs into the dump window at the end of every phase A.
+The testbench benches/sequencer_tb.sv drives the model from the sequencer at gain 64 with 2 mV on the bridge and checks 64 chop periods after reset: every phase against the timing table on the half-cycle grid, that chop_a and chop_b never overlap, that dump is high for at least a half-cycle on both sides of every chop change, that steer_a and steer_b lie inside their chop phases and outside dump, the 32-cycle period, rrl_sample high in half-cycle 0 alone, once a period and inside dump, and the model's chop-period average within 1% of 64 times the input. benches/sequencer_reset_tb.sv asserts rst_n at 14 points of the period, mid-phase and around both clock edges, and counts every unknown output. benches/run_sequencer.py runs both in Icarus as the bench `sequencer`. Its planted logic fault, steer_a_into_dump, lets steer_a's falling-edge flop decode cycle 15 instead of 14, so steer_a runs into the dump window at the end of every phase A.
 
-flow/ puts the sequencer through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) with the slow and fast Liberty corners, and flow/slack.tcl times the routed block in OpenSTA with one corner loaded at a time and a 5% derate. benches/run_flow.py runs both as the bench `flow`. The block has 36 cells (907 um2) in a 100 by 100 um die, whose size the power grid's straps set.
+flow/ puts the sequencer through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) with the slow and fast Liberty corners, and flow/slack.tcl times the routed block in OpenSTA with one corner loaded at a time and a 5% derate. benches/run_flow.py runs both as the bench `flow`. The block has 40 cells (1029 um2 in synthesis) in a 100 by 100 um die, whose size the power grid's straps set.
 
 ![The routed sequencer](doc/chop_sequencer_layout.png)
 
