@@ -24,6 +24,13 @@ violet-chop closed loop: gain in one range from the operating point
 .csparam tend = {tend}
 .csparam tstop = {tend + 1u}
 
+* SAMPLE EDGE BREAKPOINTS
+* Corners just before the clock edge that starts steer_a, the first after
+* rrl_sample falls, where a rejected step stopped runs on Icarus's time
+* reversal even at the 100 ns limit.
+vsample_edge sample_edge 0 pulse(0 1 {tedge + tclk - 2n} 0.5n 0.5n 0.5n {tchop})
+rsample_edge sample_edge 0 1k
+
 * WINDOW EDGES
 * Corners of this source put a timepoint on each window edge.
 vtick tick 0 pwl(0 0 {tstep - tchop} 0 {tstep} 1 {tend - tchop} 0 {tend} 1)

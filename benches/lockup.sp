@@ -30,7 +30,10 @@ set wr_vecnames
 * 1e-5 agrees with 1e-4 within 12 uV.
 option reltol=1e-5
 op
-option reltol=1e-3
+* The transient's own starting point must agree as closely: the ripple
+* loop's integrator keeps any error of it on its capacitor, and at 1e-3 a
+* 0.7 mV error there left the output 1.4 mV (1%) off at slow_cold.
+option reltol=1e-4
 let final = v(outp) - v(outn)
 let final_cm = (v(outp) + v(outn)) / 2
 tran 100n $&tstop

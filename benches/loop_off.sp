@@ -19,6 +19,13 @@ violet-chop loop off: gain 64 and chop ripple with rrl low, from the operating p
 .csparam tend = {tend}
 .csparam tstop = {tend + 1u}
 
+* SAMPLE EDGE BREAKPOINTS
+* Corners just before the clock edge that starts steer_a, the first after
+* rrl_sample falls, where a rejected step stopped runs on Icarus's time
+* reversal even at the 100 ns limit.
+vsample_edge sample_edge 0 pulse(0 1 {tedge + tclk - 2n} 0.5n 0.5n 0.5n {tchop})
+rsample_edge sample_edge 0 1k
+
 * WINDOW EDGES
 vtick tick 0 pwl(0 0 {tstep - tchop} 0 {tstep} 1 {tend - tchop} 0 {tend} 1)
 rtick tick 0 1k

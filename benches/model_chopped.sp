@@ -18,6 +18,13 @@ violet-chop model: chopped step response of one range at the committed codes
 .csparam tstop = {tend + 1u}
 .csparam swing = {vddd}
 
+* SAMPLE EDGE BREAKPOINTS
+* Corners just before the clock edge that starts steer_a, the first after
+* rrl_sample falls, where a rejected step stopped runs on Icarus's time
+* reversal even at the 100 ns limit.
+vsample_edge sample_edge 0 pulse(0 1 {tedge + tclk - 2n} 0.5n 0.5n 0.5n {tchop})
+rsample_edge sample_edge 0 1k
+
 * WINDOW EDGES
 * Corners of this source put a timepoint on each window edge.
 vtick tick 0 pwl(0 0 {tstep - tchop} 0 {tstep} 1 {tend - tchop} 0 {tend} 1)

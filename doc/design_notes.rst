@@ -163,3 +163,6 @@ The loop (xschem/rrl.sch) is built as the plan's section on it describes, except
 - The start-up run then read 166 us. The integrator's second input was held by a capacitor to vssa, so it kept the reference level of the moment of release while the reference went on rising with the bias; Gm3 sat at its clamp for four chop periods. That capacitor now goes to the reference, with 2 pF from the reference to vssa, so the integrator follows the reference as it settles.
 - The start-up run stopped on 'timestep too small' at 3.96 to 3.97 us into the ramp (node chop_b or inp), where the logic supply passes 0.48 V and the level shifters resolve, now two more of them. The same deck ran past that point with a largest step of 10 ns; it now has corners every 5 ns from 2 to 8 us.
 
+- The lock-up run at slow_cold then settled 1.4 mV (1%) from its reference and read the whole run. The transient's starting point, solved at reltol=1e-3, left 0.7 mV of error on the integrator's output, which the integrator keeps. The transient now runs at reltol=1e-4 (about 2 min of CPU at slow_cold), and the output settles within 1 uV of the reference.
+- A trial closed_loop gain-64 run at tt with the 2 mV step moved from the start of a period to the start of phase B stopped on Icarus's time reversal at 131.2 us, again at the clock edge that starts steer_a after rrl_sample, although steps were limited to 100 ns. Every chopped deck now has corners 2 to 0.5 ns before that one edge of each period, which costs a few timepoints a period, and the run then went to its end. The loop took that step for ripple: the ripple amplitude in the period after it was 60 mV, and the averages of the three periods after the step's own gave gains 4.5% high, 4.6% low and 0.24% high. A step that settles within phase A is not counted, so the gain decks keep the step at the start of a period.
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the requirements and the plan, a second review of the plan added three cases, a review of the first cut added one more, and a review of the landed amplifier added seven, on the model and the datasheet (14 and 15) and on the bias start-up, the level shifters, the drawn core's clock tracks, the full-scale range and the drawn core's own row (16 to 20). Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists, in ``signoff run`` or in the make target named; "later" means it waits for a part listed in ``signoff/pending``.
+The plan was reviewed before design by reviewers who saw only the requirements and the plan, a second review of the plan added three cases, a review of the first cut added one more, and a review of the landed amplifier added seven, on the model and the datasheet (14 and 15) and on the bias start-up, the level shifters, the drawn core's clock tracks, the full-scale range and the drawn core's own row (16 to 20), and a review of the ripple-reduction plan added five (21 to 25). Each finding below has the failing case, its severity, what we did, and the run that covers it. "Now" means the run exists, in ``signoff run`` or in the make target named; "later" means it waits for a part listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,29 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - serious
      - The row is core_offset on a bench of input_stage alone: chopped on the sequencer's half-cycle grid with 3 ns edges, the swing drivers' rails from devices of the bias cell's own sizes, the outputs held at the second stage's gate level, the common mode servoed, the inputs and fb taps at vdda/2 behind the bridge's and the divider's resistance. The extraction reads -0.04 to -0.09 uV at the five corners, and -0.98 to +0.16 uV over four mismatch samples at tt.
      - Now: core_offset at every corner in violet_chop_core, on the extraction.
+   * - 21
+     - A correction that moves at every steering edge gives phases A and B of one period different corrections, so chop-period averages are biased while it settles, about 570 uV at the input in the first period of the worst sample.
+     - serious
+     - Gm3's input is a 1 pF hold sampled once a period by rrl_sample, inside the dump that ends the period. The correction is then constant over each period, but a period's average still carries the closed loop's time constant times the change of the ripple amplitude from the period before (about 0.07 of it at gain 64; design notes, Ripple-reduction loop). The chopped decks take their windows from one rrl_sample to the next after two or three samples, and the demodulator counts only the A-to-B edge, so the loop is first order and removes about 0.9 of the ripple at each sample at tt.
+     - Now: offset and offset_mc from zero correction at the operating point (five periods, the last two averaged), and the gain rows at every corner. In a trial over six samples at tt the third period's average lay up to 6 uV off and the fourth and fifth within 2.7 uV. The gain at the worst mismatch sample was not run as its own closed_loop run.
+   * - 22
+     - The sense capacitors take a signal step for ripple, and the following averages are biased by 5.5, 1.5 and 0.4%.
+     - serious
+     - Phase A's edge is not counted, so a step whose output settles within phase A is not seen at all, and the gain decks put the bridge step at the start of a period. A step that lands in phase B is counted as ripple, and the periods after it carry the time-constant term of finding 21.
+     - Now: the gain rows at every corner (the step at the start of a period), and a trial run at tt with the step moved to the start of phase B, whose next three period averages gave gains 4.5% high, 4.6% low and 0.24% high (design notes, Ripple-reduction loop).
+   * - 23
+     - The integrator has no DC path with rrl = 1, so from the operating point or the supply ramp it sits at a rail and Gm3 gives its whole reach.
+     - serious
+     - A reset switch across each integrator capacitor closes while rrl is 0 and while the bias's power-on signal is high; a leak of an NMOS and a PMOS in series gives the operating point its midpoint; Gm3's reach is clamped at its tail, Iref/4 (1.9 uA at tt, about twice the four-sigma offset current). rrl_sample resets high, so the hold follows the integrator while the sequencer is in reset.
+     - Now: the startup row at every corner and the project row startup_ripple (ripple within 10% of its settled value in the last period that ends within 100 us of the ramp's end). startup_ripple is unmet and stands in signoff/pending: the loop takes the amplifier's own start-up for ripple in the first two periods.
+   * - 24
+     - Gm3's tail lands on the folding nodes and would move the folding-node pole and the Vds margins, and switching it off with rrl would step the CMFB.
+     - serious
+     - Gm3's tail stays on in both modes and only its input is nulled; the pair's tail is Iref/4 and two fixed Iref/8 sources make up Iref/4 into each folding node, and the sinks are 26.17/8 um so the folding branch keeps its current (within 0.2% at every corner).
+     - Now: loop_gain with the loop on at every corner (phase margin, common-mode margin, headroom with rrl's sources), the bench loop_off (rrl low) at every corner, and the noise bench's figure with rrl low.
+   * - 25
+     - The loop nulls at its integrator's own offset, a floor of about 2 Vos_int, and a chopped integrator would leave 76.8 kHz ripple uncorrected.
+     - serious
+     - The integrator is not chopped; its input pair is 20/4 um a side (0.5 mV sigma). The floor is set by the integrator's offset, the demodulator's charge and the leak.
+     - Now: the locked ripple row over the 20 mismatch samples, whose draws include the integrator's devices, and ripple_nominal at every corner.
+
