@@ -123,13 +123,16 @@ sequencer-picture:
 	python3 tools/plot_layout.py $(SEQUENCER_GDS) doc/chop_sequencer_layout.png --height 700
 
 # The datasheet and its plots, from the sign-off run that make test leaves in
-# build/signoff and a run of the offset bench at gain 8. RUN names the sign-off run.
+# build/signoff, a run of the offset bench at gain 8, and one with the ripple
+# loop off at the corners and over the mismatch samples. RUN names the sign-off run.
 RUN ?= sign-off run in build/signoff/violet_chop
 datasheet: netlist $(LAYOUT) build/venv/bin/python
 	test -s build/signoff/violet_chop/spec/values.csv
 	signoff sim $(CONFIG) offset --at offset_range=0 --samples 0 -j $(CORES) --out build/datasheet
+	signoff sim $(CONFIG) offset --at offset_rrl=0 --samples 20 -j $(CORES) --out build/datasheet_loop_off
 	build/venv/bin/python tools/write_datasheet.py build/signoff/violet_chop build/datasheet doc \
-	  --run "$(RUN)" --extra-run "gain-8 offset run of make datasheet"
+	  --run "$(RUN)" --extra-run "gain-8 offset run of make datasheet" \
+	  --loop-off build/datasheet_loop_off --loop-off-run "loop-off offset run of make datasheet"
 
 build/venv/bin/python:
 	python3 -m venv build/venv

@@ -126,10 +126,25 @@ class Characteristics(unittest.TestCase):
             self.assertEqual(cells[1:4], ["63.9962", "64.0046", "64.0113"])
             self.assertEqual(cells[5], "63.36 to 64.64 at tt, 62.72 to 65.28")
 
+    def test_ripple_spans_the_corners_and_the_samples(self):
+        ci = run()
+        for reverse in (False, True):
+            cells = line(ci, "ripple", reverse)
+            self.assertEqual(cells[1:4], ["1.3", "1.49", "309.8"])
+            self.assertEqual(cells[0], "inputs balanced, over 5 corners and 3 mismatch samples at tt")
+            self.assertEqual(cells[5], "at most 10, at most 100 over mismatch, stretch")
+        self.assertEqual(line(ci, "offset")[5], "-20 to 20")
+
+    def test_ripple_loop_rows(self):
+        ci = run()
+        self.assertEqual(line(ci, "loop_off_gain_error")[:4], ["rrl low, over 5 corners", "-0.0048", "0.0152", "0.0264"])
+        self.assertEqual(line(ci, "startup_ripple")[1:4], ["-3.4", "2.1", "2.1"])
+        self.assertEqual(ci.view("loop_off_gain_error"), MIXED)
+        self.assertEqual(ci.view("startup_ripple"), MIXED)
+
     def test_rows_at_one_point(self):
         ci = run()
         self.assertEqual(line(ci, "supply_current")[:4], ["vdda 3.3 V, whole chop periods, tt only", "", "217.4", ""])
-        self.assertEqual(line(ci, "ripple")[1:4], ["5", "", "309.8"])
         self.assertEqual(line(ci, "setup_slack_slow")[1:4], ["243.2", "", ""])
         self.assertEqual(line(ci, "flow_violations")[1:4], ["", "", "0"])
 
@@ -266,14 +281,109 @@ class Runs(unittest.TestCase):
                 self.assertAlmostEqual(output[-1], 0.1281, delta=0.002)
 
     def test_whole_text(self):
-        text = "\n".join(write_datasheet.text(run(), run("extra"), write_datasheet.read_pending(CASES / "pending"),
+        loop = write_datasheet.ripple_loop(run(), run("loop_off"))
+        text = "\n".join(write_datasheet.text(run(), run("extra"), loop, write_datasheet.read_pending(CASES / "pending"),
                                              write_datasheet.record_codes(CASES / "mc_trim.rst")))
         self.assertIn("| gain 8 (uV) | 6.2 | no figure | 5.52 | 5.84 | 6.37 | " + MIXED + " |", text)
         self.assertIn("| phase margin at 10 pF (deg) | 72.5 | 74.7 | 74.7 | 69.2 | 69.7 |", text)
-        self.assertIn("| Setup slack[^17] | worst path, slow Liberty corner (1.08 V, 125 C), 5% derate | 243.2 |  |  | ns |", text)
+        self.assertIn("| Setup slack[^20] | worst path, slow Liberty corner (1.08 V, 125 C), 5% derate | 243.2 |  |  | ns |", text)
         self.assertIn("Typ is the figure at tt, 3.3 V and 27 C.", text)
         self.assertIn("- Residual offset at gain 8 at slow_cold: no figure.", text)
         self.assertIn(f"The gain-64 run of closed_loop at tt. View: {MIXED}.", text)
+        self.assertIn("| rrl | input, static | vddd logic | 1 turns the ripple-reduction loop on", text)
+        self.assertIn("| rrl_sample | input | vddd logic | ripple loop hold", text)
+        self.assertIn("| Ripple loop | tt | slow_cold | slow_hot | fast_cold | fast_hot | 3 mismatch samples at tt | View |", text)
+        self.assertIn(f"| on (mVpp) | 1.49 | 1.3 | 1.48 | 1.56 | 1.8 | 5 to 310 | {MIXED} |", text)
+        self.assertIn(f"| off (mVpp) | 1.21 | 1.07 | 1.33 | 1.12 | no figure | 85 to 240 | {MIXED} |", text)
+        self.assertIn("Mismatch sample 3 at tt, the largest ripple with the loop off (240 mVpp, and 41.2 mVpp with it on)",
+                      text)
+        self.assertIn("The upper trace is from the loop_off of the case and the lower from the run of the case, both "
+                      "with seed 3.", text)
+        self.assertIn("- Chop ripple, ripple loop off, at fast_hot: no figure. ngspice: Error: Transient op failed", text)
+        self.assertIn("unless it names the extra of the case, the loop_off of the case or a record", text)
+
+
+class RippleLoop(unittest.TestCase):
+    def test_worst_sample_in_both_orders(self):
+        pairs = [(1, 120.0), (2, 85.0), (3, 240.0)]
+        self.assertEqual(write_datasheet.worst_sample(pairs), 3)
+        self.assertEqual(write_datasheet.worst_sample(pairs[::-1]), 3)
+        self.assertEqual(write_datasheet.worst_sample([(4, 10.0), (2, 10.0)]), 2)
+        self.assertEqual(write_datasheet.worst_sample([(2, 10.0), (4, 10.0)]), 2)
+        with self.assertRaises(DatasheetError):
+            write_datasheet.worst_sample([])
+
+    def test_the_worst_comes_from_the_loop_off_run(self):
+        loop = write_datasheet.ripple_loop(run(), run("loop_off"))
+        self.assertEqual((loop.worst, loop.seed), (3, 3))
+        self.assertEqual(loop.on.samples, {1: 5.0, 2: 309.838, 3: 41.2})
+        self.assertEqual(loop.off.samples, {1: 120.0, 2: 85.0, 3: 240.0})
+        self.assertEqual(loop.off.corners, {"tt": 1.21, "slow_cold": 1.07, "slow_hot": 1.33, "fast_cold": 1.12})
+        self.assertEqual(loop.on.corners["fast_hot"], 1.8)
+        self.assertEqual(loop.off.folders[("tt", 3)].name, "tt_offset_rrl_0.0_sample_3")
+        self.assertEqual(len(loop.failed), 1)
+
+    def test_folder_names(self):
+        folders = write_datasheet.offset_folders(run(), None)
+        self.assertEqual(folders[("tt", 2)].name, "tt_sample_2")
+        self.assertEqual(folders[("slow_cold", None)].name, "slow_cold")
+        swapped = write_datasheet.offset_folders(run("loop_off_swapped"), write_datasheet.LOOP_OFF)
+        self.assertEqual(sorted(key for key in swapped if key[1] is not None), [("tt", 1), ("tt", 2), ("tt", 3)])
+        self.assertEqual(swapped[("fast_cold", None)].name, "fast_cold_offset_rrl_0")
+        with self.assertRaisesRegex(DatasheetError, "no offset run at a corner with offset_rrl=0"):
+            write_datasheet.offset_folders(run(), write_datasheet.LOOP_OFF)
+
+    def test_missing_or_garbled_loop_off_runs_fail(self):
+        for name, reason in (("loop_off_foreign", "tt_offset_range_0.0 in .* is no offset run"),
+                             ("loop_off_on", "sets offset_rrl to 1.0, not 0"),
+                             ("loop_off_missing", "no offset run with offset_rrl=0 at slow_hot"),
+                             ("loop_off_twice", "two offset runs for one point"),
+                             ("loop_off_no_samples", "no mismatch samples"),
+                             ("loop_off_garbled", "is not a name and a number"),
+                             ("loop_off_no_ripple", "gives no ripple_mvpp")):
+            with self.assertRaisesRegex(DatasheetError, reason, msg=name):
+                write_datasheet.ripple_loop(run(), run(name))
+        with self.assertRaisesRegex(DatasheetError, "other mismatch samples"):
+            write_datasheet.ripple_loop(run(), run("loop_off_fewer"))
+        with self.assertRaisesRegex(DatasheetError, "cells.spice"):
+            write_datasheet.ripple_loop(run(), run("loop_off_swapped"))
+        for name in ("no_such_run", "views"):
+            with self.assertRaises(DatasheetError, msg=name):
+                write_datasheet.ripple_loop(run(), run(name))
+
+    def test_seed(self):
+        self.assertEqual(write_datasheet.run_seed(CASES / "run" / "spec" / "offset" / "tt_sample_2"), 2)
+        for folder in (CASES / "seedless", CASES / "run" / "spec" / "offset" / "tt"):
+            with self.assertRaises(DatasheetError, msg=folder.name):
+                write_datasheet.run_seed(folder)
+
+    def test_ripple_trace(self):
+        period, end = 2.6041666667e-05, 1.3081868490e-04
+        for length, complete in ((end + 1e-6, True), (end - period, False)):
+            with self.subTest(complete=complete), tempfile.TemporaryDirectory() as top:
+                folder = Path(top)
+                (folder / "settings.txt").write_text(f"end_time = {end}\nperiod = {period}\ngain = 64\n")
+                times = [length * k / 1000 for k in range(1001)]
+                outputs = [0.12 if (t % period) < period / 2 else -0.12 for t in times]
+                (folder / "offset.txt").write_text(
+                    " time out\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, outputs)))
+                if not complete:
+                    with self.assertRaises(DatasheetError):
+                        write_datasheet.ripple_trace(folder)
+                    continue
+                time, output = write_datasheet.ripple_trace(folder)
+                self.assertGreaterEqual(time[0], end - 5 * period)
+                self.assertLess(time[0], end - 5 * period + 2 * length / 1000)
+                self.assertGreaterEqual(time[-1], end)
+                self.assertEqual((max(output), min(output)), (0.12, -0.12))
+        with tempfile.TemporaryDirectory() as top:
+            folder = Path(top)
+            (folder / "settings.txt").write_text(f"end_time = {end}\nperiod = {period}\n")
+            (folder / "offset.txt").write_text(" time v\n" + "".join(f"{k * 1e-6:.9e} 0.1\n" for k in range(200)))
+            with self.assertRaisesRegex(DatasheetError, "no column out"):
+                write_datasheet.ripple_trace(folder)
+        with self.assertRaises(DatasheetError):
+            write_datasheet.ripple_trace(CASES / "run" / "spec" / "offset" / "tt")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the datasheet and its plots from a sign-off run of the whole amplifier and a datasheet run."""
+"""Write the datasheet and its plots from a sign-off run of the whole amplifier and the datasheet's own runs."""
 
 import argparse
 import csv
@@ -36,7 +36,10 @@ PINS = [
     ("chop_a, chop_b", "input", "vddd logic", "input and feedback chopper phases"),
     ("steer_a, steer_b", "input", "vddd logic", "output steering phases"),
     ("dump", "input", "vddd logic", "crossover: the cascode current goes to the supplies"),
+    ("rrl_sample", "input", "vddd logic", "ripple loop hold, high for one half-cycle in the dump that ends each chop period"),
     ("range", "input, static", "vddd logic", "1 selects gain 64, 0 gain 8"),
+    ("rrl", "input, static", "vddd logic",
+     "1 turns the ripple-reduction loop on (every bench), 0 resets its integrator and nulls its transconductor's input, tail current still on"),
     ("trim64_4 .. trim64_0", "input, static", "vddd logic", "gain trim at gain 64, about 0.05% a step, gain rises with the code"),
     ("trim8_4 .. trim8_0", "input, static", "vddd logic", "gain trim at gain 8, the same steps"),
 ]
@@ -52,8 +55,9 @@ PARAMETERS = [
               "2 mV bridge step through 2 kOhm, committed trim codes", 6),
     Parameter("Gain error, gain 64", ("gain_error_g64",), "trim codes picked at tt and held"),
     Parameter("Gain error, gain 8", ("gain_error_g8",), "trim codes picked at tt and held"),
+    Parameter("Gain error, gain 64, ripple loop off", ("loop_off_gain_error",), "rrl low"),
     Parameter("Residual input offset, gain 64", ("offset", "offset_mc"), "untrimmed, inputs balanced"),
-    Parameter("Chop ripple at the output, gain 64", ("ripple",), "inputs balanced"),
+    Parameter("Chop ripple at the output, gain 64", ("ripple_nominal", "ripple"), "inputs balanced"),
     Parameter("Large-signal gain against small-signal, gain 64", ("full_scale_g64", "full_scale_g64_mc"),
               "DC, held phases averaged, to 1.0 V differential out each way"),
     Parameter("Large-signal gain against small-signal, gain 8", ("full_scale_g8", "full_scale_g8_mc"),
@@ -62,6 +66,8 @@ PARAMETERS = [
     Parameter("Input noise, 0.1 to 10 Hz, gain 64", ("lf_noise",), "peak to peak"),
     Parameter("Supply current", ("supply_current",), "vdda 3.3 V, whole chop periods"),
     Parameter("Start-up time, gain 64", ("startup",), "10 us supply ramp, output to 1% of final"),
+    Parameter("Start-up ripple against its settled value, gain 64", ("startup_ripple",),
+              "last chop period ending within 100 us of the 10 us ramp's end, against the run's last"),
     Parameter("Bias start-up time", ("bias_startup",), "reference current to 2% of final",
               at={"ramp=10u": "after a 10 us supply ramp", "ramp=1m": "after a 1 ms supply ramp"}),
     Parameter("Bias start-up leg in operation", ("bias_startup_leg",), "share of the reference, end of the run after a 10 us supply ramp"),
@@ -466,10 +472,13 @@ def line_cells(run, parameter, rows, entries, changes):
             low, high = number(min(measured), digits), number(max(measured), digits)
 
     limits = []
+    bare = {limit_text(spec, unit=False) for spec in specs}
     for spec in specs:
         text = limit_text(spec, unit=False)
         if len(specs) > 1 and spec.get("corners") == [TYPICAL]:
             text += f" at {TYPICAL}"
+        elif len(bare) > 1 and "samples" in spec:
+            text += " over mismatch"
         if spec.get("stretch"):
             text += ", stretch"
         if text not in limits:
@@ -632,6 +641,135 @@ def trim_procedure(given, settings, record, typical):
     ]
 
 
+# RIPPLE LOOP
+
+LOOP_OFF = ("offset_rrl", 0.0)
+SHOWN_PERIODS = 5
+
+Side = namedtuple("Side", "name view corners samples folders")
+RippleLoop = namedtuple("RippleLoop", "on off worst seed failed")
+
+
+def offset_folders(run, change=None):
+    """{(corner, sample): folder} of a run's offset runs, sample None at the corners.
+
+    signoff names a folder for its point ('tt', 'tt_sample_3', 'tt_offset_range_0.0'). Where a point has both a
+    change and a sample, either order is taken, and a folder that names no point of the run fails."""
+    top = run.folder / "spec" / "offset"
+    if not top.is_dir():
+        raise DatasheetError(f"{run.name} has no offset runs ({top} is missing)")
+    corner = "(?P<corner>" + "|".join(re.escape(name) for name in sorted(run.config.corners, key=len, reverse=True)) + ")"
+    sample = r"_sample_(?P<sample>\d+)"
+    if change:
+        at = rf"_{re.escape(change[0])}_(?P<value>[-+.\w]+?)"
+        patterns = [rf"{corner}{at}(?:{sample})?", rf"{corner}{sample}{at}"]
+    else:
+        patterns = [rf"{corner}(?:{sample})?"]
+    wanted = f" with {change[0]}={change[1]:g}" if change else ""
+
+    found = {}
+    for folder in sorted(path for path in top.iterdir() if path.is_dir()):
+        match = next((hit for hit in (re.fullmatch(pattern, folder.name) for pattern in patterns) if hit), None)
+        if not match:
+            raise DatasheetError(f"{folder} in {run.name} is no offset run at a corner{wanted}")
+        if change:
+            try:
+                value = float(match["value"])
+            except ValueError:
+                value = None
+            if value != change[1]:
+                raise DatasheetError(f"{folder} in {run.name} sets {change[0]} to {match['value']}, not {change[1]:g}")
+        key = (match["corner"], int(match["sample"]) if match["sample"] else None)
+        if key in found:
+            raise DatasheetError(f"{run.name} has two offset runs for one point: {found[key].name} and {folder.name}")
+        found[key] = folder
+
+    missing = [name for name in run.config.corners if (name, None) not in found]
+    if missing:
+        raise DatasheetError(f"{run.name} has no offset run{wanted} at {join(missing)}")
+    elsewhere = sorted({name for name, number in found if number is not None and name != TYPICAL})
+    if elsewhere:
+        raise DatasheetError(f"{run.name} has mismatch samples at {join(elsewhere)}, not only at {TYPICAL}")
+    if not any(number is not None for _, number in found):
+        raise DatasheetError(f"{run.name} has no mismatch samples of the offset bench")
+    return found
+
+
+def ripple_side(run, folders, label):
+    """(Side, [lines for the runs that failed]) of one run's chop ripple."""
+    corners, samples, failed = {}, {}, []
+    for (corner, number), folder in folders.items():
+        where = corner if number is None else f"{corner} sample {number}"
+        if not (folder / "post.log").exists():
+            failed.append(f"- Chop ripple, {label}, at {where}: no figure. {first_error(folder / 'run.log')}")
+            continue
+        given = figures(folder / "post.log")
+        if "ripple_mvpp" not in given:
+            raise DatasheetError(f"{folder / 'post.log'} gives no ripple_mvpp")
+        if number is None:
+            corners[corner] = given["ripple_mvpp"]
+        else:
+            samples[number] = given["ripple_mvpp"]
+    return Side(run.name, run.bench_view("offset"), corners, samples, folders), failed
+
+
+def worst_sample(ripples):
+    """The sample of largest ripple among (sample, value) pairs, the lower number on a tie."""
+    if not ripples:
+        raise DatasheetError("no mismatch sample has a ripple figure")
+    return max(ripples, key=lambda pair: (pair[1], -pair[0]))[0]
+
+
+def run_seed(folder):
+    try:
+        text = (folder / "run.sp").read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"can't read {folder / 'run.sp'}: {error.strerror}") from None
+    seeds = set(re.findall(r"(?im)^\.option\b.*?\bseed=(\d+)", text))
+    if len(seeds) != 1:
+        raise DatasheetError(f"{folder / 'run.sp'} sets {len(seeds)} seeds, not one")
+    return int(seeds.pop())
+
+
+def ripple_loop(ci, loop_off):
+    """The chop ripple of both runs of the offset bench, loop on and loop off, and the sample to plot."""
+    folders = [offset_folders(ci), offset_folders(loop_off, LOOP_OFF)]
+    numbers = [sorted(number for _, number in found if number is not None) for found in folders]
+    if numbers[0] != numbers[1]:
+        raise DatasheetError(f"the {ci.name} and the {loop_off.name} ran other mismatch samples")
+    on, failed_on = ripple_side(ci, folders[0], "ripple loop on")
+    off, failed_off = ripple_side(loop_off, folders[1], "ripple loop off")
+    worst = worst_sample(list(off.samples.items()))
+    if worst not in on.samples:
+        raise DatasheetError(f"sample {worst}, the largest ripple with the loop off, has no figure with the loop on")
+
+    # Sample N of two runs is the same draw only on the same netlist and seed.
+    if on.view != off.view:
+        raise DatasheetError(f"sample {worst} ran on {on.view} with the loop on and on {off.view} with it off")
+    seeds = {run_seed(side.folders[(TYPICAL, worst)]) for side in (on, off)}
+    if len(seeds) != 1:
+        raise DatasheetError(f"sample {worst} ran with seeds {join([str(seed) for seed in sorted(seeds)])}")
+    return RippleLoop(on, off, worst, seeds.pop(), failed_on + failed_off)
+
+
+def ripple_trace(folder):
+    """(time, output) of an offset run over its last SHOWN_PERIODS chop periods."""
+    try:
+        table = measure.read_table(folder / "offset.txt")
+        time, output = measure.column(table, "time"), measure.column(table, "out")
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{folder / 'offset.txt'}: {error}") from None
+    given = figures(folder / "settings.txt")
+    missing = [name for name in ("end_time", "period") if name not in given]
+    if missing:
+        raise DatasheetError(f"{folder / 'settings.txt'} gives no {join(missing)}")
+    start = given["end_time"] - SHOWN_PERIODS * given["period"]
+    shown = [(t, v) for t, v in zip(time, output) if t >= start]
+    if len(shown) < 10 or time[0] > start or time[-1] < given["end_time"] * (1 - 1e-9):
+        raise DatasheetError(f"{folder / 'offset.txt'} does not cover its last {SHOWN_PERIODS} chop periods")
+    return [t for t, _ in shown], [v for _, v in shown]
+
+
 # PLOTS
 
 def step_trace(folder):
@@ -700,7 +838,20 @@ def plot_noise(pyplot, folder, path):
     finish(pyplot, figure, path)
 
 
-def plots(ci, out):
+def plot_ripple(pyplot, loop, path):
+    point = (TYPICAL, loop.worst)
+    traces = [ripple_trace(side.folders[point]) for side in (loop.off, loop.on)]
+    figure, axes = pyplot.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for plot, (time, output), state in zip(axes, traces, ("off", "on")):
+        plot.plot([1e6 * t for t in time], [1e3 * v for v in output], linewidth=0.8)
+        plot.set_ylabel(f"loop {state} (mV)")
+        plot.grid(alpha=0.3)
+    axes[0].set_title(f"outp - outn at gain 64, mismatch sample {loop.worst} at {TYPICAL}")
+    axes[1].set_xlabel("time (us)")
+    finish(pyplot, figure, path)
+
+
+def plots(ci, loop, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -708,6 +859,7 @@ def plots(ci, out):
     plot_step(pyplot, spec / "closed_loop" / TYPICAL / "gain64", out / "datasheet_step.png")
     plot_loop(pyplot, spec / "loop_gain" / TYPICAL / "loop_gain", out / "datasheet_loop_gain.png")
     plot_noise(pyplot, spec / "noise" / TYPICAL, out / "datasheet_noise.png")
+    plot_ripple(pyplot, loop, out / "datasheet_ripple.png")
 
 
 # TEXT
@@ -732,8 +884,46 @@ def gain8_offsets(extra):
     return found, failed
 
 
-def text(ci, extra, pending, record):
-    """The datasheet's text, from the sign-off run, the gain-8 run and the record of the mismatch trim."""
+def ripple_lines(loop, corners):
+    """The section on the ripple-reduction loop."""
+    on, off, worst = loop.on, loop.off, loop.worst
+    samples = len([number for _, number in on.folders if number is not None])
+
+    def row(side, state):
+        values = list(side.samples.values())
+        spread = f"{number(min(values), 3)} to {number(max(values), 3)}" if values else "no figure"
+        cells = [number(side.corners[corner], 3) if corner in side.corners else "no figure" for corner in corners]
+        return [f"{state} (mVpp)"] + cells + [spread, side.view]
+
+    return [
+        "## Ripple-reduction loop",
+        "",
+        "The first stage's offset is a DC current at the folding nodes, which the output chopper turns into a square "
+        "wave at the outputs. Two sense capacitors on the outputs feed the A-to-B edge of each chop period into an "
+        "integrator. A hold takes the integrator once a period, in the dump that ends the period, and a clamped "
+        "transconductor injects the held correction into the folding nodes, ahead of the output chopper. The "
+        "correction is constant over each whole chop period, and at gain 64 the loop removes about 0.9 of the "
+        "remaining ripple in each period. With rrl low the integrator is held in reset and the transconductor's "
+        "input is nulled, while its tail current stays on.",
+        "",
+        "The ripple is taken at gain 64 with the inputs balanced, peak to peak over the fifth and last chop period of "
+        f"each offset run. Loop on is from the {on.name}, and loop off from the {off.name}, which runs the same "
+        f"corners and {samples} fixed-seed mismatch samples at {TYPICAL} with rrl low.",
+        "",
+        *table(["Ripple loop"] + corners + [f"{samples} mismatch samples at {TYPICAL}", "View"],
+               [row(on, "on"), row(off, "off")]),
+        "",
+        f"![Differential output of mismatch sample {worst}, ripple loop off and on](datasheet_ripple.png)",
+        "",
+        f"Mismatch sample {worst} at {TYPICAL}, the largest ripple with the loop off "
+        f"({number(off.samples[worst], 3)} mVpp, and {number(on.samples[worst], 3)} mVpp with it on), from just "
+        f"before the reset release to the end of each run. The upper trace is from the {off.name} and the lower "
+        f"from the {on.name}, both with seed {loop.seed}. View of both: {on.view}.",
+    ]
+
+
+def text(ci, extra, loop, pending, record):
+    """The datasheet's text, from the sign-off run, the gain-8 run, the loop-off run and the record of the mismatch trim."""
     corners = ci.config.corners
     offset64 = {corner: ci.run_figures("offset", corner, "post.log", "vos_uv")["vos_uv"] for corner in corners}
     offset8, failed8 = gain8_offsets(extra)
@@ -763,10 +953,10 @@ def text(ci, extra, pending, record):
         "on 1.2 V. The first stage is a chopped differential-difference folded cascode whose output chopper steers "
         "current inside the cascode, and a Miller second stage with resistive common-mode sense drives the outputs.",
         "",
-        f"Every figure below comes from the {ci.name}, unless it names the {extra.name} or a record. The View column "
-        "and the caption of each curve give what that run simulated for the figure, as the run recorded it. signoff "
-        "labels a netlist with some blocks extracted and the others schematic as a schematic, and the schematic "
-        "blocks carry estimated wire loads.",
+        f"Every figure below comes from the {ci.name}, unless it names the {extra.name}, the {loop.off.name} or "
+        "a record. The View column and the caption of each curve give what that run simulated for the figure, as "
+        "the run recorded it. signoff labels a netlist with some blocks extracted and the others schematic as a "
+        "schematic, and the schematic blocks carry estimated wire loads.",
         "",
         "## Pins",
         "",
@@ -797,6 +987,8 @@ def text(ci, extra, pending, record):
             ["gain 64 (uV)"] + [figure(offset64, corner) for corner in corners] + [transistors["offset"]],
             ["gain 8 (uV)"] + [figure(offset8, corner) for corner in corners] + [view8],
         ]),
+        "",
+        *ripple_lines(loop, corners),
         "",
         "## Stability and load",
         "",
@@ -847,18 +1039,20 @@ def text(ci, extra, pending, record):
         "",
         "## Unmet, stretch and open figures",
         "",
-        *(open_items + failed8 or ["Every row was measured and met."]),
+        *(open_items + failed8 + loop.failed or ["Every row was measured and met."]),
     ]
 
 
-def write(ci_folder, extra_folder, run_name, extra_name, out, config=ROOT / "signoff" / "violet_chop.toml",
-          pending=ROOT / "signoff" / "pending", record=ROOT / "doc" / "mc_trim.rst"):
+def write(ci_folder, extra_folder, loop_off_folder, run_name, extra_name, loop_off_name, out,
+          config=ROOT / "signoff" / "violet_chop.toml", pending=ROOT / "signoff" / "pending",
+          record=ROOT / "doc" / "mc_trim.rst"):
     configuration = read_config(config)
     ci = Run(ci_folder, configuration, run_name)
     extra = Run(extra_folder, configuration, extra_name)
-    lines = text(ci, extra, read_pending(pending), record_codes(record))
+    loop = ripple_loop(ci, Run(loop_off_folder, configuration, loop_off_name))
+    lines = text(ci, extra, loop, read_pending(pending), record_codes(record))
     out.mkdir(parents=True, exist_ok=True)
-    plots(ci, out)
+    plots(ci, loop, out)
     (out / "datasheet.md").write_text("\n".join(lines) + "\n")
 
 
@@ -868,15 +1062,18 @@ def main():
     parser.add_argument("extra", type=Path, help="the datasheet run's folder (build/datasheet)")
     parser.add_argument("out", type=Path, help="folder for datasheet.md and the plots")
     parser.add_argument("--run", required=True, help="name of the sign-off run, as the datasheet cites it")
-    parser.add_argument("--extra-run", required=True, help="name of the datasheet run")
+    parser.add_argument("--extra-run", required=True, help="name of the gain-8 offset run")
+    parser.add_argument("--loop-off", type=Path, required=True,
+                        help="folder of the offset run with the ripple loop off (build/datasheet_loop_off)")
+    parser.add_argument("--loop-off-run", required=True, help="name of the loop-off run")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "violet_chop.toml")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--record", type=Path, default=ROOT / "doc" / "mc_trim.rst",
                         help="the record of the mismatch trim")
     options = parser.parse_args()
     try:
-        write(options.ci, options.extra, options.run, options.extra_run, options.out,
-              options.config, options.pending, options.record)
+        write(options.ci, options.extra, options.loop_off, options.run, options.extra_run, options.loop_off_run,
+              options.out, options.config, options.pending, options.record)
     except (DatasheetError, measure.MeasureError) as error:
         sys.exit(f"datasheet: {error}")
 

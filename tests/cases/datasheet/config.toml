@@ -26,6 +26,11 @@ deck = "benches/offset.sp"
 post = "python3 benches/post/offset.py"
 
 [[bench]]
+name = "loop_off"
+deck = "benches/loop_off.sp"
+post = "python3 benches/post/loop_off.py"
+
+[[bench]]
 name = "bias_startup"
 deck = "benches/bias_startup.sp"
 post = "python3 benches/post/bias_startup.py"
@@ -131,6 +136,29 @@ unit = "mVpp"
 samples = 3
 stretch = true
 about = "transistors: chop ripple at the output, gain 64, over the mismatch run"
+
+[[spec]]
+name = "ripple_nominal"
+figure = "offset.ripple_mvpp"
+max = 10
+unit = "mVpp"
+about = "transistors: chop ripple at gain 64 with the ripple loop on"
+
+[[spec]]
+name = "startup_ripple"
+figure = "closed_loop.startup_ripple_pct"
+min = -10
+max = 10
+unit = "%"
+about = "transistors: start-up ripple against that of the run's last period"
+
+[[spec]]
+name = "loop_off_gain_error"
+figure = "loop_off.gain64_error_pct"
+min = -0.3
+max = 0.3
+unit = "%"
+about = "transistors: gain error at gain 64 with rrl low"
 
 [[spec]]
 name = "noise"
