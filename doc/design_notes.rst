@@ -166,3 +166,4 @@ The loop (xschem/rrl.sch) is built as the plan's section on it describes, except
 - The lock-up run at slow_cold then settled 1.4 mV (1%) from its reference and read the whole run. The transient's starting point, solved at reltol=1e-3, left 0.7 mV of error on the integrator's output, which the integrator keeps. The transient now runs at reltol=1e-4 (about 2 min of CPU at slow_cold), and the output settles within 1 uV of the reference.
 - A trial closed_loop gain-64 run at tt with the 2 mV step moved from the start of a period to the start of phase B stopped on Icarus's time reversal at 131.2 us, again at the clock edge that starts steer_a after rrl_sample, although steps were limited to 100 ns. Every chopped deck now has corners 2 to 0.5 ns before that one edge of each period, which costs a few timepoints a period, and the run then went to its end. The loop took that step for ripple: the ripple amplitude in the period after it was 60 mV, and the averages of the three periods after the step's own gave gains 4.5% high, 4.6% low and 0.24% high. A step that settles within phase A is not counted, so the gain decks keep the step at the start of a period.
 
+- The project row startup_ripple is unmet at every corner. After the 10 us ramp the sequencer is released while the amplifier's output still slews, and the loop takes the first two periods' A-to-B edges for ripple: at tt the ripple amplitude of the second and third periods after the release is -8.7 and -3.6 mV, and it reaches the floor in the fourth, which ends 104 us after the ramp. Holding the integrator's reset until phase A of the second period would keep that edge out, but phase A lasts 13 us and an RC delay from the bias spreads by about a third over the corners, so it was not built.

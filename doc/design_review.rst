@@ -131,7 +131,7 @@ The plan was reviewed before design by reviewers who saw only the requirements a
      - Gm3's tail lands on the folding nodes and would move the folding-node pole and the Vds margins, and switching it off with rrl would step the CMFB.
      - serious
      - Gm3's tail stays on in both modes and only its input is nulled; the pair's tail is Iref/4 and two fixed Iref/8 sources make up Iref/4 into each folding node, and the sinks are 26.17/8 um so the folding branch keeps its current (within 0.2% at every corner).
-     - Now: loop_gain with the loop on at every corner (phase margin, common-mode margin, headroom with rrl's sources), the bench loop_off (rrl low) at every corner, and the noise bench's figure with rrl low.
+     - Now: loop_gain with the loop on at every corner (phase margin, common-mode margin, headroom with rrl's sources), the bench loop_off (rrl low) at every corner, and the noise bench's figure with rrl low. Trial loop_gain runs with rrl low at slow_cold and fast_cold, beside the same decks with it high, moved the phase margin by 0.005 and 0.007 deg, the common-mode margin by 0.002 and 0.003 deg and the open-loop gain by under 0.001 dB, and left the smallest headroom (the sinks, 123 and 138 mV) unchanged.
    * - 25
      - The loop nulls at its integrator's own offset, a floor of about 2 Vos_int, and a chopped integrator would leave 76.8 kHz ripple uncorrected.
      - serious
