@@ -143,18 +143,18 @@ The trim bench searches both codes at tt. One DC sweep of the two amplifiers hel
 | Held-phase gain error at code 16, gain 64 / gain 8 (%) | | +0.0074 / +0.0099 | trim |
 | Gain change per code, mean of codes 0 to 31, gain 64 / gain 8 (%) | | 0.0500 / 0.0500 | trim |
 
-`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. That run predates the drawn core, the present solver options and phase-line loads, and the mended level shifter, bias start-up and clock tracks, so its figures are from an earlier circuit with the schematic input stage. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
+`make mc-trim` trims each of the 20 fixed-seed mismatch samples at tt and holds its codes at the other four corners, outside CI. Its run, results and failures are in the record Trim under mismatch. That run predates the ripple-reduction loop, the chopped decks' present windows, the drawn core, the present solver options and phase-line loads, and the mended level shifter, bias start-up and clock tracks, so its figures are from an earlier circuit with the schematic input stage; the rerun stands in signoff/pending. In that run the codes ranged from 10 to 20 at gain 64 and from 9 to 26 at gain 8, so no sample needed code 0 or 31. Before trim, the held-phase error at code 16 spread from -0.20% to +0.32% at gain 64 and from -0.48% to +0.38% at gain 8. With the codes held, every result lies within 0.11%, and 10 of the 80 hold runs failed their operating point (six at slow_cold, three at fast_cold, one at fast_hot), so those have no figure.
 
 | Worst gain error with the codes held, 20 samples (%) | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | gain 64 | -0.3 to 0.3 | +0.022 | +0.106 | +0.046 | -0.035 | -0.077 |
 | gain 8 | -0.3 to 0.3 | -0.024 | +0.078 | +0.055 | -0.030 | +0.054 |
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. The ripple stretch row is unmet: there is no ripple-reduction loop, and sink mismatch sets the first-stage offset that the chopper turns into ripple.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier held in phase A, at 38.4 kHz, including flicker noise there. With the ripple-reduction loop on, the ripple of every mismatch sample lies near the loop's floor, which its integrator's offset, its demodulator's switch charge and its leak set; the rows and their figures are in the tables above and in the datasheet's section on the loop.
 
 ## The drawn core
 
-The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (103.6 to 103.7 fF on the four chopper outputs). Every chopper clock track (ca, ca_b, cb, cb_b) runs across both chopper groups between grounded shields, and the signal nets run in pairs in walled lanes beside the groups, so that each clock couples to both nets of every pair within 0.004 fF in the extraction (tools/clock_coupling.py). tools/named_mismatch.py gives a schematic and its extraction the same mismatch draws, seeded by device name, for paired comparisons outside CI (design notes, Layout). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,723 um2 (0.0227 mm2), and its extraction holds 1.81 pF of wiring capacitance.
+The chopped input stage is drawn: `layout/input_stage.tcl`, a short Magic script on the kit's device generators, writes build/layout/input_stage.gds (`make layout`), which is never committed. Both PMOS pairs are built from unit devices interdigitated ABBA with dummies at each end, the tails and the folding sinks are unit arrays in common centroid, and the input and feedback choppers sit side by side above the pairs so that their wires carry the same load (103.6 to 103.7 fF on the four chopper outputs). Every chopper clock track (ca, ca_b, cb, cb_b) runs across both chopper groups between grounded shields, and the signal nets run in pairs in walled lanes beside the groups, so that each clock couples to both nets of every pair within 0.004 fF in the extraction (tools/clock_coupling.py). tools/named_mismatch.py gives a schematic and its extraction the same mismatch draws, seeded by device name, for paired comparisons outside CI (design notes, Layout). Rows run from the choppers at the top edge through the tails, the two pairs, the sinks and the n-side cascodes and switches to the top sources at the bottom edge. The core covers 22,926 um2 (0.0229 mm2), and its extraction holds 1.82 pF of wiring capacitance. The folding nodes f1 and f2 are ports, labelled on their Metal3 tracks, where the ripple loop injects its correction.
 
 ![The drawn input stage](doc/input_stage_layout.png)
 
@@ -261,8 +261,8 @@ Minutes of each bench in that run, written by tools/run_times.py from build/sign
 
 - doc/design_review.rst: the reviews of the plan and of the landed amplifier, with the run that covers each finding.
 - doc/design_notes.rst: each design failure met so far, with its cause and fix.
-- doc/mc_trim.rst: the record of `make mc-trim`, written by tools/write_mc_trim_record.py.
-- doc/crossings.rst: the record of `make crossings`, written by tools/crossings_record.py. It predates the mended level shifter, bias start-up and clock tracks (signoff/pending).
+- doc/mc_trim.rst: the record of `make mc-trim`, written by tools/write_mc_trim_record.py. It predates the ripple-reduction loop (signoff/pending).
+- doc/crossings.rst: the record of `make crossings`, written by tools/crossings_record.py. It predates the ripple-reduction loop and the mended level shifter, bias start-up and clock tracks (signoff/pending).
 - doc/level_shift.rst: the level shifter's design and the record of its bench at the five corners and six crossings, with closed_loop at the crossing of slow MOS, -20 C and 3.6 V.
 - doc/input_stage_layout.png: the drawn input stage, written by `make picture`.
 - doc/chop_sequencer_layout.png: the routed sequencer, written by `make sequencer-picture`.
