@@ -4,7 +4,14 @@ violet-chop is a chopper-stabilized instrumentation amplifier for resistive brid
 
 It is a differential-difference design. The bridge drives one PMOS pair and the feedback divider a second pair, and both sum into one folded cascode, so the bridge resistance carries no signal current and stays out of the gain. Both pairs' inputs are chopped by transmission gates. The output chopper is current steering inside the folded cascode, after Thomsen et al., "A DC Measurement IC with 130nVpp Noise in 10Hz", ISSCC 2000, Figure 20.1.3. Each folding node feeds a fixed cascode and then a steering device to each output and a dump device to the supply. The dump devices take the current while the input switches change state. The chop rate is 38.4 kHz from a 1.2288 MHz clock.
 
-The first stage's offset, mostly sink mismatch, is a DC current at the folding nodes that the output chopper turns into a square wave at the outputs, up to a few hundred millivolts peak to peak at gain 64 in the worst mismatch samples. A ripple-reduction loop after Wu, Makinwa and Huijsing, "A Chopper Current-Feedback Instrumentation Amplifier With a 1 mHz 1/f Noise Corner and an AC-Coupled Ripple Reduction Loop", JSSC 2009, removes it. Two sense capacitors on the outputs feed the A-to-B edge of every chop period into an integrator, a hold takes the integrator once a period in the dump that ends it, and a clamped transconductor injects the held correction into the folding nodes, ahead of the output chopper. The correction is constant over each whole chop period, and the loop removes about 0.9 of the ripple at each sample at gain 64.
+The first stage's offset, mostly sink mismatch, is a DC current at the folding nodes that the output chopper turns into a square wave at the outputs, up to a few hundred millivolts peak to peak at gain 64 in the worst mismatch samples. A ripple-reduction loop after Wu, Makinwa and Huijsing, "A Chopper Current-Feedback Instrumentation Amplifier With a 1 mHz 1/f Noise Corner and an AC-Coupled Ripple Reduction Loop", JSSC 2009, removes it. Two sense capacitors on the outputs feed the A-to-B edge of every chop period into an integrator, a hold takes the integrator once a period in the dump that ends it, and a clamped transconductor injects the held correction into the folding nodes, ahead of the output chopper. The correction is constant over each whole chop period. Phase A's edge, which spans two corrections, is not counted, so the loop is first order in whole periods, and a bridge step that settles within phase A is not seen at all.
+
+| Fraction q of the ripple removed at one sample, gain 64 | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| nominal, first sample of the offset run | 0.97 | 0.98 | 1.00 | 0.99 | 1.05 |
+| five mismatch samples at tt, first sample | 0.88 to 0.92 | | | | |
+
+These are the ripple amplitudes (phase-A level less phase-B level at the ends of the phases) of the first two chop periods of offset runs before CI (trial runs through `signoff sim`, rrl schematic and input stage extracted), (a0 - a1) / a0. The nominal a0 is 6 to 10 mV, so a floor of about 0.2 mV makes those figures read high. At gain 8 the loop is about eight times slower. A chop-period average carries the closed loop's time constant times the change of the ripple from the period before, so the chopped benches average only after two or three samples (design notes, Ripple-reduction loop).
 
 ```
  inp, inn --> input chopper --> bridge pair --+
