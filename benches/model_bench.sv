@@ -52,8 +52,7 @@ module model_step;
 
     logic clk, rst_n;
     real tclk;
-    logic chop_a, chop_b, steer_a, steer_b, dump;
-    logic rrl_sample;                           // not read by the model yet
+    logic chop_a, chop_b, steer_a, steer_b, dump, rrl_sample;
     logic [4:0] trim64 = 16, trim8 = 16;
     real vin = 0.0;
     real out64, out8;
@@ -61,9 +60,9 @@ module model_step;
 
     model_clock #(.TRELEASE(TRELEASE)) clock (.clk, .rst_n, .tclk);
     chop_sequencer sequencer (.clk, .rst_n, .chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample);
-    violet_chop_model gain64 (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .range_64(1'b1),
+    violet_chop_model gain64 (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample, .range_64(1'b1),
                               .trim64, .trim8, .vin, .vout(out64));
-    violet_chop_model gain8  (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .range_64(1'b0),
+    violet_chop_model gain8  (.chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample, .range_64(1'b0),
                               .trim64, .trim8, .vin, .vout(out8));
 
     initial begin
@@ -111,10 +110,11 @@ module model_held;
     integer handle, k;
     integer codes [0:2] = '{0, 16, 31};
 
+    // rrl_sample high, as in the transistors' held runs: the hold follows the integrator
     violet_chop_model gain64 (.chop_a(1'b1), .chop_b(1'b0), .steer_a(1'b1), .steer_b(1'b0), .dump(1'b0),
-                              .range_64(1'b1), .trim64, .trim8, .vin, .vout(out64));
+                              .rrl_sample(1'b1), .range_64(1'b1), .trim64, .trim8, .vin, .vout(out64));
     violet_chop_model gain8  (.chop_a(1'b1), .chop_b(1'b0), .steer_a(1'b1), .steer_b(1'b0), .dump(1'b0),
-                              .range_64(1'b0), .trim64, .trim8, .vin, .vout(out8));
+                              .rrl_sample(1'b1), .range_64(1'b0), .trim64, .trim8, .vin, .vout(out8));
 
     initial begin
         handle = $fopen("held.txt", "w");
@@ -143,9 +143,8 @@ module model_noise;
 
     logic clk, rst_n;
     real tclk;
-    logic [4:0] sequenced;                      // {chop_a, chop_b, steer_a, steer_b, dump}
-    logic rrl_sample;                           // not read by the model yet
-    logic [4:0] phases;
+    logic [5:0] sequenced;                      // {chop_a, chop_b, steer_a, steer_b, dump, rrl_sample}
+    logic [5:0] phases;
     logic [4:0] trim64 = 16, trim8 = 16;
     real vin = 0.0;
     real out64;
@@ -153,19 +152,20 @@ module model_noise;
     real seconds;
     realtime start;
     real edge_time [0:EDGES-1];
-    logic [4:0] edge_value [0:EDGES-1];
+    logic [5:0] edge_value [0:EDGES-1];
     real kept_wait [0:EDGES-1];           // from the edge before, ns
-    logic [4:0] kept_value [0:EDGES-1];
+    logic [5:0] kept_value [0:EDGES-1];
     integer kept;
     real last_edge;
     bit replay = 0;
 
     model_clock #(.TRELEASE(TCLK / 4 + 2.5 * TCLK)) clock (.clk, .rst_n, .tclk);
-    chop_sequencer sequencer (.clk, .rst_n, .chop_a(sequenced[4]), .chop_b(sequenced[3]),
-                              .steer_a(sequenced[2]), .steer_b(sequenced[1]), .dump(sequenced[0]),
-                              .rrl_sample);
-    violet_chop_model gain64 (.chop_a(phases[4]), .chop_b(phases[3]), .steer_a(phases[2]), .steer_b(phases[1]),
-                              .dump(phases[0]), .range_64(1'b1), .trim64, .trim8, .vin, .vout(out64));
+    chop_sequencer sequencer (.clk, .rst_n, .chop_a(sequenced[5]), .chop_b(sequenced[4]),
+                              .steer_a(sequenced[3]), .steer_b(sequenced[2]), .dump(sequenced[1]),
+                              .rrl_sample(sequenced[0]));
+    violet_chop_model gain64 (.chop_a(phases[5]), .chop_b(phases[4]), .steer_a(phases[3]), .steer_b(phases[2]),
+                              .dump(phases[1]), .rrl_sample(phases[0]), .range_64(1'b1), .trim64, .trim8, .vin,
+                              .vout(out64));
 
     // PHASES
     // The real sequencer runs for two chop periods after reset, and the
@@ -175,7 +175,8 @@ module model_noise;
     // An edge that comes while steering is off and leaves it off is skipped,
     // which halves the model's events. With no current steered the output only
     // decays through the open-loop pole, whatever the choppers do, and the
-    // edge that turns steering on again carries their state.
+    // edge that turns steering on again carries their state. Edges of
+    // rrl_sample are kept, because the loop's hold moves on them.
     always @(sequenced) begin
         if (!replay) begin
             phases = sequenced;
@@ -187,8 +188,8 @@ module model_noise;
         end
     end
 
-    function automatic bit steering_off(input logic [4:0] value);
-        return value[2] !== 1'b1 && value[1] !== 1'b1;
+    function automatic bit steering_off(input logic [5:0] value);
+        return value[3] !== 1'b1 && value[2] !== 1'b1;
     endfunction
 
     // The output steps only at the model's events, so its integral is exact
@@ -223,7 +224,8 @@ module model_noise;
         kept = 0;
         last_edge = 0.0;
         for (e = 0; e < edges; e++) begin
-            if (steering_off(edge_value[e]) && steering_off(edge_value[e == 0 ? edges - 1 : e - 1]))
+            if (steering_off(edge_value[e]) && steering_off(edge_value[e == 0 ? edges - 1 : e - 1])
+                && edge_value[e][0] === edge_value[e == 0 ? edges - 1 : e - 1][0])
                 continue;
             kept_wait[kept] = edge_time[e] - last_edge;
             kept_value[kept] = edge_value[e];

@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 set xtrtol=7
 optran 0 1 1 10n 40u 10u
-save outp outn steer_a steer_b
+save outp outn steer_a steer_b xamp.xdut.xamplifier.xrrl.int_out xamp.xdut.xamplifier.xrrl.hold xamp.xdut.xamplifier.xrrl.ref
 * Icarus can't step back, so a rejected step that ends on a clock edge stops
 * the run. With 200 ns steps that happened in mismatch runs at the first
 * steering edge after each rrl_sample, hence the 100 ns limit.
@@ -52,6 +52,10 @@ tran 200n $&tstop 0 100n
 let out = v(outp) - v(outn)
 let steering = (v(steer_a) - v(steer_b)) / swing
 wrdata chopped.txt out steering
+* The ripple-reduction loop's integrator and hold, for the hold's behaviour in place
+let integrator = v(xamp.xdut.xamplifier.xrrl.int_out) - v(xamp.xdut.xamplifier.xrrl.ref)
+let held = v(xamp.xdut.xamplifier.xrrl.hold) - v(xamp.xdut.xamplifier.xrrl.ref)
+wrdata loop.txt integrator held
 let step_time = tstep
 let end_time = tend
 let period = tchop

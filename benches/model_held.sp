@@ -7,7 +7,9 @@ violet-chop model: output held in one phase, one range at the committed codes
 * the same device order, so that a mismatch sample is the same circuit in
 * both. Half the difference of the two phases' outputs without signal is the
 * square wave that chopping makes of the first-stage offset. A 2 mV bridge
-* step gives the gain that refers it to the input.
+* step gives the gain that refers it to the input, and a 10 nA probe into the
+* folding nodes, where Gm3 corrects, the transconductance that refers the
+* loop's correction to the input.
 .option klu
 
 * SUPPLIES AND PHASES
@@ -27,6 +29,10 @@ xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
 xamp vdda 0 vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample fixture range_bit = {range_bit}
 .nodeset v(outp) = {vdd / 2} v(outn) = {vdd / 2}
 
+* CORRECTION PROBE
+* Into f1 and out of f2 of the amplifier inside the fixture
+icorr xamp.xdut.xamplifier.f2 xamp.xdut.xamplifier.f1 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -37,5 +43,8 @@ print out > held_op.txt
 dc vsig 0 2m 2m
 let out = v(outp) - v(outn)
 wrdata held_step.txt out
+dc icorr 0 10n 10n
+let out = v(outp) - v(outn)
+wrdata held_correction.txt out
 .endc
 .end

@@ -6,8 +6,12 @@ Transistor runs, each in its own folder under $SIGNOFF_DIR:
   divider          the divider alone, DC, every code of both ranges      beta64_k, beta8_k
   open64, open8    held in phase A, operating point and open-loop AC     a0, fp, r64, r8
   noise            .noise held in phase A at gain 64                     en_white, f_corner, flicker_slope
-  held64_a, _b     held in phase A and in phase B, gain 64               vos
-  chopped64, 8     chopped, a 2 mV bridge step, one range a deck         vres64, vres8, kicks (period before the step)
+  held64_a, _b     held in phase A and in phase B, gain 64               vos, gm1 (a probe current at f1 and f2)
+  rrl              the loop alone, f1 and f2 held at held64_a's level,   rrl_k, rrl_edge0, rrl_op, rrl_reach,
+                   known edges at its sense inputs                       rrl_knee, rrl_tau, rrl_slew
+  chopped64, 8     chopped, a 2 mV bridge step, one range a deck         vres64, vres8, kicks (period before the step),
+                                                                         rrl_pedestal, rrl_overshoot, rrl_droop (the
+                                                                         loop's hold in chopped64)
   held_codes       held in phase A, every code, both ranges (trim deck)  nothing: compared
 
 Each held run starts from nodesets for every node of its circuit (Bench.settle). What is compared:
@@ -41,6 +45,11 @@ NOISE_SEED = 1
 WINDOW = 40 * 32 / 1.2288e6
 HELD_CODES = (0, 16, 31)
 STEP_TICK_NS = 1          # the model's tick in its step run
+CHOP_PERIOD = 32 / 1.2288e6
+RRL_FIRST = 2e-6          # the block run's first period, as its deck has it
+FOLDING = ("xamp.xdut.xamplifier.f1", "xamp.xdut.xamplifier.f2")
+LOOP_SHARE = (0.0, 2.0)   # q at gain 64 for a loop that converges
+RRL_PARAMETERS = ("rrl_k", "rrl_edge0", "rrl_op", "rrl_reach", "rrl_knee", "rrl_tau", "rrl_slew")   # from the block
 RANGE_BITS = {"64": 1, "8": 0}
 SOURCES = [ROOT / "benches" / "model_bench.sv", ROOT / "model" / "violet_chop_model.sv",
            ROOT / "rtl" / "chop_sequencer.sv"]
@@ -70,15 +79,39 @@ def open_loop(bench, name):
 
 
 def held_phases(bench, name):
-    """(output in phase A, output in phase B, gain in phase A), held without signal."""
-    outputs = []
+    """Outputs held without signal in phase A and in phase B, the gain and gm1 of each phase, and the
+    folding nodes' level in phase A."""
+    held = {}
     for phase in ("a", "b"):
         parameters = [f".param range_bit = {RANGE_BITS[name]}", f".param phase_b = {int(phase == 'b')}"]
         settled = bench.settle(f"held{name}_{phase}", "model_held.sp", parameters)
-        outputs.append(model.held_output(bench.simulate(f"held{name}_{phase}", "model_held.sp",
-                                                        [*parameters, *settled])))
-    (phase_a, gain), (phase_b, _) = outputs
-    return phase_a, phase_b, gain
+        run = bench.simulate(f"held{name}_{phase}", "model_held.sp", [*parameters, *settled])
+        held[f"phase_{phase}"], held[f"gain_{phase}"] = model.held_output(run)
+        held[f"gm1_{phase}"] = model.correction_gm(run, held[f"gain_{phase}"])
+    nodes = measure.settings(bench.folder / f"held{name}_a" / "settled_op.txt")
+    held["folding"] = (nodes[FOLDING[0]] + nodes[FOLDING[1]]) / 2
+    return held
+
+
+def rrl_block(bench, folding):
+    """The loop's fit from a run of rrl alone, its folding nodes held at folding V."""
+    edges = model.rrl_edges()
+    drive = model.rrl_drive(edges, RRL_FIRST, CHOP_PERIOD)
+    points = [f"{time:.10g} {level:.10g}" for time, level in drive]
+    source = ["vdrive drive 0 pwl(" + " ".join(points[:4])]
+    source += ["+ " + " ".join(points[k:k + 4]) for k in range(4, len(points), 4)]
+    source[-1] += ")"
+    parameters = [f".param folding = {folding:.6g}", f".param periods = {len(edges)}", *source]
+    run = bench.simulate("rrl", "model_rrl.sp", parameters)
+    given = measure.settings(run / "settings.txt")
+    if abs(given["first"] - RRL_FIRST) > 1e-12 or abs(given["period"] / CHOP_PERIOD - 1) > 1e-9:
+        raise measure.MeasureError(f"{run / 'settings.txt'}: the deck's timing is not the drive's")
+    return model.rrl_fit(run / "rrl.txt", RRL_FIRST, CHOP_PERIOD)
+
+
+def held_and_rrl(bench):
+    held = held_phases(bench, "64")
+    return held, rrl_block(bench, held["folding"])
 
 
 def chopped(bench, name):
@@ -107,7 +140,9 @@ def noise_chain(bench, codes):
     # The offsets and kicks repeat every chop period, so they add only a
     # constant to the 40-period window averages, which the band-pass removes.
     # They are left at zero here, so that this run need not wait for the
-    # chopped and held runs.
+    # chopped and held runs. The ripple-reduction loop runs with its defaults
+    # for the same reason: its correction is constant over each chop period,
+    # so it moves the ripple and not the averages.
     quiet = {"vos": 0.0, "vres64": 0.0, "kick_off64": 0.0, "kick_on64": 0.0}
     run = model_run(bench, "noise", {**parameters, **quiet}, codes,
                     seconds=NOISE_SECONDS + NOISE_SKIP * WINDOW, step_ns=0, seed=NOISE_SEED)
@@ -145,28 +180,47 @@ def compare(bench):
         lambda: noise_chain(bench, codes),
         lambda: chopped(bench, "64"),
         lambda: chopped(bench, "8"),
-        lambda: (open_loop(bench, "8"), held_phases(bench, "64"), held_codes(bench)),
+        lambda: (open_loop(bench, "8"), held_and_rrl(bench), held_codes(bench)),
     ])
     betas, open64, (en_white, f_corner, slope), noise_run = chain
     transistors = dict(zip(model.RANGES, runs[:2]))
-    open8, (phase_a, phase_b, gain_a), transistors_held = runs[2]
+    open8, (held64, loop), transistors_held = runs[2]
     held = {"64": open64, "8": open8}
-    vos, static_offset = model.chop_offsets(phase_a, phase_b, gain_a)
+    vos, static_offset = model.chop_offsets(held64["phase_a"], held64["phase_b"], held64["gain_a"])
 
     parameters = {"a0": open64["a0"], "fp": open64["fp_hz"], "speed64": model.speed(open64), "r64": open64["ratio"],
-                  "r8": open8["ratio"], "vos": vos, "en_white": en_white, "f_corner": f_corner, "flicker_slope": slope}
+                  "r8": open8["ratio"], "vos": vos, "en_white": en_white, "f_corner": f_corner, "flicker_slope": slope,
+                  "gm1": held64["gm1_a"]}
+    parameters.update({name: value for name, value in loop.items() if name in RRL_PARAMETERS})
+    # The hold opens while the input chopper switches, so its step, overshoot
+    # and droop are taken in place, from the chopped gain-64 run.
+    parameters["rrl_pedestal"], parameters["rrl_overshoot"], parameters["rrl_droop"] = model.hold_in_place(
+        bench.folder / "chopped64", transistors["64"][1], 1e-6 * loop["rrl_gm3_us"], loop["rrl_overshoot"])
+    share = model.loop_share(open64["gain_held"], loop["rrl_k"], held64["gm1_a"])
+    if not LOOP_SHARE[0] < share < LOOP_SHARE[1]:
+        raise measure.MeasureError(f"the fitted loop removes {share:.3g} of the ripple a sample, which does not "
+                                   f"converge (K {loop['rrl_k']:.3g} A/V, gm1 {held64['gm1_a']:.3g} S)")
     figures = {}
     for name, (table, given) in transistors.items():
         time, wave, steering = table["time"], table["out"], table["steering"]
         gain = model.step_gain(time, wave, given)
         parameters[f"vres{name}"] = model.chop_offset(time, wave, given, gain)
-        kick_off, kick_on = model.kicks(time, wave, steering, *model.before_window(given))
+        # At gain 64 the closed loop is one pole, about ten times slower than
+        # the kick, so the approach to the next phase's level is taken off
+        # first. At gain 8 it is second order and about as fast as the kick,
+        # where a first-order approach is no fit, so the plain peak stands.
+        tau = 0.0
+        if name == "64":
+            tau = model.closed_loop_tau(held[name], betas[name][codes[name]], parameters["speed64"])
+        kick_off, kick_on = model.kicks(time, wave, steering, *model.kick_window(given), tau=tau)
         parameters[f"kick_off{name}"], parameters[f"kick_on{name}"] = kick_off, kick_on
         figures[f"gain{name}_transistors"] = gain
         figures[f"ripple{name}_transistors_mvpp"] = 1e3 * model.ripple(time, wave, given)
         figures[f"square{name}_transistors_mvpp"] = 1e3 * model.square_wave(time, wave, steering,
                                                                             *model.chopping_window(given))
         figures[f"settle{name}_transistors_us"] = 1e6 * model.settle_time(time, wave, given)
+        for period, edge in enumerate(model.sensed_edges(time, wave, given)):
+            figures[f"edge{name}_period{period}_transistors_mv"] = 1e3 * edge
     for name in model.RANGES:
         for code in range(model.CODES):
             parameters[f"beta{name}_{code}"] = betas[name][code]
@@ -186,6 +240,8 @@ def compare(bench):
         figures[f"ripple{name}_model_mvpp"] = 1e3 * model.ripple(time, wave, step_given)
         figures[f"offset{name}_model_uv"] = 1e6 * model.chop_offset(time, wave, step_given, gain)
         figures[f"settle{name}_model_us"] = 1e6 * model.settle_time(time, wave, step_given)
+        for period, edge in enumerate(model.sensed_edges(time, wave, step_given)):
+            figures[f"edge{name}_period{period}_model_mv"] = 1e3 * edge
         results[f"gain{name}_diff_pct"] = model.diff_pct(gain, figures[f"gain{name}_transistors"])
         results[f"settle{name}_diff_us"] = figures[f"settle{name}_model_us"] - figures[f"settle{name}_transistors_us"]
         for code in HELD_CODES:
@@ -214,6 +270,15 @@ def compare(bench):
     results["static_offset_uv"] = 1e6 * static_offset
     results["vos8_uv"] = 1e6 * open8["vos_a"]
     results["en_white_nv"] = 1e9 * en_white
+    results["rrl_q64"] = share
+    results["rrl_q8"] = model.loop_share(open8["gain_held"], loop["rrl_k"], held64["gm1_a"])
+    results["gm1_us"] = 1e6 * held64["gm1_a"]
+    # the probe in phase B, where the output chopper turns the correction over
+    results["gm1_phase_b_pct"] = model.diff_pct(-held64["gm1_b"], held64["gm1_a"])
+    results["folding_v"] = held64["folding"]
+    for name in ("rrl_pedestal", "rrl_overshoot", "rrl_droop"):
+        results[name.replace("rrl_", "rrl_block_")] = loop.pop(name)
+    results.update(loop)
     results.update(parameters)
     return results
 
@@ -230,14 +295,19 @@ def ripple_sample(bench):
     if not bench.seed:
         raise measure.MeasureError("the ripple comparison needs a mismatch sample (SIGNOFF_SEED)")
     codes = trim.committed_codes(ROOT / "benches" / "fixture.inc")
-    (phase_a, phase_b, gain), (table, given) = side_by_side([lambda: held_phases(bench, "64"),
-                                                             lambda: chopped(bench, "64")])
+    held, (table, given) = side_by_side([lambda: held_phases(bench, "64"), lambda: chopped(bench, "64")])
+    phase_a, phase_b = held["phase_a"], held["phase_b"]
     trim.check_same_draw({"64": {codes["64"]: phase_a}}, {"64": table["out"][0]}, {"64": codes["64"]})
-    vos, static_offset = model.chop_offsets(phase_a, phase_b, gain)
+    vos, static_offset = model.chop_offsets(phase_a, phase_b, held["gain_a"])
     transistors = model.ripple(table["time"], table["out"], given)
     step_table, step_given = model.chopped_wave(model_run(bench, "step", {"vos": vos}, codes, noise=0,
                                                           step_ns=STEP_TICK_NS))
     ripple_model = model.ripple(step_table["time"], step_table["out64"], step_given)
+    edges = {}
+    for name, (time, wave, given_here) in {"transistors": (table["time"], table["out"], given),
+                                           "model": (step_table["time"], step_table["out64"], step_given)}.items():
+        for period, edge in enumerate(model.sensed_edges(time, wave, given_here)):
+            edges[f"edge_period{period}_{name}_mv"] = 1e3 * edge
     return {
         "ripple_diff_pct": model.diff_pct(ripple_model, transistors),
         "ripple_transistors_mvpp": 1e3 * transistors,
@@ -247,7 +317,9 @@ def ripple_sample(bench):
         "square_held_mvpp": 1e3 * abs(phase_a - phase_b),
         "vos_uv": 1e6 * vos,
         "static_offset_uv": 1e6 * static_offset,
+        "gm1_us": 1e6 * held["gm1_a"],
         "seed": int(bench.seed),
+        **edges,
     }
 
 

@@ -28,7 +28,7 @@ module sequencer_tb;
     );
 
     violet_chop_model model (
-        .chop_a, .chop_b, .steer_a, .steer_b, .dump,
+        .chop_a, .chop_b, .steer_a, .steer_b, .dump, .rrl_sample,
         .range_64(1'b1),
         .trim64(5'd16),
         .trim8(5'd16),

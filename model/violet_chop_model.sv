@@ -5,7 +5,7 @@
 // the Miller capacitors of the second stage, and the divider feeds a share of
 // the output back to the second input pair:
 //
-//     x      = s * ( m * (vin + vres - r * beta * vout) + vos + n )
+//     x      = s * ( m * (vin + vres - r * beta * vout) + vos - I / GM1 + n )
 //     dvout  = (wu * x - wp * vout) dt,        wu = A0 * wp,  wp = 2 pi FP * k
 //
 //     m      input and feedback chopper: +1 in chop_a, -1 in chop_b; while
@@ -18,6 +18,7 @@
 //     vos    first-stage offset, referred to the bridge input
 //     n      first-stage input noise: white plus flicker
 //     k      SPEED64 at gain 64, 1 at gain 8
+//     I      correction of the ripple-reduction loop, below
 //
 // One pole whose loop crosses where the held loop gain does settles slower
 // than the amplifier at gain 64, whose higher poles raise its closed-loop
@@ -34,6 +35,39 @@
 // 2 * vos * gain peak to peak, while the chop-period average keeps the signal
 // and vres.
 //
+// The ripple-reduction loop senses the differential output on two
+// capacitors that are parked in phase A and reach its integrator in phase B,
+// so each chop period adds the A-to-B edge, the output at the fall of
+// steer_b less the output at the fall of steer_a. The hold follows the
+// integrator while rrl_sample is high and keeps its value when it falls, and
+// Gm3 turns the held value into a differential current at the folding nodes,
+// where the first-stage offset current is:
+//
+//     u     += RRL_K * (vout(steer_b falls) - vout(steer_a falls) + RRL_EDGE0), as steer_b falls
+//     du     = -RRL_SLEW * tanh(u / (RRL_SLEW * RRL_TAU)) dt
+//     uh     = u while rrl_sample is high; from its fall on
+//              u + RRL_PEDESTAL + RRL_OVERSHOOT * (u - uh before the rise),
+//              drooping by RRL_DROOP * dt
+//     I      = c(RRL_OP + uh) - c(RRL_OP),   c(y) = y / (1 + |y / RRL_REACH|^RRL_KNEE)^(1 / RRL_KNEE)
+//
+//     u      integrator, as the correction it asks for without the clamp, A;
+//            zero at the operating point, where Gm3 already gives c(RRL_OP)
+//     RRL_EDGE0     edge that the switches' charge stands for each period
+//     RRL_PEDESTAL  step of the hold when its switch opens
+//     RRL_OVERSHOOT share of its step that the hold overshoots by in its
+//            half-cycle, and keeps
+//     RRL_DROOP     the held correction's drift while the hold is open
+//     RRL_SLEW, RRL_TAU  leak across the integrator: a time constant near
+//            zero, a largest rate further out (RRL_SLEW = 0: linear)
+//     GM1    the bridge pair's transconductance as seen at the folding nodes
+//
+// vos, fitted at the operating point, already holds Gm3's c(RRL_OP), so I
+// is zero until the loop moves. The correction changes only while
+// rrl_sample is high, inside a dump, so each whole chop period carries one
+// constant correction. With the output settled in both phases the edge is
+// -2 * gain * (vos - I / GM1), so one sample removes q = -2 * gain * RRL_K / GM1
+// of the ripple. +rrl=0 takes the loop out (I = 0).
+//
 // The steering switches kick the output when they open and when they close:
 // by KICK_OFF times the sign of the phase that ends and by KICK_ON times the
 // sign of the phase that starts. A kick at the start of a dump is held until
@@ -42,7 +76,8 @@
 //
 // Between two events every coefficient is constant, so the model steps the
 // equation exactly: vout(t + h) = vx + (vout(t) - vx) * exp(-b * h), with
-// b = wp + wu * s * m * r * beta and vx = wu * s * (m * (vin + vres) + vos + n) / b.
+// b = wp + wu * s * m * r * beta and
+// vx = wu * s * (m * (vin + vres) + vos - I / GM1 + n) / b.
 // Events are any change of an input and, every STEP_NS, a tick that only
 // refreshes vout.
 //
@@ -53,43 +88,60 @@
 // a sum of Ornstein-Uhlenbeck processes, two a decade from FLICKER_LOW_HZ up
 // to ten times the corner (at most FLICKER_HIGH_HZ), each stepped exactly.
 //
+// The loop's leak is stepped exactly too: sinh(u / a) falls as
+// exp(-t / RRL_TAU), with a = RRL_SLEW * RRL_TAU.
+//
 // The differential output clips at +-VSAT, and an unknown trim code reads as
 // 16. Every parameter defaults to the fit at tt of the model bench
 // (benches/run_model.py; tools/commit_model_fit.py writes it in), and a
 // plusarg of the same name in lower case overrides it at run time, for
-// example +a0=2.6e6 +beta64_16=0.015625 +seed=3 +noise=0.
+// example +a0=2.6e6 +beta64_16=0.015625 +seed=3 +noise=0 +rrl=0.
 `timescale 1ns/1ps
 
 module violet_chop_model #(
     // OPEN LOOP: from the bridge input to the output, held in phase A
-    parameter real    A0        = 2622057.94,     // DC gain, V/V
-    parameter real    FP        = 2.22048606,     // dominant pole, Hz
-    parameter real    SPEED64   = 1.05173431,     // gain 64: held closed-loop bandwidth over one pole's
+    parameter real    A0        = 2589603.81,     // DC gain, V/V
+    parameter real    FP        = 2.24734815,     // dominant pole, Hz
+    parameter real    SPEED64   = 1.05332404,     // gain 64: held closed-loop bandwidth over one pole's
     // GM RATIO: feedback pair over bridge pair, in each range
-    parameter real    R64       = 0.99990381,
-    parameter real    R8        = 0.999903807,
+    parameter real    R64       = 0.99990139,
+    parameter real    R8        = 0.99990139,
     // OFFSET AND NOISE, referred to the bridge input
-    parameter real    VOS       = 2.35421532e-12, // first-stage offset, V
-    parameter real    VRES64    = -9.80733551e-08, // offset left by chopping, gain 64, V
-    parameter real    VRES8     = 8.66415049e-08, // the same at gain 8, V
+    parameter real    VOS       = 0.000113514148, // first-stage offset, V
+    parameter real    VRES64    = 2.54147221e-07,  // offset left by chopping, gain 64, V
+    parameter real    VRES8     = 5.64570764e-07, // the same at gain 8, V
     // STEERING KICKS: at the output, times the sign of the phase that ends or starts
-    parameter real    KICK_OFF64 = 0.00036021383,  // steering opens, gain 64, V
-    parameter real    KICK_ON64  = -0.000273548995, // steering closes, gain 64, V
-    parameter real    KICK_OFF8  = 0.000360130223, // the same at gain 8, V
-    parameter real    KICK_ON8   = -4.29626209e-05,
-    parameter real    EN_WHITE  = 1.88028877e-08, // V/rtHz
-    parameter real    F_CORNER  = 8759.6853,      // flicker corner, Hz
-    parameter real    FLICKER_SLOPE = 1.14,       // flicker density falls as 1 / f^FLICKER_SLOPE
+    parameter real    KICK_OFF64 = 0.000358129234, // steering opens, gain 64, V
+    parameter real    KICK_ON64  = -0.000229610312, // steering closes, gain 64, V
+    parameter real    KICK_OFF8  = 0.000358709142, // the same at gain 8, V
+    parameter real    KICK_ON8   = 0.000907536952,
+    parameter real    EN_WHITE  = 1.88835202e-08, // V/rtHz
+    parameter real    F_CORNER  = 9709.56749,     // flicker corner, Hz
+    parameter real    FLICKER_SLOPE = 1.13,       // flicker density falls as 1 / f^FLICKER_SLOPE
     parameter real    FLICKER_LOW_HZ  = 1e-3,
     parameter real    FLICKER_HIGH_HZ = 1e7,
     parameter integer SEED      = 1,
     parameter integer NOISE     = 1,              // 0: noiseless
+    // RIPPLE-REDUCTION LOOP: block run of rrl; the hold from the chopped run, GM1 from the held one
+    parameter integer RRL       = 1,              // 0: loop off
+    parameter real    RRL_K     = -2.26981427e-06, // correction per volt of A-to-B edge, A/V
+    parameter real    RRL_EDGE0 = -9.86583011e-05, // V
+    parameter real    RRL_PEDESTAL = -2.02352937e-09, // A
+    parameter real    RRL_OVERSHOOT = 0.0328077801,
+    parameter real    RRL_DROOP = 2.0828741e-05,   // A/s
+    parameter real    RRL_OP    = -3.68921046e-08, // Gm3's output at the operating point, A
+    parameter real    RRL_REACH = 1.95294933e-06,  // A
+    parameter real    RRL_KNEE  = 3.4,
+    parameter real    RRL_TAU   = 0.00447519806,   // s
+    parameter real    RRL_SLEW  = 0.000168252717,  // A/s
+    parameter real    GM1       = 0.000328780291,  // S
     // TIME STEP
     parameter real    STEP_NS   = 20.0,           // tick between input events; 0: none
     // OUTPUT
     parameter real    VSAT      = 3.0             // the differential output clips at +-VSAT, V
 ) (
-    input  logic       chop_a, chop_b, steer_a, steer_b, dump,   // the sequencer's five phases
+    input  logic       chop_a, chop_b, steer_a, steer_b, dump,   // the sequencer's phases
+    input  logic       rrl_sample,                                // the loop's hold: high samples
     input  logic       range_64,                                  // pin range: 1 selects gain 64, 0 gain 8
     input  logic [4:0] trim64, trim8,                             // trim codes
     input  real        vin,                                       // bridge differential input, V
@@ -108,7 +160,9 @@ module violet_chop_model #(
     // PARAMETERS IN FORCE
     real a0, fp, speed64, r64, r8, vos, vres64, vres8, kick_off64, kick_on64, kick_off8, kick_on8;
     real en_white, f_corner, slope, step_ns, vsat;
-    integer seed, noise_on;
+    real rrl_k, rrl_edge0, rrl_pedestal, rrl_overshoot, rrl_droop, rrl_op, rrl_reach, rrl_knee, rrl_tau, rrl_slew;
+    real gm1;
+    integer seed, noise_on, rrl_on;
     bit ready = 0;
 
     // FLICKER PROCESSES
@@ -126,6 +180,16 @@ module violet_chop_model #(
     real    beta_held, r_held, vin_held, vres_held;
     real    speed_held = 1.0;
     real    m_gates;            // input chopper state the pair gates hold
+
+    // LOOP STATE
+    real    u = 0.0;            // integrator, A
+    real    u_held = 0.0;       // hold, A
+    real    u_before = 0.0;     // hold before rrl_sample rose
+    realtime t_opened = 0;      // when the hold last opened, ns
+    real    v_sensed;           // output at the fall of steer_a
+    bit     sensing = 0;        // between the falls of steer_a and steer_b
+    real    offset_held = 0.0;  // -I / GM1 over the interval now running
+    logic   steer_a_was, steer_b_was, sample_was;
 
     // FIT AT TT
     // The divider table of the fit at tt, written with the parameter defaults
@@ -230,8 +294,20 @@ module violet_chop_model #(
         slope    = plusarg("flicker_slope", FLICKER_SLOPE);
         step_ns  = plusarg("step_ns", STEP_NS);
         vsat     = plusarg("vsat", VSAT);
+        rrl_k    = plusarg("rrl_k", RRL_K);
+        rrl_edge0 = plusarg("rrl_edge0", RRL_EDGE0);
+        rrl_pedestal = plusarg("rrl_pedestal", RRL_PEDESTAL);
+        rrl_overshoot = plusarg("rrl_overshoot", RRL_OVERSHOOT);
+        rrl_droop = plusarg("rrl_droop", RRL_DROOP);
+        rrl_op   = plusarg("rrl_op", RRL_OP);
+        rrl_reach = plusarg("rrl_reach", RRL_REACH);
+        rrl_knee = plusarg("rrl_knee", RRL_KNEE);
+        rrl_tau  = plusarg("rrl_tau", RRL_TAU);
+        rrl_slew = plusarg("rrl_slew", RRL_SLEW);
+        gm1      = plusarg("gm1", GM1);
         if (!$value$plusargs("seed=%d", seed)) seed = SEED;
         if (!$value$plusargs("noise=%d", noise_on)) noise_on = NOISE;
+        if (!$value$plusargs("rrl=%d", rrl_on)) rrl_on = RRL;
         set_betas_tt();
         for (k = 0; k < CODES; k++) begin
             beta64[k] = plusarg($sformatf("beta64_%0d", k), beta64[k]);
@@ -277,6 +353,46 @@ module violet_chop_model #(
         return m_gates;                                       // both open: the gates hold
     endfunction
 
+    // LOOP
+    function real clamp(input real y);
+        return y / (1.0 + $pow($abs(y / rrl_reach), rrl_knee)) ** (1.0 / rrl_knee);
+    endfunction
+
+    function real leak(input real value, input real h);
+        real scale;
+        if (!(rrl_tau > 0.0)) return value;
+        if (!(rrl_slew > 0.0)) return value * $exp(-h / rrl_tau);
+        scale = rrl_slew * rrl_tau;
+        return scale * $asinh($sinh(value / scale) * $exp(-h / rrl_tau));
+    endfunction
+
+    // Senses the A-to-B edge, integrates it and holds the result; called
+    // with the output carried to now and before the kicks of this event.
+    task ripple_loop;
+        if (steer_a_was === 1'b1 && steer_a !== 1'b1) begin
+            v_sensed = v;
+            sensing = 1;
+        end
+        if (steer_b_was === 1'b1 && steer_b !== 1'b1 && sensing) begin
+            u = u + rrl_k * (v - v_sensed + rrl_edge0);
+            sensing = 0;
+        end
+        if (rrl_sample === 1'b1 && sample_was !== 1'b1)
+            u_before = u_held + rrl_droop * ($realtime - t_opened) * 1e-9;
+        if (rrl_sample === 1'b1) begin
+            u_held = u;
+            t_opened = $realtime;
+        end else if (sample_was === 1'b1) begin
+            u_held = u + rrl_pedestal + rrl_overshoot * (u - u_before);
+            t_opened = $realtime;
+        end
+        steer_a_was = steer_a;
+        steer_b_was = steer_b;
+        sample_was = rrl_sample;
+        offset_held = rrl_on ? -(clamp(rrl_op + u_held + rrl_droop * ($realtime - t_opened) * 1e-9)
+                                 - clamp(rrl_op)) / gm1 : 0.0;
+    endtask
+
     function integer code_of(input logic [4:0] code);
         return $isunknown(code) ? 16 : code;
     endfunction
@@ -316,13 +432,16 @@ module violet_chop_model #(
         if (h > 0.0) begin
             wp = 2.0 * PI * fp * speed_held;
             wu = a0 * wp;
-            a = s_held == 0.0 ? 0.0 : wu * s_held * (m_held * (vin_held + vres_held) + vos + noise_over(h));
+            a = s_held == 0.0 ? 0.0
+                : wu * s_held * (m_held * (vin_held + vres_held) + vos + offset_held + noise_over(h));
             b = wp + wu * s_held * m_held * r_held * beta_held;
             if (b * h > 1e-9 || b * h < -1e-9)
                 v = a / b + (v - a / b) * $exp(-b * h);
             else
                 v = v + (a - b * v) * h;
+            u = leak(u, h);
         end
+        ripple_loop();
         t_last = $realtime;
         m_gates = chopping();
         m_held = m_gates;
@@ -359,13 +478,16 @@ module violet_chop_model #(
         t_last = $realtime;
         m_gates = 1.0;
         s_held = steering();
+        steer_a_was = steer_a;
+        steer_b_was = steer_b;
+        sample_was = rrl_sample;
         ready = 1;
         advance();
         if (step_ns > 0.0)
             forever #(step_ns) advance();
     end
 
-    always @(chop_a, chop_b, steer_a, steer_b, dump, range_64, trim64, trim8, vin)
+    always @(chop_a, chop_b, steer_a, steer_b, dump, rrl_sample, range_64, trim64, trim8, vin)
         advance();
 
 endmodule

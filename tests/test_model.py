@@ -370,11 +370,12 @@ PERIOD = 32 / 1.2288e6
 HALF_CYCLE = PERIOD / 64
 
 
-def synthetic_chop(kick_off=3.6e-4, kick_on=-3e-4, square=0.0, tau=1.5e-6, periods=3.0, step=0.0, offset=0.0):
+def synthetic_chop(kick_off=3.6e-4, kick_on=-3e-4, square=0.0, tau=1.5e-6, periods=3.0, step=0.0, offset=0.0,
+                   points=20):
     """(time, out, steering, settings) of a chopped run: steering +1 for 29 half-cycles, a dump of 3, -1 for 29,
     a dump of 3, starting 24 half-cycles in, so that the period before the step holds two whole dumps; kicks as the model has them, a square wave of +-square/2 and a first-order settling after each
-    phase change. A step of step V starts at 1.5 periods and settles with tau."""
-    dt = HALF_CYCLE / 20
+    phase change. A step of step V starts at 1.5 periods and settles with tau. points: samples a half-cycle."""
+    dt = HALF_CYCLE / points
     count = int(periods * PERIOD / dt) + 3
     time, out, steering = [], [], []
     level, sign, target = 0.0, 1, 0.0
@@ -406,6 +407,18 @@ class ChoppedFigures(unittest.TestCase):
                 found_off, found_on = model.kicks(time, out, steering, *model.before_window(given))
                 self.assertAlmostEqual(found_off / kick_off, 1, delta=0.01)
                 self.assertAlmostEqual(found_on / kick_on, 1, delta=0.05)
+
+    def test_kicks_beside_a_square_wave(self):
+        # the square wave that the loop leaves moves the output towards the new phase's level after each dump
+        for square in (1e-3, -1e-3):
+            with self.subTest(square):
+                time, out, steering, given = synthetic_chop(3.6e-4, -3e-4, square=square, tau=1.5e-6, points=200)
+                found_off, found_on = model.kicks(time, out, steering, *model.before_window(given), tau=1.5e-6)
+                self.assertAlmostEqual(found_off / 3.6e-4, 1, delta=0.02)
+                self.assertAlmostEqual(found_on / -3e-4, 1, delta=0.02)
+        # where the new level lies beyond the kick, the deviation alone reads the approach as kick
+        _, plain_on = model.kicks(time, out, steering, *model.before_window(given))
+        self.assertGreater(plain_on / -3e-4, 1.05)
 
     def test_too_few_dumps_fail(self):
         time, out, steering, given = synthetic_chop()
@@ -462,6 +475,238 @@ class ChoppedFigures(unittest.TestCase):
                 model.chopped_wave(folder)
 
 
+# RIPPLE-REDUCTION LOOP
+
+RRL_TRUE = {"gain": 0.24, "gm3": -9.5e-6, "intercept": 1.0e-9, "edge0": -4e-4, "tau": 3.7e-3, "slew": 18.0,
+            "pedestal": -2.2e-4, "slope": 5e-4, "overshoot": 0.016, "droop": -3.4, "reach": 1.96e-6, "knee": 3.4,
+            "op": 3.6e-3}
+
+
+def rrl_leak(level, span, truth):
+    """The integrator's level after span seconds of the tanh leak, stepped exactly."""
+    scale = truth["slew"] * truth["tau"]
+    return scale * math.asinh(math.sinh(level / scale) * math.exp(-span / truth["tau"]))
+
+
+def pwl_level(points, time):
+    """A PWL source's level, held after its last point."""
+    if time >= points[-1][0]:
+        return points[-1][1]
+    return measure._value_at([when for when, _ in points], [level for _, level in points], time)
+
+
+def write_rrl_run(path, truth=RRL_TRUE, drive_scale=1.0):
+    """A block run of rrl built from known parameters: the integrator takes each edge in phase B and the
+    switches' charge as steer_b falls, and leaks in between; the hold takes the integrator at half-cycle 1
+    and droops after, and Gm3 clamps."""
+    period = 32 / 1.2288e6
+    half = period / 64
+    first = 2e-6
+    edges = model.rrl_edges()
+    drive = model.rrl_drive(edges, first, period)
+
+    def driven(time):
+        return drive_scale * pwl_level(drive, time)
+
+    def correction(held):
+        return model.soft_clamp(truth["gm3"] * held + truth["intercept"], truth["reach"], truth["knee"])
+
+    op = truth["op"]
+    level, held = 0.0, op
+    rows = [(0.0, correction(op), op, op, driven(0.0))]
+    for k, edge in enumerate(edges):
+        start = first + k * period
+        if k > 0:
+            step = op + level - (held + truth["droop"] * 63 * half)
+            held = op + level + truth["pedestal"] + truth["slope"] * level + truth["overshoot"] * step
+        else:
+            held = op + level + truth["pedestal"]
+        for n in range(64):
+            now = held + truth["droop"] * max(n - 1, 0) * half
+            rows.append((start + n * half, correction(now), op + level, now, driven(start + n * half)))
+            level = rrl_leak(level, half, truth)
+            if n == 40:
+                level += truth["gain"] * edge
+            if n == 62:
+                level += truth["gain"] * truth["edge0"]
+    with open(path, "w") as handle:
+        handle.write("time correction integrator held out\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+    return first, period
+
+
+class Loop(unittest.TestCase):
+    def test_block_run_gives_its_parameters(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rrl.txt")
+            first, period = write_rrl_run(path)
+            found = model.rrl_fit(path, first, period)
+        truth = RRL_TRUE
+        self.assertAlmostEqual(found["rrl_k"] / (truth["gm3"] * truth["gain"]), 1, delta=0.01)
+        self.assertAlmostEqual(found["rrl_edge0"] / truth["edge0"], 1, delta=0.03)
+        self.assertAlmostEqual(found["rrl_pedestal"] / (truth["gm3"] * truth["pedestal"]), 1, delta=0.03)
+        self.assertAlmostEqual(found["rrl_overshoot"] / truth["overshoot"], 1, delta=0.05)
+        self.assertAlmostEqual(found["rrl_droop"] / (truth["gm3"] * truth["droop"]), 1, delta=0.01)
+        self.assertAlmostEqual(found["rrl_op"] / (truth["gm3"] * truth["op"] + truth["intercept"]), 1, delta=1e-4)
+        self.assertAlmostEqual(found["rrl_reach"] / truth["reach"], 1, delta=0.01)
+        self.assertAlmostEqual(found["rrl_knee"], truth["knee"], delta=0.1)
+        self.assertAlmostEqual(found["rrl_tau"] / truth["tau"], 1, delta=0.1)
+        self.assertAlmostEqual(found["rrl_slew"] / (-truth["gm3"] * truth["slew"]), 1, delta=0.1)
+
+    def test_wrong_drive_or_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rrl.txt")
+            first, period = write_rrl_run(path, drive_scale=2.0)
+            with self.assertRaises(measure.MeasureError):
+                model.rrl_fit(path, first, period)
+            first, period = write_rrl_run(path)
+            with open(path) as handle:
+                text = handle.read()
+            with open(path, "w") as handle:
+                handle.write(text.replace("integrator", "int_out", 1))
+            with self.assertRaises(measure.MeasureError):
+                model.rrl_fit(path, first, period)
+            with self.assertRaises(measure.MeasureError):
+                model.rrl_fit(os.path.join(folder, "no_such_run.txt"), first, period)
+
+    def test_block_that_does_not_integrate_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "rrl.txt")
+            first, period = write_rrl_run(path, dict(RRL_TRUE, gain=0.0))
+            with self.assertRaises(measure.MeasureError):
+                model.rrl_fit(path, first, period)
+
+    def write_loop(self, folder, levels, pedestal=2.1e-4, overshoot=0.033, droop=-2.2):
+        """loop.txt of a chopped run: the integrator moves to levels[k] in phase B of period k - 1 and hold k
+        takes it at half-cycle 1 of period k, as the model has it."""
+        period = 32 / 1.2288e6
+        half = period / 64
+        given = {"step_time": 3 * period + half + 1e-6, "period": period, "end_time": 5 * period}
+        start = given["step_time"] - 3 * period - half
+        held, rows = levels[0] + pedestal, []
+        for k, level in enumerate(levels):
+            if k > 0:
+                before = held + droop * 63 * half
+                held = level + pedestal + overshoot * (level - before)
+            following = levels[min(k + 1, len(levels) - 1)]
+            for n in range(64):
+                rows.append((start + (k * 64 + n) * half, level if n < 40 else following,
+                             held + droop * max(n - 1, 0) * half))
+        with open(os.path.join(folder, "loop.txt"), "w") as handle:
+            handle.write("time integrator held\n")
+            handle.write("0 0 0\n")
+            for row in rows:
+                handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+        return given
+
+    def test_hold_in_place(self):
+        with tempfile.TemporaryDirectory() as folder:
+            given = self.write_loop(folder, [3.9e-3, 0.3e-3, 0.0, -0.15e-3, -0.14e-3])
+            pedestal, overshoot, droop = model.hold_in_place(folder, given, -9.5e-6, 0.016)
+            self.assertAlmostEqual(pedestal / (-9.5e-6 * 2.1e-4), 1, delta=0.01)
+            self.assertAlmostEqual(overshoot / 0.033, 1, delta=0.01)
+            self.assertAlmostEqual(droop / (-9.5e-6 * -2.2), 1, delta=0.01)
+            # steps too small to tell the overshoot: the one given stands
+            given = self.write_loop(folder, [0.1e-3, 0.0, -0.1e-3, 0.0, 0.1e-3], overshoot=0.016)
+            pedestal, overshoot, _ = model.hold_in_place(folder, given, -9.5e-6, 0.016)
+            self.assertEqual(overshoot, 0.016)
+            self.assertAlmostEqual(pedestal / (-9.5e-6 * 2.1e-4), 1, delta=0.01)
+            os.remove(os.path.join(folder, "loop.txt"))
+            with self.assertRaises(measure.MeasureError):
+                model.hold_in_place(folder, given, -9.5e-6, 0.016)
+
+    def test_drive_edges(self):
+        period = 32 / 1.2288e6
+        half = period / 64
+        points = model.rrl_drive([0.02, -0.3], 2e-6, period)
+        for k, edge in enumerate((0.02, -0.3)):
+            start = 2e-6 + k * period
+            self.assertAlmostEqual(pwl_level(points, start + 30 * half), -edge / 2, delta=1e-12)
+            self.assertAlmostEqual(pwl_level(points, start + 62 * half), edge / 2, delta=1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model.rrl_drive([0.02], 2e-6, period, ramp=12e-6)
+
+    def test_leak_in_both_orders(self):
+        # linear: the rate is in proportion to the level
+        for points in (((0.07, 0.07 / 3e-3), (0.35, 0.35 / 3e-3)), ((0.35, 0.35 / 3e-3), (0.07, 0.07 / 3e-3))):
+            with self.subTest(points):
+                tau, largest = model.leak_fit(*points)
+                self.assertAlmostEqual(tau / 3e-3, 1, delta=1e-9)
+                self.assertEqual(largest, 0.0)
+        # saturating, towards the operating point from below as well
+        rate = [(level, 18 * math.tanh(level / (18 * 3.7e-3))) for level in (0.07, 0.35)]
+        for points in (rate, rate[::-1], [(-level, -value) for level, value in rate]):
+            with self.subTest(points):
+                tau, largest = model.leak_fit(*points)
+                self.assertAlmostEqual(tau / 3.7e-3, 1, delta=1e-6)
+                self.assertAlmostEqual(largest / 18, 1, delta=1e-6)
+        for points in (((0.07, -1.0), (0.35, 5.0)), ((0.07, 1.0), (0.08, 1.1)), ((0.07, 2.0), (0.35, 1.0))):
+            with self.subTest(points), self.assertRaises(measure.MeasureError):
+                model.leak_fit(*points)
+
+    def test_clamp_fit(self):
+        values = [2e-8 * k for k in range(-200, 201, 7)]
+        currents = [model.soft_clamp(value, 1.96e-6, 3.4) for value in values]
+        reach, knee, error = model.clamp_fit(values, currents)
+        self.assertAlmostEqual(reach / 1.96e-6, 1, delta=1e-3)
+        self.assertAlmostEqual(knee, 3.4, delta=0.05)
+        self.assertLess(error, 1e-10)
+        self.assertAlmostEqual(model.soft_clamp(1e-3, 1.96e-6, 3.4) / 1.96e-6, 1, delta=1e-6)
+        self.assertAlmostEqual(model.soft_clamp(-1e-9, 1.96e-6, 3.4) / -1e-9, 1, delta=1e-6)
+        with self.assertRaises(measure.MeasureError):
+            model.clamp_fit(values[:5], [value for value in values[:5]])
+
+    def test_correction_gm(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "held_correction.txt")
+            for gm1 in (3.2e-4, -3.2e-4):
+                with self.subTest(gm1):
+                    moved = -2 * model.RRL_PROBE * 64 / gm1
+                    with open(path, "w") as handle:
+                        handle.write(f"v-sweep out\n0 1e-3\n1e-08 {1e-3 + moved:.15e}\n")
+                    self.assertAlmostEqual(model.correction_gm(folder, 64) / gm1, 1, delta=1e-9)
+            with open(path, "w") as handle:
+                handle.write("v-sweep out\n0 1e-3\n2e-08 2e-3\n")
+            with self.assertRaises(measure.MeasureError):
+                model.correction_gm(folder, 64)
+            os.remove(path)
+            with self.assertRaises(measure.MeasureError):
+                model.correction_gm(folder, 64)
+
+    def test_loop_share(self):
+        self.assertAlmostEqual(model.loop_share(64, -2.3e-6, 3.2e-4), 0.92, delta=1e-9)
+        self.assertAlmostEqual(model.loop_share(64, 2.3e-6, 3.2e-4), -0.92, delta=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            model.loop_share(64, -2.3e-6, 0)
+
+    def test_windows_on_the_grid(self):
+        period = 32 / 1.2288e6
+        half = period / 64
+        given = {"step_time": period / 128 + 3 * period + half, "period": period}
+        start, stop = model.kick_window(given)
+        self.assertAlmostEqual((start - period / 128) / half, 2 * 64 - 2, delta=1e-6)
+        self.assertAlmostEqual(stop - start, period, delta=1e-15)
+        # the synthetic run's phase A ends at half-cycle 5 of each period and phase B at 37
+        time, out, steering, synthetic = synthetic_chop(square=2e-3)
+        edges = model.sensed_edges(time, out, dict(synthetic, step_time=231 * HALF_CYCLE))
+        self.assertEqual(len(edges), 2)
+        for edge in edges:
+            self.assertAlmostEqual(edge / -2e-3, 1, delta=0.01)
+        time, out, steering, synthetic = synthetic_chop(square=-2e-3)
+        self.assertAlmostEqual(model.sensed_edges(time, out, dict(synthetic, step_time=231 * HALF_CYCLE))[0] / 2e-3, 1,
+                               delta=0.01)
+        with self.assertRaises(measure.MeasureError):
+            model.sensed_edges(time[:100], out[:100], dict(synthetic, step_time=231 * HALF_CYCLE))
+
+    def test_closed_loop_tau(self):
+        held = {"fp_hz": 2.2, "a0": 2.6e6, "ratio": 0.9999}
+        self.assertAlmostEqual(model.closed_loop_tau(held, 1 / 64, 1.05)
+                               * 2 * math.pi * 2.2 * 1.05 * (1 + 2.6e6 * 0.9999 / 64), 1, delta=1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model.closed_loop_tau(dict(held, fp_hz=0.0), 1 / 64)
+
+
 # SEQUENCER IN THE TRANSISTOR RUN
 
 class Sequencer(unittest.TestCase):
@@ -504,7 +749,19 @@ MODEL_TEXT = """module m #(
     parameter real    EN_WHITE  = 20e-9,
     parameter real    F_CORNER  = 1e3,
     parameter real    FLICKER_SLOPE = 1.0,
-    parameter real    FLICKER_LOW_HZ = 1e-3
+    parameter real    FLICKER_LOW_HZ = 1e-3,
+    parameter integer RRL       = 1,
+    parameter real    RRL_K     = 0.0,             // A/V
+    parameter real    RRL_EDGE0 = 0.0,
+    parameter real    RRL_PEDESTAL = 0.0,
+    parameter real    RRL_OVERSHOOT = 0.0,
+    parameter real    RRL_DROOP = 0.0,
+    parameter real    RRL_OP    = 0.0,
+    parameter real    RRL_REACH = 1e-6,
+    parameter real    RRL_KNEE  = 2.0,
+    parameter real    RRL_TAU   = 1e-3,
+    parameter real    RRL_SLEW  = 0.0,
+    parameter real    GM1       = 3e-4
 );
     task t;
         // BETAS TT BEGIN
@@ -518,7 +775,9 @@ endmodule
 def fit_values():
     fit = {"a0": 2.62e6, "fp": 2.2, "speed64": 1.05, "r64": 0.9999, "r8": 0.9998, "vos": 4e-7, "vres64": 1.5e-6, "vres8": -2e-6,
            "kick_off64": 3.6e-4, "kick_on64": -3e-4, "kick_off8": 3.5e-4, "kick_on8": -2e-4, "en_white": 1.88e-8,
-           "f_corner": 8760.0, "flicker_slope": 1.14}
+           "f_corner": 8760.0, "flicker_slope": 1.14, "gm1": 3.2e-4, "rrl_k": -2.3e-6, "rrl_edge0": -3.8e-4,
+           "rrl_pedestal": 2.1e-9, "rrl_overshoot": 0.016, "rrl_droop": 3.2e-5, "rrl_op": -3.4e-8, "rrl_reach": 1.96e-6,
+           "rrl_knee": 3.4, "rrl_tau": 3.7e-3, "rrl_slew": 1.7e-4}
     for name in ("64", "8"):
         for code in range(32):
             fit[f"beta{name}_{code}"] = beta_of(name, code)
@@ -533,7 +792,10 @@ class Defaults(unittest.TestCase):
         self.assertIn("parameter real    SPEED64   = 1.05,", text)
         self.assertIn("parameter real    KICK_ON64  = -0.0003,", text)
         self.assertIn("parameter real    VRES8     = -2e-06,", text)
-        self.assertIn("parameter real    FLICKER_LOW_HZ = 1e-3", text)
+        self.assertIn("parameter real    FLICKER_LOW_HZ = 1e-3,", text)
+        self.assertIn("parameter real    RRL_K     = -2.3e-06,        // A/V", text)
+        self.assertIn("parameter real    GM1       = 0.00032", text)
+        self.assertIn("parameter integer RRL       = 1,", text)
         self.assertIn("        beta64[16] = 0.015625;", text)
         self.assertIn("        beta8[31] = 0.1240625;", text)
         self.assertNotIn("beta64[0] = 1;", text)
@@ -554,7 +816,7 @@ class Defaults(unittest.TestCase):
 
 def quiet(**given):
     """Plusargs that zero the offset left by chopping and the kicks, but for those given."""
-    terms = {name: 0 for name in ("vres64", "vres8", "kick_off64", "kick_on64", "kick_off8", "kick_on8")}
+    terms = {name: 0 for name in ("vres64", "vres8", "kick_off64", "kick_on64", "kick_off8", "kick_on8", "rrl")}
     return [f"+{name}={value}" for name, value in {**terms, **given}.items()]
 
 
@@ -625,8 +887,91 @@ class ModelRuns(unittest.TestCase):
 
     def test_trim_code_picks_its_divider_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
-            gains, _ = self.step(folder, "+code64=3", "+beta64_3=0.0155", "+beta64_16=0.02", "+a0=1e9", "+fp=0.01")
+            gains, _ = self.step(folder, "+code64=3", "+beta64_3=0.0155", "+beta64_16=0.02", "+a0=1e9", "+fp=0.01",
+                                 "+vos=0", *quiet())
         self.assertAlmostEqual(gains["64"] * 0.0155 * commit_model_fit_r64(), 1, delta=1e-5)
+
+
+class LoopRuns(unittest.TestCase):
+    """The model's loop in the step top, against its equations: q = -2 * gain * K / gm1."""
+
+    GAIN = 64 / 1.0001          # settled phase level over the input at a0 = 1e9 (r = 1, beta = 1 / 64)
+
+    def edges(self, *plusargs, rrl=1):
+        # plusargs come first: the model takes the first of a name
+        words = [*plusargs, "+a0=1e9", "+fp=0.01", "+r64=1", "+beta64_16=0.015625", "+gm1=3e-4", "+rrl_edge0=0",
+                 "+rrl_pedestal=0", "+rrl_overshoot=0", "+rrl_droop=0", "+rrl_op=0", "+rrl_reach=1", "+rrl_knee=2",
+                 "+rrl_tau=0", "+rrl_slew=0", *quiet(rrl=rrl)]
+        with tempfile.TemporaryDirectory() as folder:
+            ModelRuns.step(self, folder, *words)
+            table, given = model.chopped_wave(folder)
+            return model.sensed_edges(table["time"], table["out64"], given)
+
+    def k_for(self, share):
+        return -share * 3e-4 / (2 * 64)
+
+    def test_each_sample_removes_q(self):
+        for share in (0.5, 0.8):
+            with self.subTest(share):
+                edges = self.edges("+vos=1e-4", f"+rrl_k={self.k_for(share)}")
+                self.assertAlmostEqual(edges[0] / (-2 * self.GAIN * 1e-4), 1, delta=0.01)
+                for earlier, later in zip(edges[:2], edges[1:3]):
+                    self.assertAlmostEqual(later / earlier, 1 - share, delta=0.01)
+
+    def test_loop_off_and_wrong_sign(self):
+        edges = self.edges("+vos=1e-4", f"+rrl_k={self.k_for(0.5)}", rrl=0)
+        for edge in edges[:3]:
+            self.assertAlmostEqual(edge / (-2 * self.GAIN * 1e-4), 1, delta=0.01)
+        edges = self.edges("+vos=1e-4", f"+rrl_k={-self.k_for(0.5)}")
+        self.assertAlmostEqual(edges[1] / edges[0], 1.5, delta=0.01)
+
+    def test_clamp(self):
+        # the reach corrects 3.33 mV of the 5 mV; the hard clamp leaves the rest
+        edges = self.edges("+vos=5e-3", f"+rrl_k={self.k_for(0.5)}", "+rrl_reach=1e-6",
+                           "+rrl_knee=60")
+        self.assertAlmostEqual(edges[2] / (-2 * self.GAIN * (5e-3 - 1e-6 / 3e-4)), 1, delta=0.01)
+
+    def test_droop(self):
+        # the correction ramps from the hold's opening at half-cycle 1: 30 half-cycles to the end of phase A,
+        # 62 to the end of phase B, and the output follows it one closed-loop time constant late
+        lag = 64 / (2 * math.pi * 0.01 * 1e9) + model.EDGE_LEAD
+        edges = self.edges("+vos=0", "+rrl_k=0", "+rrl_droop=1e-3")
+        self.assertAlmostEqual(edges[1] / (self.GAIN * 1e-3 * (92 * PERIOD / 64 - 2 * lag) / 3e-4), 1, delta=0.01)
+
+    def test_switch_charge_and_pedestal(self):
+        edges = self.edges("+vos=0", f"+rrl_k={self.k_for(1.0)}", "+rrl_edge0=1e-3")
+        self.assertAlmostEqual(edges[2] / -1e-3, 1, delta=0.02)
+        # without a loop gain the pedestal stays: -I / gm1 at the input
+        edges = self.edges("+vos=0", "+rrl_k=0", "+rrl_pedestal=3e-8")
+        self.assertAlmostEqual(edges[1] / (2 * self.GAIN * 1e-4), 1, delta=0.01)
+
+    def expected(self, vos, share, tau, slew, count=3):
+        """Edges of the loop's own recursion: the hold taken at half-cycle 1 sets the period's correction, the
+        integrator leaks and takes the period's edge at half-cycle 63."""
+        gm1, k = 3e-4, self.k_for(share)
+
+        def leak(value, span):
+            if slew == 0:
+                return value * math.exp(-span / tau)
+            scale = slew * tau
+            return scale * math.asinh(math.sinh(value / scale) * math.exp(-span / tau))
+
+        held, edges = 0.0, []
+        for _ in range(count):
+            edge = -2 * self.GAIN * (vos - held / gm1)
+            edges.append(edge)
+            held = leak(leak(held, 62 * PERIOD / 64) + k * edge, 2 * PERIOD / 64)
+        return edges
+
+    def test_leak(self):
+        for tau, slew in ((10 * PERIOD, 0.0), (PERIOD, 1e-3)):
+            with self.subTest(tau=tau, slew=slew):
+                edges = self.edges("+vos=1e-3", f"+rrl_k={self.k_for(1.0)}", f"+rrl_tau={tau}", f"+rrl_slew={slew}")
+                expected = self.expected(1e-3, 1.0, tau, slew)
+                self.assertAlmostEqual(edges[2] / expected[2], 1, delta=0.02)
+        # beyond RRL_SLEW * RRL_TAU the leak is far less than linear
+        linear = self.expected(1e-3, 1.0, PERIOD, 0.0)
+        self.assertLess(edges[2] / linear[2], 0.5)
 
 
 def commit_model_fit_r64():

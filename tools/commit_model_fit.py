@@ -15,7 +15,10 @@ import model  # noqa: E402
 PARAMETERS = {"a0": "A0", "fp": "FP", "speed64": "SPEED64", "r64": "R64", "r8": "R8", "vos": "VOS",
               "vres64": "VRES64", "vres8": "VRES8", "kick_off64": "KICK_OFF64", "kick_on64": "KICK_ON64",
               "kick_off8": "KICK_OFF8", "kick_on8": "KICK_ON8", "en_white": "EN_WHITE", "f_corner": "F_CORNER",
-              "flicker_slope": "FLICKER_SLOPE"}
+              "flicker_slope": "FLICKER_SLOPE", "gm1": "GM1", "rrl_k": "RRL_K", "rrl_edge0": "RRL_EDGE0",
+              "rrl_pedestal": "RRL_PEDESTAL", "rrl_overshoot": "RRL_OVERSHOOT", "rrl_droop": "RRL_DROOP",
+              "rrl_op": "RRL_OP", "rrl_reach": "RRL_REACH", "rrl_knee": "RRL_KNEE",
+              "rrl_tau": "RRL_TAU", "rrl_slew": "RRL_SLEW"}
 BEGIN, END = "// BETAS TT BEGIN", "// BETAS TT END"
 
 
