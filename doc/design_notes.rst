@@ -128,6 +128,14 @@ Model
 - The held model gains came out with noise in them, because the model's noise is on by default. Its held runs pass ``+noise=0``.
 - In the CI run of the level shifter, bias, track and full-scale repairs, model_settle_g64 missed at fast_hot: the model settled 2.11 us after the transistors, against the row's 2 us. The model had lagged at every corner before (+0.72 to +1.48 us). It was one pole whose loop crossed where the held-phase loop gain does (109 kHz at gain 64 at fast_hot, a 1.46 us time constant). A transient step of the transistors held in phase A (the model bench's held deck with a 2 mV step, at fast_hot) settled with 1.35 us, and the chopped run with 1.34 us, so chopping was not the cause. The held closed-loop AC of the same run shows it: its bandwidth is 4 to 6% above the single pole's at gain 64, because the amplifier's higher poles raise it. The mended level shifter's smaller kicks had moved the transistors' last excursion out of the band ahead of a dump interval, 0.63 us earlier than before, which took the lag past the bound. The model now scales its pole and gain-bandwidth at gain 64 by SPEED64, the held closed-loop bandwidth over its own, which the model bench reads from the closed-loop AC that it already runs. Replayed on that CI run's fits, the lag fell to 0.13 to 0.20 us at four corners and to 1.59 us at fast_hot, where the transistors' last excursion still ends just ahead of a dump interval. At gain 8 the closed loop is second order and its bandwidth says little about settling, so the model keeps the crossing there.
 
+- With the ripple loop's windows the model bench stopped at tt on "1 dumps ... too few for the kicks": windows from one rrl_sample to the next split the dump at half-cycles 63 to 2 and left one whole dump. The kicks are now read from the period that ends three half-cycles before the step.
+- The rrl block run's table was refused as "time does not rise": wrdata printed timepoints closer than its digits as equal times. The deck runs ``linearize`` before ``wrdata``.
+- With ideal phase sources the block run gave the hold a pedestal of the wrong sign (-270 uV against +190 uV in the amplifier): the level shifter's complement lags by one inverter, and the edges set the dummy switch's cancellation. The block run's phases now go through the kit buffers, level shifters and steering drivers.
+- The hold still differed in place, because it opens at half-cycle 1 while the input chopper switches and the folding nodes swing by about 2 mV, which the block with held folding nodes can't see. The hold's pedestal, overshoot and droop are taken from the chopped gain-64 run, and the block's own values are printed beside them.
+- The kicks were misread: inside the kick's span the square wave that the loop leaves pulls the output toward the next phase's level. At gain 64 the first-order approach is taken off before the kick is read.
+- model_ripple_mc compares ripple of about 2 mVpp with the loop on, no larger than the steering glitch, and the model holds the glitch's kicks at their tt values. At sample 1 in a trial at tt that gave -6.4% (sample 2: -3.6%); replayed with sample 1's own kicks the model came within 1.1%. The row's stated basis, the glitch as 3.6% of 42 mVpp, no longer holds with the loop on.
+- model_settle_g64 reads the end of its window for both the model and the transistors (52.08 us at tt): with the ripple of the period before taken off, the loop's change from period to period, 0.1 to 0.3 mV, stays outside the 0.128 mV band. The row is met but no longer measures the settling; its figure needs a new definition (for example each phase against the same phase of the last period).
+
 Sequencer testbench
 -------------------
 
@@ -167,3 +175,5 @@ The loop (xschem/rrl.sch) is built as the plan's section on it describes, except
 - A trial closed_loop gain-64 run at tt with the 2 mV step moved from the start of a period to the start of phase B stopped on Icarus's time reversal at 131.2 us, again at the clock edge that starts steer_a after rrl_sample, although steps were limited to 100 ns. Every chopped deck now has corners 2 to 0.5 ns before that one edge of each period, which costs a few timepoints a period, and the run then went to its end. The loop took that step for ripple: the ripple amplitude in the period after it was 60 mV, and the averages of the three periods after the step's own gave gains 4.5% high, 4.6% low and 0.24% high. A step that settles within phase A is not counted, so the gain decks keep the step at the start of a period.
 
 - The project row startup_ripple is unmet at every corner. After the 10 us ramp the sequencer is released while the amplifier's output still slews, and the loop takes the first two periods' A-to-B edges for ripple: at tt the ripple amplitude of the second and third periods after the release is -8.7 and -3.6 mV, and it reaches the floor in the fourth, which ends 104 us after the ramp. Holding the integrator's reset until phase A of the second period would keep that edge out, but phase A lasts 13 us and an RC delay from the bias spreads by about a third over the corners, so it was not built.
+- In the CI run of commit af2ea62 the trim search at tt picked code 17 at gain 64 against the committed 16, and the chopped gain-64 error at code 16 read -0.050% at tt against +0.007% with the loop off (-0.071% at fast_cold). The window before the step, the third period from the release, still carries the loop's settling (the time-constant term above) at these levels. It is not mended: the gain decks need a later window before the step, which costs a period in every closed_loop, model and trim run.
+- In the same CI run mismatch sample 7 of the offset bench at tt stopped on 'timestep too small' at 40.49 us at the phase line steer_a_raw, in phase B of the first full period. With a 50 ns largest step it stopped at the same instant (node xamp.inp). It is not mended.

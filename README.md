@@ -72,7 +72,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit fea9f78, `bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it, whose `signoff run` ended SIGNOFF PASS on the whole amplifier (37 of 37 spec items, 3 of 3 faults) and SIGNOFF PASS on the drawn core (DRC, LVS, extraction, core_offset at the five corners and its layout fault). It wrote the figures to build/signoff/violet_chop/spec/values.csv and the benches' post.log and command.log files. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit af2ea62 (`bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it), read from its run folders' post.log and command.log files while that run was still going: the model bench at slow_cold and fast_cold had not finished, and the run's verdict was not in when this README was written. That run cannot end SIGNOFF PASS: offset_mc and ripple lack mismatch sample 7, whose run stopped on 'timestep too small', trim_codes_committed fails because the trim search picked code 17 at gain 64, model_ripple_mc misses at sample 2, and startup_ripple misses at every corner; signoff/pending lists them with their causes. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks, rrl among them, are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -84,38 +84,42 @@ The figures below come from the CI run of commit fea9f78, `bash .ci/run` on a cl
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 64.004 | 64.009 | 64.011 | 63.995 | 64.001 | closed_loop |
-| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | +0.007 | +0.013 | +0.018 | -0.008 | +0.001 | closed_loop |
-| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.009 | +0.015 | +0.018 | +0.001 | +0.006 | closed_loop |
-| Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 32.5 | 32.5 | 32.5 | 29.3 | 29.3 | closed_loop |
-| Supply current on vdda (uA) | at most 500 at tt | 217.4 | 169.7 | 219.4 | 224.5 | 286.1 | closed_loop |
-| Residual input offset, gain 64 (uV) | -20 to 20 | -0.11 | -0.17 | -0.58 | -0.03 | -0.58 | offset |
-| Residual input offset, 20 mismatch samples (uV) | -20 to 20 | -1.04 to +1.17 | | | | | offset |
-| Chop ripple, gain 64 (mVpp) |  | 1.28 | 1.24 | 1.29 | 1.30 | 1.37 | offset |
-| Chop ripple, 20 mismatch samples (mVpp), stretch | at most 100 | 6.1 to 178.8, 6 above | | | | | offset |
-| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 19.9 | 19.1 | 24.2 | 16.5 | 20.9 | noise |
-| The same with the bridge's 2 kOhm (nV/rtHz) |  | 20.7 | 19.8 | 25.0 | 17.3 | 21.9 | noise |
-| Phase margin, gain 8, 10 pF (deg) | at least 55 | 72.5 | 74.7 | 74.7 | 69.5 | 69.7 | loop_gain |
-| Unity loop gain, gain 8 (kHz) |  | 691 | 585 | 535 | 912 | 829 | loop_gain |
-| Common-mode phase margin (deg) | at least 45 | 68.9 | 71.3 | 70.6 | 66.9 | 65.8 | loop_gain |
-| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.4 | 129.3 | 127.8 | 119.0 | 123.6 | loop_gain |
+| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 63.967 | 63.995 | 64.008 | 63.955 | 63.955 | closed_loop |
+| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | -0.052 | -0.008 | +0.013 | -0.071 | -0.070 | closed_loop |
+| Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.004 | +0.010 | +0.018 | -0.004 | +0.003 | closed_loop |
+| Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 71.6 | 78.1 | 71.6 | 97.6 | 97.6 | closed_loop |
+| Supply current on vdda (uA) | at most 500 at tt | 226.5 | 176.9 | 228.0 | 234.8 | 297.7 | closed_loop |
+| Residual input offset, gain 64 (uV) | -20 to 20 | +0.68 | +0.89 | +0.63 | +0.59 | +0.11 | offset |
+| Residual input offset, 19 mismatch samples (uV) | -20 to 20 | -1.38 to +2.29 | | | | | offset |
+| Chop ripple, gain 64, ripple loop on (mVpp) | at most 10 (project row) | 1.40 | 1.36 | 1.40 | 1.45 | 1.52 | offset |
+| Chop ripple, 19 mismatch samples, loop on (mVpp), stretch | at most 100 | 1.09 to 3.80, 0 above | | | | | offset |
+| Gain error at gain 64, ripple loop off (%) | -0.3 to 0.3 (project row) | +0.007 | +0.013 | +0.018 | -0.008 | +0.001 | loop_off |
+| Chop ripple, gain 64, ripple loop off (mVpp) |  | 1.31 | 1.26 | 1.31 | 1.33 | 1.40 | loop_off |
+| Start-up ripple, last period within 100 us of the ramp, against settled (%) | -10 to 10 (project row) | +216 | +260 | +71 | +344 | +218 | closed_loop |
+| Input noise at 38.4 kHz, gain 64, estimate (nV/rtHz) | at most 30 | 20.2 | 19.4 | 24.6 | 16.7 | 21.3 | noise |
+| The same with the bridge's 2 kOhm (nV/rtHz) |  | 21.0 | 20.1 | 25.4 | 17.6 | 22.2 | noise |
+| The same without the bridge, ripple loop off (nV/rtHz) |  | 20.2 | 19.3 | 24.5 | 16.7 | 21.2 | noise |
+| Phase margin, gain 8, 10 pF (deg) | at least 55 | 71.9 | 74.1 | 74.1 | 68.9 | 69.1 | loop_gain |
+| Unity loop gain, gain 8 (kHz) |  | 689 | 583 | 534 | 909 | 826 | loop_gain |
+| Common-mode phase margin (deg) | at least 45 | 68.6 | 71.1 | 70.3 | 66.6 | 65.5 | loop_gain |
+| Open-loop gain at 0.01 Hz (dB) | at least 94 (project row) | 128.3 | 129.2 | 127.6 | 118.9 | 123.6 | loop_gain |
 | Smallest Vds - Vdsat of sources and cascodes, amplifier and bias (mV) | at least 100 (project row) | 154 | 123 | 182 | 138 | 114 | loop_gain |
-| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.059 / 0 | 0.07 / 0 | 0 / 0 | bias_startup |
+| Bias start-up after a 10 us / 1 ms ramp, to 2% (us) | at most 20 | 0.07 / 0 | 0.15 / 0 | 0.07 / 0 | 0.07 / 0 | 0 / 0 | bias_startup |
 | Bias start-up leg in operation, share of the reference (%) | at most 1 (project row) | 1.6e-07 | 4.9e-10 | 3.8e-06 | 8.1e-09 | 2.4e-05 | bias_startup |
 | Bias reference current / beta-multiplier law (uA) | | 7.49 / 7.47 | 5.83 / 5.79 | 7.61 / 8.06 | 7.69 / 7.12 | 9.89 / 9.87 | bias_startup |
-| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.4 | 16.5 | 20.2 | 11.1 | 12.4 | lockup |
-| Largest load per output for 55 deg at gain 8 (pF) |  | 30.0 | 34.8 | 35.4 | 24.4 | 24.9 | loop_gain |
-| Duty distortion at the steering gates (ns) | -2 to 2 (project row) | +0.08 | +0.28 | -0.15 | +0.13 | -0.11 | level_shift |
-| Duty distortion / phase B less phase A, 10 mismatch samples (ns) | -2 to 2 (project rows) | -0.10 to +0.13 / -0.07 to +0.11 | | | | | level_shift |
-| Large-signal against small-signal gain, gain 64, to 1.0 V out (%) | -0.1 to 0.1 (project row) | +0.0002 | +0.0004 | +0.0001 | -0.0003 | -0.0002 | full_scale |
-| The same at gain 8, to 0.3 V out (%) | -0.1 to 0.1 (project row) | +0.0016 | +0.0028 | +0.0013 | +0.0017 | +0.0009 | full_scale |
-| The same, 20 mismatch samples, gain 64 / gain 8 (%) | -0.1 to 0.1 (project rows) | -0.0067 to +0.0065 / -0.0392 to +0.0391 | | | | | full_scale |
-| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | +0.0001 | -0.0003 | -0.0002 | -0.0011 | -0.0003 | model |
-| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | +0.0012 | +0.0001 | -0.0000 | -0.0001 | +0.0001 | model |
-| Model against transistors, held gain at codes 0, 16 and 31, both ranges, largest (%) | | 0.00001 | 0.00002 | 0.00005 | 0.00001 | 0.00003 | model |
-| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | +0.13 | +0.18 | +0.16 | +0.20 | +1.59 | model |
-| Model against transistors, ripple of mismatch samples 1 and 2, gain 64 (%) | -5 to 5 (project row) | +0.00, -0.14 | | | | | model_ripple |
-| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.40 | 0.38 | 0.48 | 0.34 | 0.42 | model |
+| Recovery from both outputs at vdda (us) | at most 150 (project row) | 14.3 | 16.3 | 20.1 | 11.0 | 12.4 | lockup |
+| Largest load per output for 55 deg at gain 8 (pF) |  | 29.4 | 34.2 | 34.8 | 23.9 | 24.4 | loop_gain |
+| Duty distortion at the steering gates (ns) | -2 to 2 (project row) | +0.08 | +0.29 | -0.16 | +0.13 | -0.11 | level_shift |
+| Duty distortion / phase B less phase A, 10 mismatch samples (ns) | -2 to 2 (project rows) | -0.08 to +0.16 / -0.07 to +0.05 | | | | | level_shift |
+| Large-signal against small-signal gain, gain 64, to 1.0 V out (%) | -0.1 to 0.1 (project row) | +0.0018 | -0.0057 | +0.0045 | +0.0049 | -0.0028 | full_scale |
+| The same at gain 8, to 0.3 V out (%) | -0.1 to 0.1 (project row) | +0.0023 | +0.0051 | +0.0016 | -0.0037 | -0.0025 | full_scale |
+| The same, 20 mismatch samples, gain 64 / gain 8 (%) | -0.1 to 0.1 (project rows) | -0.0094 to +0.0115 / -0.0162 to +0.0435 | | | | | full_scale |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | +0.0602 | not run yet | +0.0438 | not run yet | +0.0684 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | +0.0084 | not run yet | +0.0041 | not run yet | +0.0054 | model |
+| Model against transistors, held gain at codes 0, 16 and 31, both ranges, largest (%) | | 0.00460 | no figure | 0.00831 | no figure | 0.00608 | model |
+| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | -0.00 | not run yet | -0.01 | not run yet | -0.01 | model |
+| Model against transistors, ripple of mismatch samples 1 and 2, gain 64 (%) | -5 to 5 (project row) | -2.19, -9.47 | | | | | model_ripple |
+| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.45 | not run yet | 0.55 | not run yet | 0.48 | model |
 
 The model rows compare the model, fitted at each corner, with the transistors at that corner: chopped closed loops at the committed codes, and the held amplifier at codes 0, 16 and 31. The ripple row fits the model's first-stage offset to each mismatch sample's own held runs, at tt. The logic rows have no corners:
 
@@ -129,11 +133,11 @@ The model rows compare the model, fitted at each corner, with the transistors at
 
 The mismatch samples of runs on different netlists are different draws. ngspice draws each device's mismatch in the order in which it expands the deck, so the layout's split fingers and dummies, or a level shifter with more devices, shift every draw after them, and sample N of one run can't be compared with sample N of another. The 20 samples above are therefore not those of earlier records (the ripple's largest sample was 310 mVpp there, on another draw). The design notes (Layout) compare the schematic and the extraction paired, with mismatch drawn by device name.
 
-The drawn core's own configuration, violet_chop_core, passed DRC, LVS, extraction, its layout fault and its one row, core_offset, in the same run. core_offset is the residual offset of the extracted input stage alone: chopped on the sequencer's half-cycle grid with 3 ns edges at the swing drivers' rails, its first-stage outputs held at the second stage's gate level, its inputs and fb taps at vdda/2 behind 1 kOhm and the divider's resistance, and the outputs' differential current averaged over two whole chop periods and referred to the input by the bridge pair's transconductance (benches/core_offset.sp).
+The drawn core's own configuration, violet_chop_core, with the f1 and f2 ports and the wider sinks, passed DRC, LVS, extraction, its layout fault and its one row, core_offset, in a `signoff run` of that configuration before CI (SIGNOFF PASS); the table gives that run's figures. core_offset is the residual offset of the extracted input stage alone: chopped on the sequencer's half-cycle grid with 3 ns edges at the swing drivers' rails, its first-stage outputs held at the second stage's gate level, its inputs and fb taps at vdda/2 behind 1 kOhm and the divider's resistance, and the outputs' differential current averaged over two whole chop periods and referred to the input by the bridge pair's transconductance (benches/core_offset.sp).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Residual offset of the extracted input stage alone (uV) | -20 to 20 | -0.046 | -0.053 | -0.094 | -0.040 | -0.078 | core_offset |
+| Residual offset of the extracted input stage alone (uV) | -20 to 20 | -0.045 | -0.047 | -0.094 | -0.039 | -0.078 | core_offset |
 | Its transconductance, held in phase A (uS) | | 324 | 370 | 271 | 381 | 278 | core_offset |
 
 The whole loop's offset and phase margin with the core extracted are the offset, offset_mc and phase_margin rows above. The core alone reads a tenth of a microvolt, far less than the loop, because most of the loop's residual comes from the feedback divider, whose trimmed tap and fixed tap respond differently to the chop edges (design notes, Circuit).
@@ -171,7 +175,7 @@ Two configurations sign the design off. signoff/violet_chop.toml, of kind models
 
 ## The model
 
-model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a settled square wave of ripple and moves the flicker noise up to the chop frequency. The offset that chopping leaves (the chop-period average) enters after the output chopper, and each steering edge kicks the output by a fitted step, which is most of the nominal ripple. At gain 64 the amplifier's higher poles raise its closed-loop bandwidth about 5% above that of one pole with the same crossing, so the model scales its pole and gain-bandwidth there by SPEED64 and keeps its DC gain. At gain 8 the closed loop is second order, and the model keeps the crossing. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
+model/violet_chop_model.sv is a real-number model of the whole amplifier behind its pins: the sequencer's five phases, range and both trim codes in, the bridge's differential voltage in and the differential output out (Icarus 13, `-g2012`). Seen from the bridge input the amplifier is one integrator. The input chopper (chop_a, chop_b) flips the bridge and feedback signals, the output chopper (steer_a, steer_b) flips the first stage's current into the Miller capacitors, and dump drops it. The loop closes through the divider ratio of the selected range at its trim code and the gm ratio of the feedback pair to the bridge pair. The first-stage offset and the input noise (white plus flicker, seeded) enter between the two choppers, so chopping turns the offset into a settled square wave of ripple and moves the flicker noise up to the chop frequency. The offset that chopping leaves (the chop-period average) enters after the output chopper, and each steering edge kicks the output by a fitted step, which is most of the nominal ripple. At gain 64 the amplifier's higher poles raise its closed-loop bandwidth about 5% above that of one pole with the same crossing, so the model scales its pole and gain-bandwidth there by SPEED64 and keeps its DC gain. At gain 8 the closed loop is second order, and the model keeps the crossing. The model also carries the ripple-reduction loop as it is built: each chop period its integrator adds RRL_K times the output's A-to-B edge, the hold takes the integrator while rrl_sample is high, and the held value leaves Gm3's clamp as a current that subtracts I / GM1 from the first-stage offset, so one sample removes q = -2 x gain x RRL_K / GM1 of the ripple (RRL_K is negative) and a step in phase B disturbs the following periods as the transistors' loop does. RRL_K, the clamp, the leak and the switches' charge come from a block run of rrl alone at each corner (benches/model_rrl.sp), the hold's pedestal and droop from the chopped gain-64 run, and GM1 from a probe current in the held runs; `+rrl=0` takes the loop out. Between events the model steps its equation exactly. Every parameter defaults to the fit at tt, and a plusarg of its name overrides it.
 
 The bench `model` (benches/run_model.py) fits the model at its corner to runs of the transistors:
 
