@@ -72,7 +72,7 @@ The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it hol
 
 ## Results
 
-The figures below come from the CI run of commit af2ea62 (`bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it), read from its run folders' post.log and command.log files while that run was still going: the model bench at slow_cold and fast_cold had not finished, and the run's verdict was not in when this README was written. That run cannot end SIGNOFF PASS: offset_mc and ripple lack mismatch sample 7, whose run stopped on 'timestep too small', trim_codes_committed fails because the trim search picked code 17 at gain 64, model_ripple_mc misses at sample 2, and startup_ripple misses at every corner; signoff/pending lists them with their causes. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks, rrl among them, are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
+The figures below come from the CI run of commit af2ea62 (`bash .ci/run` on a clean clone with an empty HOME and shared/ copied beside it), read from its run folders' post.log and command.log files. Its spec part ended FAIL, 33 of 40 items (the faults were still running when this README was written): offset_mc and ripple lack mismatch sample 7, whose run stopped on 'timestep too small', trim_codes_committed fails because the trim search picked code 17 at gain 64, model_ripple_mc misses at sample 2, the model bench's held_codes deck failed its operating point at slow_cold and fast_cold (no model figures there), and startup_ripple misses at every corner; signoff/pending lists them with their causes. In every run input_stage is its extracted layout (Magic, wiring capacitance included), and the other blocks, rrl among them, are their schematics with the kit's models, estimated wire loads and both trim codes at 16. signoff labels such a mixed netlist "schematic". `make corners` and `make mc` repeat the same runs.
 
 | Corner | Process | vdda | vddd | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -114,12 +114,12 @@ The figures below come from the CI run of commit af2ea62 (`bash .ci/run` on a cl
 | Large-signal against small-signal gain, gain 64, to 1.0 V out (%) | -0.1 to 0.1 (project row) | +0.0018 | -0.0057 | +0.0045 | +0.0049 | -0.0028 | full_scale |
 | The same at gain 8, to 0.3 V out (%) | -0.1 to 0.1 (project row) | +0.0023 | +0.0051 | +0.0016 | -0.0037 | -0.0025 | full_scale |
 | The same, 20 mismatch samples, gain 64 / gain 8 (%) | -0.1 to 0.1 (project rows) | -0.0094 to +0.0115 / -0.0162 to +0.0435 | | | | | full_scale |
-| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | +0.0602 | not run yet | +0.0438 | not run yet | +0.0684 | model |
-| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | +0.0084 | not run yet | +0.0041 | not run yet | +0.0054 | model |
+| Model against transistors, chopped gain at gain 64 (%) | -0.1 to 0.1 | +0.0602 | no figure | +0.0438 | no figure | +0.0684 | model |
+| Model against transistors, chopped gain at gain 8 (%) | -0.1 to 0.1 | +0.0084 | no figure | +0.0041 | no figure | +0.0054 | model |
 | Model against transistors, held gain at codes 0, 16 and 31, both ranges, largest (%) | | 0.00460 | no figure | 0.00831 | no figure | 0.00608 | model |
-| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | -0.00 | not run yet | -0.01 | not run yet | -0.01 | model |
+| Model against transistors, 0.1% settling after the step, gain 64 (us) | -2 to 2 (project row) | -0.00 | no figure | -0.01 | no figure | -0.01 | model |
 | Model against transistors, ripple of mismatch samples 1 and 2, gain 64 (%) | -5 to 5 (project row) | -2.19, -9.47 | | | | | model_ripple |
-| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.45 | not run yet | 0.55 | not run yet | 0.48 | model |
+| 0.1 to 10 Hz input noise, gain 64, model, seed 1, 10 s (uVpp), stretch | at most 0.7 | 0.45 | no figure | 0.55 | no figure | 0.48 | model |
 
 The model rows compare the model, fitted at each corner, with the transistors at that corner: chopped closed loops at the committed codes, and the held amplifier at codes 0, 16 and 31. The ripple row fits the model's first-stage offset to each mismatch sample's own held runs, at tt. The logic rows have no corners:
 
