@@ -177,3 +177,4 @@ The loop (xschem/rrl.sch) is built as the plan's section on it describes, except
 - The project row startup_ripple is unmet at every corner. After the 10 us ramp the sequencer is released while the amplifier's output still slews, and the loop takes the first two periods' A-to-B edges for ripple: at tt the ripple amplitude of the second and third periods after the release is -8.7 and -3.6 mV, and it reaches the floor in the fourth, which ends 104 us after the ramp. Holding the integrator's reset until phase A of the second period would keep that edge out, but phase A lasts 13 us and an RC delay from the bias spreads by about a third over the corners, so it was not built.
 - In the CI run of commit af2ea62 the trim search at tt picked code 17 at gain 64 against the committed 16, and the chopped gain-64 error at code 16 read -0.050% at tt against +0.007% with the loop off (-0.071% at fast_cold). The window before the step, the third period from the release, still carries the loop's settling (the time-constant term above) at these levels. It is not mended: the gain decks need a later window before the step, which costs a period in every closed_loop, model and trim run.
 - In the same CI run mismatch sample 7 of the offset bench at tt stopped on 'timestep too small' at 40.49 us at the phase line steer_a_raw, in phase B of the first full period. With a 50 ns largest step it stopped at the same instant (node xamp.inp). It is not mended.
+- In the CI run of commit af2ea62 the model bench at slow_cold and fast_cold stopped: its held_codes deck failed its transient operating point ('timestep too small'). The cause has not been looked into, and the model rows have no figure at those two corners.
