@@ -9,15 +9,20 @@ violet-chop closed loop: gain in one range from the operating point
 * Every window runs from the end of one rrl_sample half-cycle to the next, so
 * it holds one correction of the ripple loop. A chop-period average still
 * carries the closed loop's time constant times the change of the ripple
-* amplitude from the period before, so the loop takes two samples before the
-* window ahead of the step. The step comes at the start of the next period,
+* amplitude from the period before, and from the operating point that change
+* rings down by a factor of about -0.4 a period: without signal, at tt in the
+* offset run of the CI run of commit af2ea62 (schematic), the third, fourth
+* and fifth periods averaged +0.133, +0.021 and +0.067 mV, so a window pair
+* two periods apart starting after two samples read the gain-64 step 0.05%
+* low. The loop therefore takes four samples before the window ahead of the
+* step, which leaves about a sixth of that. The step comes at the start of the next period,
 * whose phase A the loop does not sense, and the window after the step is the
 * whole period that follows the step's own.
 .param tclk = {1 / 1.2288e6}
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tstep = {tedge + 3 * tchop + tclk / 2}
+.param tstep = {tedge + 5 * tchop + tclk / 2}
 .param tend = {tstep + 2 * tchop}
 .csparam tchop = {tchop}
 .csparam tstep = {tstep}

@@ -45,7 +45,7 @@ module model_step;
     localparam real TEDGE = TCLK / 4;
     localparam real TCHOP = 32 * TCLK;
     localparam real TRELEASE = TEDGE + 2.5 * TCLK;
-    localparam real TSTEP = TEDGE + 3 * TCHOP + TCLK / 2;
+    localparam real TSTEP = TEDGE + 5 * TCHOP + TCLK / 2;  // as benches/closed_loop_gain.sp
     localparam real TEND = TSTEP + 2 * TCHOP;
     localparam real BRIDGE_STEP = 2e-3;
     localparam real SAMPLE = TCLK / 64;

@@ -10,7 +10,7 @@ violet-chop model: chopped step response of one range at the committed codes
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tstep = {tedge + 3 * tchop + tclk / 2}
+.param tstep = {tedge + 5 * tchop + tclk / 2}
 .param tend = {tstep + 2 * tchop}
 .csparam tchop = {tchop}
 .csparam tstep = {tstep}

@@ -7,12 +7,14 @@ violet-chop trim: chopped gain of both ranges at one pair of codes
 * TIMING
 * From the operating point in phase A, chopping starts at the reset release.
 * Windows and step as in closed_loop: each window holds one correction of the
-* ripple loop, and the step comes at the start of a period.
+* ripple loop, and the step comes at the start of a period. As in the held
+* sweep, the operating point has the ripple loop in reset; its rrl pin is the
+* sequencer's reset, so the loop runs from the release on.
 .param tclk = {1 / 1.2288e6}
 .param tedge = {tclk / 4}
 .param tchop = {32 * tclk}
 .param trelease = {tedge + 2.5 * tclk}
-.param tstep = {tedge + 3 * tchop + tclk / 2}
+.param tstep = {tedge + 5 * tchop + tclk / 2}
 .param tend = {tstep + 2 * tchop}
 .csparam tchop = {tchop}
 .csparam tstep = {tstep}
@@ -43,13 +45,13 @@ v8_0 trim8_0 vssa pwl(0 0 {tcode} 0 {tcode + 10n} {vddd * (code8 - 2 * floor(cod
 
 * TRIAL FIXTURE
 * The fixture with trial pins, its mismatched devices in the fixture's order.
-.subckt trial_fixture vdda vssa vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample range_bit = 1
+.subckt trial_fixture vdda vssa vddd sig outp outn chop_a chop_b steer_a steer_b dump rrl_sample rrl range_bit = 1
 + code64 = 16 code8 = 16
 xbridge vdda vssa sig inp inn bridge
 xpins vddd vssa range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + trial_pins range_bit = {range_bit} code64 = {code64} code8 = {code8}
 xdut vdda vssa vddd inp inn outp outn chop_a chop_b steer_a steer_b dump range
-+ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl_sample vddd violet_chop
++ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl_sample rrl violet_chop
 cloadp outp vssa 10p
 cloadn outn vssa 10p
 .ends trial_fixture
@@ -77,9 +79,9 @@ vstep step 0 pwl(0 0 {tstep} 0 {tstep + 100n} 2m)
 xlogic 0 rst_n chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw rrl_sample_raw sequencer_drive
 xbuffers vddd 0 chop_a_raw chop_b_raw steer_a_raw steer_b_raw dump_raw
 + chop_a chop_b steer_a steer_b dump rrl_sample_raw rrl_sample phase_buffers
-x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump rrl_sample trial_fixture range_bit = 1
+x64 vdda64 0 vddd step outp64 outn64 chop_a chop_b steer_a steer_b dump rrl_sample rst_n trial_fixture range_bit = 1
 + code64 = {trial64} code8 = {trial8}
-x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump rrl_sample trial_fixture range_bit = 0
+x8 vdda8 0 vddd step outp8 outn8 chop_a chop_b steer_a steer_b dump rrl_sample rst_n trial_fixture range_bit = 0
 + code64 = {trial64} code8 = {trial8}
 .nodeset v(outp64) = {vdd / 2} v(outn64) = {vdd / 2} v(outp8) = {vdd / 2} v(outn8) = {vdd / 2}
 

@@ -5,7 +5,13 @@ violet-chop trim: gain of both ranges at every code, held in phase A
 
 * OPERATING POINT
 * The operating point at code 16 without signal is written out first: the
-* chopped runs of the same circuit start from it as a nodeset.
+* chopped runs of the same circuit start from it as a nodeset. The ripple loop
+* is held in reset (rrl low), so its hold sits on the loop's reference and Gm3
+* adds equal currents on both sides: in phase A the loop senses nothing, and
+* running, its integrator has no DC path but the picoampere leak. In the CI run
+* of commit af2ea62 the model command's run of this deck with the loop running
+* failed its operating point at slow_cold and fast_cold, where the 40 us
+* ramp ended with the integrator still drifting (100 mV below its reference).
 
 * SWEEP ORDER
 * One DC sweep of the index visits every code, first without and then with the
@@ -44,7 +50,7 @@ xbridge vdda vssa sig inp inn bridge
 xpins vddd vssa code range trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0
 + swept_pins range_bit = {range_bit}
 xdut vdda vssa vddd inp inn outp outn chop_a chop_b steer_a steer_b dump range
-+ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl_sample vddd violet_chop
++ trim64_4 trim64_3 trim64_2 trim64_1 trim64_0 trim8_4 trim8_3 trim8_2 trim8_1 trim8_0 rrl_sample vssa violet_chop
 cloadp outp vssa 10p
 cloadn outn vssa 10p
 .ends held_fixture

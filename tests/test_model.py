@@ -582,8 +582,8 @@ class Loop(unittest.TestCase):
         takes it at half-cycle 1 of period k, as the model has it."""
         period = 32 / 1.2288e6
         half = period / 64
-        given = {"step_time": 3 * period + half + 1e-6, "period": period, "end_time": 5 * period}
-        start = given["step_time"] - 3 * period - half
+        given = {"step_time": 5 * period + half + 1e-6, "period": period, "end_time": 7 * period}
+        start = given["step_time"] - 5 * period - half
         held, rows = levels[0] + pedestal, []
         for k, level in enumerate(levels):
             if k > 0:
@@ -689,15 +689,15 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(stop - start, period, delta=1e-15)
         # the synthetic run's phase A ends at half-cycle 5 of each period and phase B at 37
         time, out, steering, synthetic = synthetic_chop(square=2e-3)
-        edges = model.sensed_edges(time, out, dict(synthetic, step_time=231 * HALF_CYCLE))
+        edges = model.sensed_edges(time, out, dict(synthetic, step_time=(231 + 128) * HALF_CYCLE))
         self.assertEqual(len(edges), 2)
         for edge in edges:
             self.assertAlmostEqual(edge / -2e-3, 1, delta=0.01)
         time, out, steering, synthetic = synthetic_chop(square=-2e-3)
-        self.assertAlmostEqual(model.sensed_edges(time, out, dict(synthetic, step_time=231 * HALF_CYCLE))[0] / 2e-3, 1,
+        self.assertAlmostEqual(model.sensed_edges(time, out, dict(synthetic, step_time=(231 + 128) * HALF_CYCLE))[0] / 2e-3, 1,
                                delta=0.01)
         with self.assertRaises(measure.MeasureError):
-            model.sensed_edges(time[:100], out[:100], dict(synthetic, step_time=231 * HALF_CYCLE))
+            model.sensed_edges(time[:100], out[:100], dict(synthetic, step_time=(231 + 128) * HALF_CYCLE))
 
     def test_closed_loop_tau(self):
         held = {"fp_hz": 2.2, "a0": 2.6e6, "ratio": 0.9999}

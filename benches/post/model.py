@@ -13,6 +13,7 @@ from trim import BRIDGE_STEP, chopped_wave, step_gain  # noqa: F401
 CODES = 32
 RANGES = {"64": 64, "8": 8}
 STEP_SPREAD = 0.01      # largest step of a divider table off the median step, as a fraction of it
+PERIODS_BEFORE_STEP = 5  # whole chop periods from the reset release to the bridge step in the chopped decks
 SETTLE_BAND = 1e-3      # settling band, a fraction of the step
 EDGE_LEAD = 50e-9       # before an edge, where the output is read as undisturbed
 KICK_SPAN = 200e-9      # after steering resumes, where the largest deviation is the kick
@@ -705,11 +706,11 @@ def kick_window(given):
 
 def sensed_edges(time, wave, given, lead=EDGE_LEAD):
     """[A-to-B edge of each whole chop period of a chopped run]: the output just before steer_b falls less the
-    output just before steer_a falls (half-cycles 63 and 31). Period 0 starts three periods and a half-cycle
-    before the step."""
+    output just before steer_a falls (half-cycles 63 and 31). Period 0 starts PERIODS_BEFORE_STEP periods and a
+    half-cycle before the step, with the first period of chopping."""
     period = given["period"]
     half = period / HALF_CYCLES
-    start = given["step_time"] - 3 * period - half
+    start = given["step_time"] - PERIODS_BEFORE_STEP * period - half
     edges = []
     k = 0
     while start + k * period + 63 * half <= time[-1]:
@@ -735,7 +736,7 @@ def hold_in_place(folder, given, gm3, overshoot):
     time, integrator, held = (measure.column(table, name) for name in ("time", "integrator", "held"))
     period = given["period"]
     half = period / HALF_CYCLES
-    start = given["step_time"] - 3 * period - half
+    start = given["step_time"] - PERIODS_BEFORE_STEP * period - half
     count = int((time[-1] - start) // period)
     if count < 3:
         raise measure.MeasureError(f"{folder}: loop.txt holds {count} whole chop periods, too few for the hold")
