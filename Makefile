@@ -16,7 +16,7 @@ LAYOUT := build/layout/input_stage.gds
 SEQUENCER_GDS := build/flow/spec/flow/tt/results/ihp-sg13g2/chop_sequencer/base/6_final.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim model model-defaults core logic flow sequencer-picture datasheet test
+.PHONY: netlist rtl layout picture typ corners mc crossings trim mc-trim model model-defaults core logic flow sequencer-picture datasheet datasheet-restate test
 
 # NETLISTS
 netlist: $(NETLISTS) rtl
@@ -133,6 +133,15 @@ datasheet: netlist $(LAYOUT) build/venv/bin/python
 	build/venv/bin/python tools/write_datasheet.py build/signoff/violet_chop build/datasheet doc \
 	  --run "$(RUN)" --extra-run "gain-8 offset run of make datasheet" \
 	  --loop-off build/datasheet_loop_off --loop-off-run "loop-off offset run of make datasheet"
+
+# The committed datasheet is from the CI run of commit fea9f78, before the
+# ripple-reduction loop. Until make datasheet runs on the circuit with the loop,
+# this restates it in place: a sentence that says so, the pins section as the
+# writer has it, and the start-up row from the CI run of commit af2ea62, whose
+# figures the README's Results give.
+datasheet-restate:
+	python3 tools/write_datasheet.py restate doc/datasheet.md \
+	  --startup-run "CI run of commit af2ea62" --startup 71.6 71.6 97.6
 
 build/venv/bin/python:
 	python3 -m venv build/venv

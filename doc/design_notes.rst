@@ -175,7 +175,7 @@ The loop (xschem/rrl.sch) is built as the plan's section on it describes, except
 - A trial closed_loop gain-64 run at tt with the 2 mV step moved from the start of a period to the start of phase B stopped on Icarus's time reversal at 131.2 us, again at the clock edge that starts steer_a after rrl_sample, although steps were limited to 100 ns. Every chopped deck now has corners 2 to 0.5 ns before that one edge of each period, which costs a few timepoints a period, and the run then went to its end. The loop took that step for ripple: the ripple amplitude in the period after it was 60 mV, and the averages of the three periods after the step's own gave gains 4.5% high, 4.6% low and 0.24% high. A step that settles within phase A is not counted, so the gain decks keep the step at the start of a period.
 
 - The project row startup_ripple is unmet at every corner. After the 10 us ramp the sequencer is released while the amplifier's output still slews, and the loop takes the first two periods' A-to-B edges for ripple: at tt the ripple amplitude of the second and third periods after the release is -8.7 and -3.6 mV, and it reaches the floor in the fourth, which ends 104 us after the ramp. Holding the integrator's reset until phase A of the second period would keep that edge out, but phase A lasts 13 us and an RC delay from the bias spreads by about a third over the corners, so it was not built.
-- In the CI run of commit af2ea62 the trim search at tt picked code 17 at gain 64 against the committed 16, and the chopped gain-64 error at code 16 read -0.050% at tt against +0.007% with the loop off (-0.071% at fast_cold). The window before the step, the third period from the release, still carries the loop's settling (the time-constant term above) at these levels. It is not mended: the gain decks need a later window before the step, which costs a period in every closed_loop, model and trim run.
+- In the CI run of commit af2ea62 the trim search at tt picked code 17 at gain 64 against the committed 16, and the chopped gain-64 error at code 16 read -0.050% at tt against +0.007% with the loop off (-0.071% at fast_cold). The window before the step, the third period from the release, still carries the loop's settling (the time-constant term above) at these levels. The gain decks now take a later window, which costs two periods in every closed_loop, model and trim run (the last note of this section).
 - In the same CI run mismatch sample 7 of the offset bench at tt stopped on 'timestep too small' at 40.49 us at the phase line steer_a_raw, in phase B of the first full period. With a 50 ns largest step it stopped at the same instant (node xamp.inp). It is not mended.
 - In the CI run of commit af2ea62 the model bench at slow_cold and fast_cold stopped: its held_codes deck failed its transient operating point ('timestep too small'), and the model rows have no figure at those two corners. Cause, read from that run's settled_op.txt: the deck holds phase A with the loop running, where the integrator senses nothing and its only DC path is the picoampere leak. At tt the settling ramp ended with the integrator 4 mV from its reference and balanced; at slow_cold it ended 100 mV below the reference with 60 uV still across its inputs, drifting, so the nodesets taken from it were not an operating point. The mend is a held sweep with the loop in reset (hold on the reference, Gm3 balanced), and the trim's chopped deck with the same reset released with the sequencer so that both decks start from the same point. In trial runs of the model bench (signoff sim, not CI) held_codes then converged at slow_cold, model_gain_g64 read +0.016% there and +0.018% at tt, and model_settle_g64 missed at slow_cold with 36.2 us, not yet looked into.
 - The trim window above, measured: in the offset run at tt of the same CI run, the chop-period average without signal rings down from the operating point by about -0.4 a period (third, fourth and fifth periods +0.133, +0.021 and +0.067 mV), and a gain read across the third and fifth periods carries their difference, -0.066 mV or -0.052% of the gain-64 step, which is the shift seen. The chopped gain decks (closed_loop, trim, the model's chopped deck and its step top) now put the step after five periods, which would leave about a sixth of it. In a trial run of the trim bench at tt (signoff sim, not CI) the third to sixth periods averaged -0.081, +0.061, +0.036 mV and the step's own, and the search kept codes 16 and 16 with residuals +0.006% and +0.007%.

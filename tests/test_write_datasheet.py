@@ -301,6 +301,60 @@ class Runs(unittest.TestCase):
                       "with seed 3.", text)
         self.assertIn("- Chop ripple, ripple loop off, at fast_hot: no figure. ngspice: Error: Transient op failed", text)
         self.assertIn("unless it names the extra of the case, the loop_off of the case or a record", text)
+        self.assertIn(write_datasheet.SEQUENCER_PINS, text)
+
+
+class Restate(unittest.TestCase):
+    BEFORE = (CASES / "before_loop.md").read_text().splitlines()
+
+    def restate(self, lines):
+        return write_datasheet.restate(lines, "later run of the case", ("71.6", "71.6", "97.6"))
+
+    def test_restated(self):
+        lines = self.restate(self.BEFORE)
+        self.assertEqual(lines[0], write_datasheet.RESTATED)
+        run = lines.index("Every figure below comes from the run of the case, unless it names a record.")
+        self.assertEqual(lines[run + 2], "The run of the case was of the circuit before the ripple-reduction loop, so "
+                         "the figures and curves below are of that circuit, except the start-up row, which names its "
+                         "run; the pins section and the README's Results give the circuit as it is.")
+        pins = lines.index("## Pins")
+        self.assertEqual(lines[pins:lines.index("## Characteristics")], write_datasheet.pins_section() + [""])
+        self.assertIn("| rrl_sample | input | vddd logic |", "\n".join(lines))
+        self.assertIn("The output settles from the release of rst_n", "\n".join(lines))
+        self.assertIn("| Start-up time, gain 64[^2] | 10 us supply ramp, rst_n released 1.19 us after it, output to 1% "
+                      "of final, over 5 corners, later run of the case, with the ripple loop | 71.6 | 71.6 | 97.6 | us "
+                      "| at most 150 | schematic |", lines)
+        self.assertNotIn("29.27", "\n".join(lines))
+        unchanged = [line for line in self.BEFORE if "Start-up" not in line and "Written by" not in line
+                     and line not in self.BEFORE[self.BEFORE.index("## Pins"):self.BEFORE.index("## Characteristics")]]
+        for line in unchanged:
+            self.assertIn(line, lines)
+
+    def test_restating_twice_changes_nothing(self):
+        once = self.restate(self.BEFORE)
+        self.assertEqual(self.restate(once), once)
+
+    def test_a_datasheet_it_cannot_place_fails(self):
+        pins = self.BEFORE.index("## Pins")
+        run = pins - 2
+        startup = next(k for k, line in enumerate(self.BEFORE) if line.startswith("| Start-up time"))
+        broken = {
+            "no header": self.BEFORE[1:],
+            "no run": self.BEFORE[:run] + self.BEFORE[run + 1:],
+            "no pins": self.BEFORE[:pins] + self.BEFORE[pins + 1:],
+            "no start-up row": self.BEFORE[:startup] + self.BEFORE[startup + 1:],
+            "two start-up rows": self.BEFORE[:startup + 1] + self.BEFORE[startup:],
+            "short start-up row": self.BEFORE[:startup] + ["| Start-up time, gain 64[^2] | 10 us | us |"]
+            + self.BEFORE[startup + 1:],
+        }
+        for name, lines in broken.items():
+            with self.assertRaises(DatasheetError, msg=name):
+                self.restate(lines)
+
+    def test_the_committed_datasheet_has_the_writers_pins(self):
+        lines = (Path(__file__).parent.parent / "doc" / "datasheet.md").read_text().splitlines()
+        pins = lines.index("## Pins")
+        self.assertEqual(lines[pins:pins + len(write_datasheet.pins_section())], write_datasheet.pins_section())
 
 
 class RippleLoop(unittest.TestCase):

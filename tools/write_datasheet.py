@@ -44,6 +44,15 @@ PINS = [
     ("trim8_4 .. trim8_0", "input, static", "vddd logic", "gain trim at gain 8, the same steps"),
 ]
 
+SEQUENCER_PINS = (
+    "The sequencer's inputs are clk (1.2288 MHz, a chop rate of 38.4 kHz) and rst_n. While rst_n is low it holds "
+    "chop_a, steer_a and rrl_sample high, so the amplifier runs unchopped in phase A and the ripple loop's hold "
+    "follows its integrator. The output settles from the release of rst_n, not from the end of the supply ramp: the "
+    "amplifier starts chopping at the release, and the ripple loop takes the output's slewing after it for ripple. "
+    "The start-up figures hold with rst_n released at the end of the supply ramp; the start-up run releases it "
+    "1.19 us after."
+)
+
 # CHARACTERISTICS
 # One line of the table for each entry, and for each of its `at` points. Rows
 # that share a figure share a line, so that min and max span the corners and
@@ -65,7 +74,8 @@ PARAMETERS = [
     Parameter("Input noise density, gain 64", ("noise",), "estimate, .noise held in phase A at 38.4 kHz"),
     Parameter("Input noise, 0.1 to 10 Hz, gain 64", ("lf_noise",), "peak to peak"),
     Parameter("Supply current", ("supply_current",), "vdda 3.3 V, whole chop periods"),
-    Parameter("Start-up time, gain 64", ("startup",), "10 us supply ramp, output to 1% of final"),
+    Parameter("Start-up time, gain 64", ("startup",),
+              "10 us supply ramp, rst_n released 1.19 us after it, output to 1% of final"),
     Parameter("Start-up ripple against its settled value, gain 64", ("startup_ripple",),
               "last chop period ending within 100 us of the 10 us ramp's end, against the run's last"),
     Parameter("Bias start-up time", ("bias_startup",), "reference current to 2% of final",
@@ -870,6 +880,10 @@ def table(header, rows):
     return lines
 
 
+def pins_section():
+    return ["## Pins", "", *table(["Pin", "Direction", "Range", "Function"], PINS), "", SEQUENCER_PINS]
+
+
 def gain8_offsets(extra):
     """({corner: offset in uV}, [lines for the runs that failed]) of the gain-8 offset run."""
     found, failed = {}, []
@@ -958,11 +972,7 @@ def text(ci, extra, loop, pending, record):
         "the run recorded it. signoff labels a netlist with some blocks extracted and the others schematic as a "
         "schematic, and the schematic blocks carry estimated wire loads.",
         "",
-        "## Pins",
-        "",
-        *table(["Pin", "Direction", "Range", "Function"], PINS),
-        "",
-        "The sequencer's inputs are clk (1.2288 MHz, a chop rate of 38.4 kHz) and rst_n.",
+        *pins_section(),
         "",
         "## Characteristics",
         "",
@@ -1043,6 +1053,59 @@ def text(ci, extra, loop, pending, record):
     ]
 
 
+# RESTATING A DATASHEET OF THE CIRCUIT BEFORE THE RIPPLE LOOP
+# make datasheet needs a finished sign-off run of the circuit as it is. Until
+# it has run on the circuit with the ripple-reduction loop, the committed
+# datasheet is one that an earlier version of this writer wrote before the
+# loop, and restate() brings it to what is true now: a sentence under its run's
+# name that says which circuit its figures are of, this writer's pins section,
+# and the start-up row from a run of the circuit with the loop.
+
+RESTATED = ("<!-- Written by tools/write_datasheet.py (make datasheet), then restated by tools/write_datasheet.py "
+            "restate (make datasheet-restate). Rerun make datasheet, do not edit. -->")
+BEFORE_LOOP = ("The {run} was of the circuit before the ripple-reduction loop, so the figures and curves below are of "
+               "that circuit, except the start-up row, which names its run; the pins section and the README's "
+               "Results give the circuit as it is.")
+
+
+def restate(lines, startup_run, startup):
+    """The lines of a datasheet written before the ripple loop, restated; startup is (min, typ, max) in us."""
+    lines = list(lines)
+    if not lines or not lines[0].startswith("<!-- Written by tools/write_datasheet.py"):
+        raise DatasheetError("the datasheet does not start with the writer's header")
+    lines[0] = RESTATED
+    said = [k for k, line in enumerate(lines) if re.match(r"Every figure below comes from the (.+?), unless", line)]
+    if len(said) != 1:
+        raise DatasheetError("the datasheet does not name its run once")
+    run = re.match(r"Every figure below comes from the (.+?), unless", lines[said[0]]).group(1)
+    sentence = BEFORE_LOOP.format(run=run)
+    prefix = sentence.split(" was of ")[0]
+    after = said[0] + 2
+    if after < len(lines) and lines[after].startswith(prefix + " was of "):
+        lines[after] = sentence
+    else:
+        lines[after:after] = [sentence, ""]
+
+    heads = [k for k, line in enumerate(lines) if line.startswith("## ")]
+    pins = [k for k in heads if lines[k] == "## Pins"]
+    if len(pins) != 1 or pins[0] == heads[-1]:
+        raise DatasheetError("the datasheet has no pins section followed by another")
+    following = heads[heads.index(pins[0]) + 1]
+    lines[pins[0]:following] = pins_section() + [""]
+
+    parameter = next(entry for entry in PARAMETERS if entry.rows == ("startup",))
+    rows = [k for k, line in enumerate(lines) if line.startswith(f"| {parameter.name}[^")]
+    if len(rows) != 1:
+        raise DatasheetError(f"the datasheet has no single line {parameter.name}")
+    cells = lines[rows[0]].split(" | ")
+    if len(cells) != 8:
+        raise DatasheetError(f"the line {parameter.name} has {len(cells)} cells, not 8")
+    low, typical, high = startup
+    cells[1:5] = [f"{parameter.conditions}, over 5 corners, {startup_run}, with the ripple loop", low, typical, high]
+    lines[rows[0]] = " | ".join(cells)
+    return lines
+
+
 def write(ci_folder, extra_folder, loop_off_folder, run_name, extra_name, loop_off_name, out,
           config=ROOT / "signoff" / "violet_chop.toml", pending=ROOT / "signoff" / "pending",
           record=ROOT / "doc" / "mc_trim.rst"):
@@ -1056,7 +1119,27 @@ def write(ci_folder, extra_folder, loop_off_folder, run_name, extra_name, loop_o
     (out / "datasheet.md").write_text("\n".join(lines) + "\n")
 
 
+def restate_main(arguments):
+    parser = argparse.ArgumentParser(prog="write_datasheet.py restate",
+                                     description="Restate a datasheet written before the ripple loop, in place.")
+    parser.add_argument("datasheet", type=Path)
+    parser.add_argument("--startup-run", required=True, help="name of the run that gives the start-up row")
+    parser.add_argument("--startup", nargs=3, required=True, metavar=("MIN", "TYP", "MAX"),
+                        help="the start-up row's figures in us, as that run's record gives them")
+    options = parser.parse_args(arguments)
+    try:
+        for figure in options.startup:
+            float(figure)
+        lines = restate(options.datasheet.read_text().splitlines(), options.startup_run, options.startup)
+    except (DatasheetError, OSError, ValueError) as error:
+        sys.exit(f"datasheet: {error}")
+    options.datasheet.write_text("\n".join(lines) + "\n")
+
+
 def main():
+    if sys.argv[1:2] == ["restate"]:
+        restate_main(sys.argv[2:])
+        return
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots.")
     parser.add_argument("ci", type=Path, help="signoff's folder of the whole amplifier (build/signoff/violet_chop)")
     parser.add_argument("extra", type=Path, help="the datasheet run's folder (build/datasheet)")

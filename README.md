@@ -59,7 +59,7 @@ These are the ripple amplitudes (phase-A level less phase-B level at the ends of
 | rrl_sample | input | vddd | the ripple loop's hold: high for one half-cycle in the dump that ends each chop period |
 | rrl | input, static | vddd | 1 turns the ripple-reduction loop on (every bench), 0 resets its integrator and nulls its transconductor's input, with its tail current still on |
 
-The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a, steer_a and rrl_sample high, so the amplifier runs unchopped in phase A and the loop's hold follows its integrator.
+The sequencer's inputs are clk (1.2288 MHz) and rst_n. While rst_n is low it holds chop_a, steer_a and rrl_sample high, so the amplifier runs unchopped in phase A and the loop's hold follows its integrator. The output settles from the release of rst_n, not from the end of the supply ramp: the amplifier starts chopping at the release, and the ripple loop takes the output's slewing after it for ripple. The start-up figures below hold with rst_n released at the end of the supply ramp; the start-up deck releases it 1.19 us after.
 
 | Output | High during half-cycles (64 a chop period) |
 |---|---|
@@ -84,10 +84,10 @@ The figures below come from the CI run of commit af2ea62 (`bash .ci/run` on a cl
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain, gain 64 (V/V) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 63.967 | 63.995 | 64.008 | 63.955 | 63.955 | closed_loop |
-| Gain error at gain 64, codes 16 (%) | -0.3 to 0.3 | -0.052 | -0.008 | +0.013 | -0.071 | -0.070 | closed_loop |
+| Closed-loop gain, gain 64 (V/V); the window before the step is the third chop period after the release, which still carries the ripple loop's settling (design notes, Ripple-reduction loop), and the decks now step after the fifth, not yet run in CI | 63.36 to 64.64 at tt, 62.72 to 65.28 | 63.967 | 63.995 | 64.008 | 63.955 | 63.955 | closed_loop |
+| Gain error at gain 64, codes 16 (%); the same window, with the same settling | -0.3 to 0.3 | -0.052 | -0.008 | +0.013 | -0.071 | -0.070 | closed_loop |
 | Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.004 | +0.010 | +0.018 | -0.004 | +0.003 | closed_loop |
-| Start-up after a 10 us ramp, gain 64, to 1% (us) | at most 150 | 71.6 | 78.1 | 71.6 | 97.6 | 97.6 | closed_loop |
+| Start-up after a 10 us ramp, rst_n released 1.19 us after its end, gain 64, to 1% (us) | at most 150 | 71.6 | 78.1 | 71.6 | 97.6 | 97.6 | closed_loop |
 | Supply current on vdda (uA) | at most 500 at tt | 226.5 | 176.9 | 228.0 | 234.8 | 297.7 | closed_loop |
 | Residual input offset, gain 64 (uV) | -20 to 20 | +0.68 | +0.89 | +0.63 | +0.59 | +0.11 | offset |
 | Residual input offset, 19 mismatch samples (uV) | -20 to 20 | -1.38 to +2.29 | | | | | offset |
@@ -236,7 +236,8 @@ Other targets:
 | `make logic` | the sequencer's testbench around the model and its reset test in Icarus | through `signoff run` |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners | through `signoff run` |
 | `make sequencer-picture` | writes doc/chop_sequencer_layout.png from the last `make flow` | no |
-| `make datasheet` | runs the offset bench at gain 8 and writes doc/datasheet.md and its plots from the sign-off run that `make test` left in build/signoff (RUN names that run) | no |
+| `make datasheet` | runs the offset bench at gain 8 and with the ripple loop off, and writes doc/datasheet.md and its plots from the sign-off run that `make test` left in build/signoff (RUN names that run) | no |
+| `make datasheet-restate` | until `make datasheet` runs on the circuit with the ripple loop: restates the committed doc/datasheet.md in place, with a sentence at its top that its figures are of the circuit before the loop, the writer's pins section, and the start-up row of the CI run of commit af2ea62 | no |
 
 `bash .ci/run` is CI: it checks the tools, installs make, Python and patch from Debian where they are missing, builds everything from source (netlists from xschem, the Icarus image of the sequencer, the layout from Magic) and runs `make test`, which runs `signoff run` whole on signoff/violet_chop.toml and signoff/violet_chop_core.toml.
 
@@ -277,4 +278,4 @@ Minutes of each bench in that run, written by tools/run_times.py from build/sign
 - doc/level_shift.rst: the level shifter's design and the record of its bench at the five corners and six crossings, with closed_loop at the crossing of slow MOS, -20 C and 3.6 V.
 - doc/input_stage_layout.png: the drawn input stage, written by `make picture`.
 - doc/chop_sequencer_layout.png: the routed sequencer, written by `make sequencer-picture`.
-- doc/datasheet.md and its plots doc/datasheet_*.png: written by `make datasheet` (tools/write_datasheet.py).
+- doc/datasheet.md and its plots doc/datasheet_*.png: written by `make datasheet` (tools/write_datasheet.py) from the CI run of commit fea9f78, before the ripple-reduction loop, and restated by `make datasheet-restate` (signoff/pending).

@@ -1,10 +1,12 @@
-<!-- Written by tools/write_datasheet.py (make datasheet). Rerun it, do not edit. -->
+<!-- Written by tools/write_datasheet.py (make datasheet), then restated by tools/write_datasheet.py restate (make datasheet-restate). Rerun make datasheet, do not edit. -->
 
 # violet-chop datasheet
 
 violet-chop is a chopper-stabilized instrumentation amplifier for resistive bridges on IHP SG13G2, with gains of 64 and 8, a 5-bit gain trim in each range and a residual input offset of at most 20 uV untrimmed. The analog part runs on sg13_hv devices from 3.0 to 3.6 V, and its chop sequencer is sg13g2_stdcell logic on 1.2 V. The first stage is a chopped differential-difference folded cascode whose output chopper steers current inside the cascode, and a Miller second stage with resistive common-mode sense drives the outputs.
 
 Every figure below comes from the CI run of commit fea9f78, unless it names the gain-8 offset run of make datasheet or a record. The View column and the caption of each curve give what that run simulated for the figure, as the run recorded it. signoff labels a netlist with some blocks extracted and the others schematic as a schematic, and the schematic blocks carry estimated wire loads.
+
+The CI run of commit fea9f78 was of the circuit before the ripple-reduction loop, so the figures and curves below are of that circuit, except the start-up row, which names its run; the pins section and the README's Results give the circuit as it is.
 
 ## Pins
 
@@ -17,11 +19,13 @@ Every figure below comes from the CI run of commit fea9f78, unless it names the 
 | chop_a, chop_b | input | vddd logic | input and feedback chopper phases |
 | steer_a, steer_b | input | vddd logic | output steering phases |
 | dump | input | vddd logic | crossover: the cascode current goes to the supplies |
+| rrl_sample | input | vddd logic | ripple loop hold, high for one half-cycle in the dump that ends each chop period |
 | range | input, static | vddd logic | 1 selects gain 64, 0 gain 8 |
+| rrl | input, static | vddd logic | 1 turns the ripple-reduction loop on (every bench), 0 resets its integrator and nulls its transconductor's input, tail current still on |
 | trim64_4 .. trim64_0 | input, static | vddd logic | gain trim at gain 64, about 0.05% a step, gain rises with the code |
 | trim8_4 .. trim8_0 | input, static | vddd logic | gain trim at gain 8, the same steps |
 
-The sequencer's inputs are clk (1.2288 MHz, a chop rate of 38.4 kHz) and rst_n.
+The sequencer's inputs are clk (1.2288 MHz, a chop rate of 38.4 kHz) and rst_n. While rst_n is low it holds chop_a, steer_a and rrl_sample high, so the amplifier runs unchopped in phase A and the ripple loop's hold follows its integrator. The output settles from the release of rst_n, not from the end of the supply ramp: the amplifier starts chopping at the release, and the ripple loop takes the output's slewing after it for ripple. The start-up figures hold with rst_n released at the end of the supply ramp; the start-up run releases it 1.19 us after.
 
 ## Characteristics
 
@@ -39,7 +43,7 @@ Typ is the figure at tt, 3.3 V and 27 C. Min and max span the corners and mismat
 | Input noise density, gain 64[^12] | estimate, .noise held in phase A at 38.4 kHz, over 5 corners | 16.48 | 19.92 | 24.21 | nV/rtHz | at most 30 | transistors, input_stage extracted, other blocks schematic |
 | Input noise, 0.1 to 10 Hz, gain 64[^13] | peak to peak, model estimate from one 10 s record, seed 1, over 5 corners | 0.3369 | 0.4007 | 0.4838 | uVpp | at most 0.7, stretch | model alone |
 | Supply current[^14] | vdda 3.3 V, whole chop periods, tt only |  | 217.4 |  | uA | at most 500 | transistors, input_stage extracted, other blocks schematic |
-| Start-up time, gain 64[^15] | 10 us supply ramp, output to 1% of final, over 5 corners | 29.27 | 32.52 | 32.52 | us | at most 150 | transistors, input_stage extracted, other blocks schematic |
+| Start-up time, gain 64[^15] | 10 us supply ramp, rst_n released 1.19 us after it, output to 1% of final, over 5 corners, CI run of commit af2ea62, with the ripple loop | 71.6 | 71.6 | 97.6 | us | at most 150 | transistors, input_stage extracted, other blocks schematic |
 | Bias start-up time[^16] | reference current to 2% of final, after a 10 us supply ramp, over 5 corners | 0 | 0.07 | 0.15 | us | at most 20 | transistors, bias schematic alone |
 | Bias start-up time[^16] | reference current to 2% of final, after a 1 ms supply ramp, over 5 corners | 0 | 0 | 0 | us | at most 20 | transistors, bias schematic alone |
 | Bias start-up leg in operation[^17] | share of the reference, end of the run after a 10 us supply ramp, over 5 corners | 4.936e-10 | 1.617e-07 | 0.00002358 | % | at most 1 | transistors, bias schematic alone |
