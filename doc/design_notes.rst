@@ -134,7 +134,7 @@ Model
 - The hold still differed in place, because it opens at half-cycle 1 while the input chopper switches and the folding nodes swing by about 2 mV, which the block with held folding nodes can't see. The hold's pedestal, overshoot and droop are taken from the chopped gain-64 run, and the block's own values are printed beside them.
 - The kicks were misread: inside the kick's span the square wave that the loop leaves pulls the output toward the next phase's level. At gain 64 the first-order approach is taken off before the kick is read.
 - model_ripple_mc compares ripple of about 2 mVpp with the loop on, no larger than the steering glitch, and the model holds the glitch's kicks at their tt values. At sample 1 in a trial at tt that gave -6.4% (sample 2: -3.6%); replayed with sample 1's own kicks the model came within 1.1%. The row's stated basis, the glitch as 3.6% of 42 mVpp, no longer holds with the loop on.
-- model_settle_g64 reads the end of its window for both the model and the transistors (52.08 us at tt): with the ripple of the period before taken off, the loop's change from period to period, 0.1 to 0.3 mV, stays outside the 0.128 mV band. The row is met but no longer measures the settling; its figure needs a new definition (for example each phase against the same phase of the last period).
+- model_settle_g64 reads the end of its window for both the model and the transistors (52.08 us at tt): with the ripple of the period before taken off, the loop's change from period to period, 0.1 to 0.3 mV, stays outside the 0.128 mV band. The row is met but no longer measures the settling; its figure needs a new definition (for example each phase against the same phase of the last period). In the CI run of commit 1d742ae, with the step after the fifth period, the two sides read 11.55 and 13.54 us at tt, and the row missed at slow_cold and fast_hot, where one side read the window's end and the other did not.
 
 Sequencer testbench
 -------------------
@@ -177,5 +177,5 @@ The loop (xschem/rrl.sch) is built as the plan's section on it describes, except
 - The project row startup_ripple is unmet at every corner. After the 10 us ramp the sequencer is released while the amplifier's output still slews, and the loop takes the first two periods' A-to-B edges for ripple: at tt the ripple amplitude of the second and third periods after the release is -8.7 and -3.6 mV, and it reaches the floor in the fourth, which ends 104 us after the ramp. Holding the integrator's reset until phase A of the second period would keep that edge out, but phase A lasts 13 us and an RC delay from the bias spreads by about a third over the corners, so it was not built.
 - In the CI run of commit af2ea62 the trim search at tt picked code 17 at gain 64 against the committed 16, and the chopped gain-64 error at code 16 read -0.050% at tt against +0.007% with the loop off (-0.071% at fast_cold). The window before the step, the third period from the release, still carries the loop's settling (the time-constant term above) at these levels. The gain decks now take a later window, which costs two periods in every closed_loop, model and trim run (the last note of this section).
 - In the same CI run mismatch sample 7 of the offset bench at tt stopped on 'timestep too small' at 40.49 us at the phase line steer_a_raw, in phase B of the first full period. With a 50 ns largest step it stopped at the same instant (node xamp.inp). It is not mended.
-- In the CI run of commit af2ea62 the model bench at slow_cold and fast_cold stopped: its held_codes deck failed its transient operating point ('timestep too small'), and the model rows have no figure at those two corners. Cause, read from that run's settled_op.txt: the deck holds phase A with the loop running, where the integrator senses nothing and its only DC path is the picoampere leak. At tt the settling ramp ended with the integrator 4 mV from its reference and balanced; at slow_cold it ended 100 mV below the reference with 60 uV still across its inputs, drifting, so the nodesets taken from it were not an operating point. The mend is a held sweep with the loop in reset (hold on the reference, Gm3 balanced), and the trim's chopped deck with the same reset released with the sequencer so that both decks start from the same point. In trial runs of the model bench (signoff sim, not CI) held_codes then converged at slow_cold, model_gain_g64 read +0.016% there and +0.018% at tt, and model_settle_g64 missed at slow_cold with 36.2 us, not yet looked into.
-- The trim window above, measured: in the offset run at tt of the same CI run, the chop-period average without signal rings down from the operating point by about -0.4 a period (third, fourth and fifth periods +0.133, +0.021 and +0.067 mV), and a gain read across the third and fifth periods carries their difference, -0.066 mV or -0.052% of the gain-64 step, which is the shift seen. The chopped gain decks (closed_loop, trim, the model's chopped deck and its step top) now put the step after five periods, which would leave about a sixth of it. In a trial run of the trim bench at tt (signoff sim, not CI) the third to sixth periods averaged -0.081, +0.061, +0.036 mV and the step's own, and the search kept codes 16 and 16 with residuals +0.006% and +0.007%.
+- In the CI run of commit af2ea62 the model bench at slow_cold and fast_cold stopped: its held_codes deck failed its transient operating point ('timestep too small'), and the model rows have no figure at those two corners. Cause, read from that run's settled_op.txt: the deck holds phase A with the loop running, where the integrator senses nothing and its only DC path is the picoampere leak. At tt the settling ramp ended with the integrator 4 mV from its reference and balanced; at slow_cold it ended 100 mV below the reference with 60 uV still across its inputs, drifting, so the nodesets taken from it were not an operating point. The mend is a held sweep with the loop in reset (hold on the reference, Gm3 balanced), and the trim's chopped deck with the same reset released with the sequencer so that both decks start from the same point. In trial runs of the model bench (signoff sim, not CI) held_codes then converged at slow_cold, model_gain_g64 read +0.016% there and +0.018% at tt, and model_settle_g64 missed at slow_cold with 36.2 us, not yet looked into. In the CI run of commit 1d742ae held_codes ran at slow_cold, and the model bench at fast_cold stopped earlier, in its block run of rrl ('timestep too small' at 717.7 us, node xbias.n1), not yet looked into.
+- The trim window above, measured: in the offset run at tt of the same CI run, the chop-period average without signal rings down from the operating point by about -0.4 a period (third, fourth and fifth periods +0.133, +0.021 and +0.067 mV), and a gain read across the third and fifth periods carries their difference, -0.066 mV or -0.052% of the gain-64 step, which is the shift seen. The chopped gain decks (closed_loop, trim, the model's chopped deck and its step top) now put the step after five periods, which would leave about a sixth of it. In a trial run of the trim bench at tt (signoff sim, not CI) the third to sixth periods averaged -0.081, +0.061, +0.036 mV and the step's own, and the search kept codes 16 and 16 with residuals +0.006% and +0.007%. The CI run of commit 1d742ae kept them too, with the same residuals, and read the gain-64 error at code 16 as -0.008% at tt and -0.027 to +0.029% over the corners.
