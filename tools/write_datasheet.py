@@ -1074,17 +1074,16 @@ def restate(lines, startup_run, startup):
     if not lines or not lines[0].startswith("<!-- Written by tools/write_datasheet.py"):
         raise DatasheetError("the datasheet does not start with the writer's header")
     lines[0] = RESTATED
-    said = [k for k, line in enumerate(lines) if re.match(r"Every figure below comes from the (.+?), unless", line)]
+    said = [(k, match.group(1)) for k, line in enumerate(lines)
+            if (match := re.match(r"Every figure below comes from the (.+?), unless", line))]
     if len(said) != 1:
         raise DatasheetError("the datasheet does not name its run once")
-    run = re.match(r"Every figure below comes from the (.+?), unless", lines[said[0]]).group(1)
-    sentence = BEFORE_LOOP.format(run=run)
-    prefix = sentence.split(" was of ")[0]
-    after = said[0] + 2
-    if after < len(lines) and lines[after].startswith(prefix + " was of "):
-        lines[after] = sentence
+    (k, run), = said
+    after = k + 2
+    if after < len(lines) and lines[after].startswith(f"The {run} was of "):
+        lines[after] = BEFORE_LOOP.format(run=run)
     else:
-        lines[after:after] = [sentence, ""]
+        lines[after:after] = [BEFORE_LOOP.format(run=run), ""]
 
     heads = [k for k, line in enumerate(lines) if line.startswith("## ")]
     pins = [k for k in heads if lines[k] == "## Pins"]
