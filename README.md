@@ -84,8 +84,8 @@ The figures below come from the CI run of commit af2ea62 (`bash .ci/run` on a cl
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain, gain 64 (V/V); the window before the step is the third chop period after the release, which still carries the ripple loop's settling (design notes, Ripple-reduction loop); with the step after the fifth, as the decks now have it, the CI run of commit 1d742ae read 63.983 to 64.019 (63.995 at tt) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 63.967 | 63.995 | 64.008 | 63.955 | 63.955 | closed_loop |
-| Gain error at gain 64, codes 16 (%); the same window, with the same settling; with the later step the CI run of commit 1d742ae read -0.027 to +0.029 (-0.008 at tt) | -0.3 to 0.3 | -0.052 | -0.008 | +0.013 | -0.071 | -0.070 | closed_loop |
+| Closed-loop gain, gain 64 (V/V); the window before the step is the third chop period after the release, which still carries the ripple loop's settling (design notes, Ripple-reduction loop); with the step after the fifth, as the decks now have it, the CI run of commit 1d742ae (input_stage extracted, other blocks schematic) read 63.983 to 64.019 (63.995 at tt) | 63.36 to 64.64 at tt, 62.72 to 65.28 | 63.967 | 63.995 | 64.008 | 63.955 | 63.955 | closed_loop |
+| Gain error at gain 64, codes 16 (%); the same window, with the same settling; with the later step the CI run of commit 1d742ae (input_stage extracted, other blocks schematic) read -0.027 to +0.029 (-0.008 at tt) | -0.3 to 0.3 | -0.052 | -0.008 | +0.013 | -0.071 | -0.070 | closed_loop |
 | Gain error at gain 8, codes 16 (%) | -0.3 to 0.3 | +0.004 | +0.010 | +0.018 | -0.004 | +0.003 | closed_loop |
 | Start-up after a 10 us ramp, rst_n released 1.19 us after its end, gain 64, to 1% (us) | at most 150 | 71.6 | 78.1 | 71.6 | 97.6 | 97.6 | closed_loop |
 | Supply current on vdda (uA) | at most 500 at tt | 226.5 | 176.9 | 228.0 | 234.8 | 297.7 | closed_loop |
